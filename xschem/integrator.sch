@@ -32,13 +32,13 @@ C {lab_pin.sym} 500 10 0 1 {name=l10 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 500 30 0 1 {name=l11 sig_type=std_logic lab=mdn}
 C {lab_pin.sym} 500 50 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 500 70 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MMD l=2u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MMD l=2u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l14 sig_type=std_logic lab=mdn}
 C {lab_pin.sym} 780 0 0 0 {name=l15 sig_type=std_logic lab=mdn}
 C {lab_pin.sym} 820 -30 0 1 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l17 sig_type=std_logic lab=VDD}
 T {mirror diode, 0.4 V overdrive at 15 uA} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MMC l=2u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MMC l=2u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l18 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 1180 0 0 0 {name=l19 sig_type=std_logic lab=mdn}
 C {lab_pin.sym} 1220 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -120,7 +120,7 @@ C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CB7 model=cap_cmim w=74.6u l=74.6u 
 C {lab_pin.sym} 800 870 0 0 {name=l64 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 800 930 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {bank 4 C_hi for the low range} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MSR l=0.5u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 900 0 0 {name=MSR l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 930 0 1 {name=l66 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 1180 900 0 0 {name=l67 sig_type=std_logic lab=RNG}
 C {lab_pin.sym} 1220 870 0 1 {name=l68 sig_type=std_logic lab=VG}

@@ -7,9 +7,13 @@ CORNER ?= tt
 BLOCK_BENCHES := sqrt_cell_transfer muldiv_transfer squarer_transfer ampdet_gain fbmul_transfer invmirror_transfer integrator_k bias_check
 export PDK := ihp-sg13g2
 
-.PHONY: all netlist test signoff check oscillator blocks $(BLOCK_BENCHES) clean
+.PHONY: all setup netlist test signoff check oscillator blocks crossings $(BLOCK_BENCHES) clean
 
 all: netlist
+
+# TOOLS AND PACKAGES MISSING ON A FRESH MACHINE
+setup:
+	bash tools/setup.sh
 
 # XSCHEM NETLISTS
 netlist: $(CELLS:%=build/netlist/%.spice)
@@ -21,18 +25,18 @@ build/netlist/%.spice: xschem/%.sch $(SCH)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
 
 # TESTS AND SIGN-OFF
-test:
+test: setup
 	bash tests/run.sh
 
 signoff: netlist
 	signoff run $(CONFIG)
 
 # Both halves run even when the first fails, so CI always shows the verdict.
-check: netlist
+check: setup netlist
 	bash tests/run.sh; tests=$$?; signoff run $(CONFIG); verdict=$$?; exit $$((tests || verdict))
 
 # MAIN JOB: THE OSCILLATOR AT TT WITH A PLOT OF BOTH OUTPUTS
-oscillator: netlist
+oscillator: setup netlist
 	signoff sim $(CONFIG) startup --corner tt --samples 0 --at range=1 --out build/oscillator
 	python3 tools/plot_outputs.py build/oscillator/spec/startup/tt_range_1*/startup.dat doc/oscillator_tt.png
 
@@ -41,6 +45,10 @@ blocks: $(BLOCK_BENCHES)
 
 $(BLOCK_BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# CROSSINGS OF THE CORNERS, OUTSIDE CI (record in doc/records/crossings.txt)
+crossings: netlist
+	bash tools/crossings.sh
 
 clean:
 	rm -rf build

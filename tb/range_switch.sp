@@ -17,7 +17,7 @@ Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS a
 .options method=gear reltol=1e-4
 .control
 save v(en) v(range) vsin#branch vcos#branch viref#branch vio2#branch
-tran $&thigh $&tstop 0 $&tlow
+tran $&thigh $&tstop 0 $&thigh
 set wr_singlescale
 set wr_vecnames
 wrdata range_switch.dat v(en) v(range) i(vsin) i(vcos) i(viref) i(vio2)

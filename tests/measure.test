@@ -202,10 +202,15 @@ test quadrature-exact {cosine leading by 90 degrees} -body {
     format %.2f [dict get [stretch_of $path] quad_error_deg]
 } -result 0.00
 
-test quadrature-sense {either sense of quadrature counts as quadrature} -body {
+test quadrature-sense {a cosine lagging by 90 degrees is 180 degrees off} -body {
     set path [record quadneg 150e3 200e-6 1e-6 [constant 5e-6] [constant 5e-6] -90.0]
     format %.2f [dict get [stretch_of $path] quad_error_deg]
-} -result 0.00
+} -result 180.00
+
+test quadrature-lagging-near {a cosine lagging by 87 degrees is 177 degrees off} -body {
+    set path [record quadneg87 150e3 200e-6 1e-6 [constant 5e-6] [constant 5e-6] -87.0]
+    format %.2f [dict get [stretch_of $path] quad_error_deg]
+} -result 177.00
 
 test quadrature-error {a 93 degree phase is 3 degrees off} -body {
     set path [record quad93 150e3 200e-6 1e-6 [constant 5e-6] [constant 5e-6] 93.0]

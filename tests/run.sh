@@ -5,16 +5,19 @@ cd "$(dirname "$0")/.."
 passed=0
 failed=0
 
-tcl_out=$(tclsh tests/measure.test 2>&1)
-echo "$tcl_out" | grep -E "FAILED|^measure.test"
-read -r tp tf <<<"$(echo "$tcl_out" | awk '/Total/ {print $5, $9}')"
-if [ -z "${tp:-}" ]; then
-    echo "measure.test: no summary"
-    tf=1
-    tp=0
-fi
-passed=$((passed + tp))
-failed=$((failed + tf))
+for suite in tests/*.test; do
+    name=$(basename "$suite")
+    tcl_out=$(tclsh "$suite" 2>&1)
+    echo "$tcl_out" | grep -E "FAILED|^$name"
+    read -r tp tf <<<"$(echo "$tcl_out" | awk '/Total/ {print $5, $9}')"
+    if [ -z "${tp:-}" ]; then
+        echo "$name: no summary"
+        tf=1
+        tp=0
+    fi
+    passed=$((passed + tp))
+    failed=$((failed + tf))
+done
 
 py_out=$(python3 -m unittest discover -s tests -p 'test_*.py' -v 2>&1)
 echo "$py_out" | grep -E "FAIL|ERROR|^Ran"

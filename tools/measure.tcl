@@ -302,9 +302,10 @@ proc measure::phase {times a b period periods} {
     return $degrees
 }
 
-# Distance of a phase from quadrature, either sense, in degrees.
+# Distance from the cosine leading the sine by 90 degrees. A lagging
+# cosine reads near 180 degrees.
 proc measure::quadrature_error {degrees} {
-    return [expr {abs(abs($degrees) - 90.0)}]
+    return [expr {abs($degrees - 90.0)}]
 }
 
 # LINEARITY

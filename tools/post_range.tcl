@@ -11,7 +11,10 @@ if {[catch {
     if {[llength $falls] != 1 || [llength $rises] != 1} {
         error "expected one change to the low range and one back"
     }
-    set low [oscillation::stretch $times $sin $cos $reference [lindex $falls 0] [lindex $rises 0]]
+    # The low stretch ends a microsecond before the edge back, because the
+    # bank switch kicks the gate nodes during the edge and a part cycle
+    # there would read as a collapsed amplitude.
+    set low [oscillation::stretch $times $sin $cos $reference [lindex $falls 0] [expr {[lindex $rises 0] - 1e-6}]]
     set high [oscillation::stretch $times $sin $cos $reference [lindex $rises 0] [lindex $times end]]
     oscillation::say recover_cycles [expr {max([dict get $low cycles], [dict get $high cycles])}]
     oscillation::say amp_error_pct [expr {max([dict get $low amp_error_pct], [dict get $high amp_error_pct])}]

@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+# Runs the block benches, trim and startup at the crossings of the corners
+# and writes the printed figures to doc/records/crossings.txt.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+config=build/crossings/crossings.toml
+record=doc/records/crossings.txt
+jobs=${JOBS:-4}
+benches=${BENCHES:-"sqrt_cell_transfer muldiv_transfer squarer_transfer ampdet_gain fbmul_transfer invmirror_transfer integrator_k bias_check trim startup"}
+crossings=${CROSSINGS:-"ss_hot ff_cold ss_bcs ff_wcs"}
+mkdir -p build/crossings
+
+# CROSSING CORNERS
+# These corners exist only in this run; the locked corners stay as they are.
+cat > "$config" <<TOML
+include = "signoff/araso.toml"
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 3.0
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 3.0
+temp = -20
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ss_bcs"
+process = "ss"
+vdd = 3.0
+temp = -20
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+
+[[corner]]
+name = "ff_wcs"
+process = "ff"
+vdd = 3.6
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+TOML
+signoff validate "$config" || exit 1
+
+# ONE RUN A BENCH AND CROSSING
+run() {
+    local bench=$1 corner=$2
+    local out=build/crossings/${bench}_${corner}
+    if signoff sim "$config" "$bench" --corner "$corner" --samples 0 --out "$out" > "$out.log" 2>&1; then
+        echo "ok"
+    else
+        echo "FAILED (exit $?)"
+    fi > "$out.status"
+}
+export -f run
+export config
+for corner in $crossings; do
+    for bench in $benches; do
+        echo "$bench $corner"
+    done
+done | xargs -P "$jobs" -n 2 bash -c 'run "$0" "$1"'
+
+# RECORD
+{
+    echo "Crossings of the corners, schematic, written by tools/crossings.sh (make crossings)."
+    echo "ss_hot: ss, 3.0 V, 85 C, wcs passives. ff_cold: ff, 3.0 V, -20 C, bcs passives."
+    echo "ss_bcs: ss, 3.0 V, -20 C, bcs passives. ff_wcs: ff, 3.6 V, 85 C, wcs passives."
+    for corner in $crossings; do
+        for bench in $benches; do
+            out=build/crossings/${bench}_${corner}
+            echo
+            echo "== $bench at $corner: $(cat "$out.status" 2>/dev/null || echo 'not run')"
+            grep -E "^$bench |^row |^error|rror:" "$out.log" 2>/dev/null | grep -v "^Not a sign-off"
+        done
+    done
+} > "$record"
+echo "wrote $record"
+! grep -q "FAILED\|not run" "$record"

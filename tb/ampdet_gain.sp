@@ -6,32 +6,34 @@ vdd vdd 0 {vdd}
 vsrc vsrc 0 {vdd}
 
 * CURRENT PINS
+* IN1 and IN2 come from the integrators' detector copies on chip, so their
+* sources carry a wire's 50 fF rather than a pin's 2 pF.
 iin1 vsrc nin1 dc {ib}
 rin1 vsrc nin1 50meg
-cin1 vsrc nin1 2p
+cin1 vsrc nin1 50f
 vmin1 nin1 in1 0
 iin2 vsrc in2 dc {ib}
 rin2 vsrc in2 50meg
-cin2 vsrc in2 2p
-iib1 vsrc nib1 dc {ib}
+cin2 vsrc in2 50f
+iib1 vsrc nib1 dc {ib/4}
 rib1 vsrc nib1 50meg
 cib1 vsrc nib1 2p
 vmib1 nib1 ib1 0
-iib2 vsrc ib2 dc {ib}
+iib2 vsrc ib2 dc {ib/4}
 rib2 vsrc ib2 50meg
 cib2 vsrc ib2 2p
 iref vsrc nref dc {iref}
 rref vsrc nref 50meg
 cref vsrc nref 2p
 vmref nref irefp 0
-iio2 vsrc io2 dc {io2}
+iio2 vsrc io2 dc {io2/4}
 rio2 vsrc io2 50meg
 cio2 vsrc io2 2p
 
 * LOGIC PINS
 vrange nrange 0 {vdd}
 rrange nrange range 1k
-vrel nrel 0 pwl(0 0 20u 0 20.01u {vdd})
+vrel nrel 0 pwl(0 {vdd} 1n {vdd} 2n 0 20u 0 20.01u {vdd})
 rrel nrel rel 1k
 
 * LOADS
@@ -48,7 +50,7 @@ set num_threads=1
 * IN1 = IB + a with IN2 = IB, so A = a; the OTA output is left to rail.
 * CTRLN is taken against ground, so the 1/gm of the Vref diode counts with Rp.
 dc iin1 4.95u 8.45u 0.05u
-let a = i(vmin1) - i(vmib1)
+let a = i(vmin1) - 4 * i(vmib1)
 let aset = i(vmref) / 2
 let e = a * a / (aset * aset) - 1
 let vp = v(ctrln)
@@ -77,7 +79,7 @@ let amp_error_pct = 100 * abs(aeq / asetv - 1)
 echo "amp_error_pct = $&amp_error_pct"
 
 * INTEGRAL PATH
-* REL rises at 20 us; the slope of CTRLP is taken from 40 to 140 us at two amplitudes.
+* REL is high at the operating point (so the DC sweeps see the squarers), low from 2 ns and high again at 20 us; the slope of CTRLP is taken from 40 to 140 us at two amplitudes.
 * Each analysis opens a new plot, so results are carried in shell variables.
 let de = e2 - e1
 set de = "$&de"

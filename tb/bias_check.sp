@@ -13,7 +13,7 @@ Ven nen 0 pwl(0 0 2u 0 2.01u {vdd})
 Ren nen EN 1k
 Vrange nrange 0 {vdd}
 Rrange nrange RANGE 1k
-.param code=16
+.param code=14
 Vt0 nt0 0 {vdd*(code-2*floor(code/2))}
 Vt1 nt1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 nt2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -25,27 +25,57 @@ Rt2 nt2 TRIM2 1k
 Rt3 nt3 TRIM3 1k
 Rt4 nt4 TRIM4 1k
 
-* DUT WITH NEXT-STAGE DIODE LOADS
+* DUT WITH THE NEXT STAGES' INPUT DEVICES AS LOADS
 Xdut IREF IO2 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 io11 io12 io21 io22 io23 ipre1 ipre2 REL RNG VDD 0 bias
-.subckt load in
+* integrator INN (the divider's input diode), invmirror and fbmul IB diodes
+.subckt load_div in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=40u l=4u ng=4 m=1
+.ends
+.subckt load_inv in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=4u l=10u ng=1 m=1
+.ends
+.subckt load_fb in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=1u l=2u ng=1 m=5
+.ends
+.subckt load_sq in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=4u l=8u ng=1 m=1
+.ends
+.subckt load_ref in
+Vs in d 0
+XM1 d d 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
+XM2 d d 0 0 sg13_hv_nmos w=10u l=10u ng=1 m=1
+.ends
+.subckt load_io1 in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1
+.ends
+.subckt load_det in
+Vs in d 0
+XM d d 0 0 sg13_hv_nmos w=36u l=4u ng=4 m=1
+.ends
+.subckt load_pre in
 Vs in d 0
 XM d d 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
 .ends
-Xl1 ib1 load
-Xl2 ib2 load
-Xl3 ib3 load
-Xl4 ib4 load
-Xl5 ib5 load
-Xl6 ib6 load
-Xl7 ib7 load
-Xl8 ib8 load
-Xl9 io11 load
-Xl10 io12 load
-Xl11 io21 load
-Xl12 io22 load
-Xl13 io23 load
-Xl14 ipre1 load
-Xl15 ipre2 load
+Xl1 ib1 load_div
+Xl2 ib2 load_div
+Xl3 ib3 load_inv
+Xl4 ib4 load_fb
+Xl5 ib5 load_fb
+Xl6 ib6 load_sq
+Xl7 ib7 load_sq
+Xl8 ib8 load_ref
+Xl9 io11 load_io1
+Xl10 io12 load_io1
+Xl11 io21 load_div
+Xl12 io22 load_div
+Xl13 io23 load_det
+Xl14 ipre1 load_pre
+Xl15 ipre2 load_pre
 Crel REL 0 50f
 Crng RNG 0 50f
 
@@ -57,14 +87,15 @@ meas tran rel_t when v(rel)=1.65 rise=1
 meas tran pd_idd avg i(vdd) from=0.5u to=1.9u
 meas tran idd avg i(vdd) from=18u to=20u
 meas tran ib1 find i(v.xl1.vs) at=19u
-meas tran ib8 find i(v.xl8.vs) at=19u
 meas tran io21 find i(v.xl11.vs) at=19u
-meas tran io23 find i(v.xl13.vs) at=19u
 meas tran ipre1 find i(v.xl14.vs) at=19u
 meas tran ipre2 find i(v.xl15.vs) at=19u
+* the pin sources of IREF and IO2 hang on VDD too; they are not the block's
+meas tran pins avg i(viref) from=18u to=20u
+meas tran pins2 avg i(vio2) from=18u to=20u
 let release_us = (rel_t - 2.01u) * 1e6
-let powerdown_ua = abs(pd_idd) * 1e6
-let supply_ua = abs(idd) * 1e6
+let powerdown_ua = abs(pd_idd) * 1e6 - 8
+let supply_ua = (abs(idd) - abs(pins) - abs(pins2)) * 1e6
 let ib_error_pct = abs(ib1 / 5.0e-6 - 1) * 100
 let io2_error_pct = abs(io21 / 3.0e-6 - 1) * 100
 let ipre_ratio = ipre1 / ipre2
@@ -74,5 +105,63 @@ echo "supply_ua = $&supply_ua"
 echo "ib_error_pct = $&ib_error_pct"
 echo "io2_error_pct = $&io2_error_pct"
 echo "ipre_ratio = $&ipre_ratio"
+
+* SUPPLY STEP
+* Each output at VDD = 3.0 and 3.6 V, the pins left at the corner's level.
+* Results are carried in shell variables, since each run opens a new plot.
+alter vdd dc = 3.0
+tran 20n 20u
+meas tran low find i(v.xl1.vs) at=19u
+set low_inn = "$&low"
+meas tran low find i(v.xl3.vs) at=19u
+set low_inv = "$&low"
+meas tran low find i(v.xl4.vs) at=19u
+set low_fb = "$&low"
+meas tran low find i(v.xl6.vs) at=19u
+set low_sq = "$&low"
+meas tran low find i(v.xl8.vs) at=19u
+set low_iref_det = "$&low"
+meas tran low find i(v.xl9.vs) at=19u
+set low_io1 = "$&low"
+meas tran low find i(v.xl11.vs) at=19u
+set low_io2 = "$&low"
+meas tran low find i(v.xl13.vs) at=19u
+set low_io2_det = "$&low"
+meas tran low find i(v.xl14.vs) at=19u
+set low_ipre1 = "$&low"
+meas tran low find i(v.xl15.vs) at=19u
+set low_ipre2 = "$&low"
+alter vdd dc = 3.6
+tran 20n 20u
+meas tran high find i(v.xl1.vs) at=19u
+let change = 100 * (high / $low_inn - 1)
+echo "supply_step_inn_pct = $&change"
+meas tran high find i(v.xl3.vs) at=19u
+let change = 100 * (high / $low_inv - 1)
+echo "supply_step_inv_pct = $&change"
+meas tran high find i(v.xl4.vs) at=19u
+let change = 100 * (high / $low_fb - 1)
+echo "supply_step_fb_pct = $&change"
+meas tran high find i(v.xl6.vs) at=19u
+let change = 100 * (high / $low_sq - 1)
+echo "supply_step_sq_pct = $&change"
+meas tran high find i(v.xl8.vs) at=19u
+let change = 100 * (high / $low_iref_det - 1)
+echo "supply_step_iref_det_pct = $&change"
+meas tran high find i(v.xl9.vs) at=19u
+let change = 100 * (high / $low_io1 - 1)
+echo "supply_step_io1_pct = $&change"
+meas tran high find i(v.xl11.vs) at=19u
+let change = 100 * (high / $low_io2 - 1)
+echo "supply_step_io2_pct = $&change"
+meas tran high find i(v.xl13.vs) at=19u
+let change = 100 * (high / $low_io2_det - 1)
+echo "supply_step_io2_det_pct = $&change"
+meas tran high find i(v.xl14.vs) at=19u
+let change = 100 * (high / $low_ipre1 - 1)
+echo "supply_step_ipre1_pct = $&change"
+meas tran high find i(v.xl15.vs) at=19u
+let change = 100 * (high / $low_ipre2 - 1)
+echo "supply_step_ipre2_pct = $&change"
 .endc
 .end

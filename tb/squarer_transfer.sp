@@ -11,11 +11,11 @@ iin vsrc nin dc {ib} ac 0
 rin vsrc nin 50meg
 cin vsrc nin 2p
 vmin nin in 0
-iib vsrc nib dc {ib}
+iib vsrc nib dc {ib/4}
 rib vsrc nib 50meg
 cib vsrc nib 2p
 vmib nib ibp 0
-iref vsrc nref dc {iref}
+iref vsrc nref dc {iref/2}
 rref vsrc nref 50meg
 cref vsrc nref 2p
 vmref nref irefp 0
@@ -31,12 +31,12 @@ xdut in ibp irefp out vdd 0 squarer
 
 .control
 set num_threads=1
-save all @n.xdut.xm2.nsg13_hv_nmos[vds] @n.xdut.xm2.nsg13_hv_nmos[vdss]
+save all @n.xdut.xm2a.nsg13_hv_nmos[vds] @n.xdut.xm2a.nsg13_hv_nmos[vdss]
 + @n.xdut.xm4.nsg13_hv_nmos[vds] @n.xdut.xm4.nsg13_hv_nmos[vdss]
-+ @n.xdut.xm5.nsg13_hv_nmos[vds] @n.xdut.xm5.nsg13_hv_nmos[vdss]
-+ @n.xdut.xm6.nsg13_hv_nmos[vds] @n.xdut.xm6.nsg13_hv_nmos[vdss]
-+ @n.xdut.xm7.nsg13_hv_nmos[vds] @n.xdut.xm7.nsg13_hv_nmos[vdss]
-+ @n.xdut.xm8.nsg13_hv_nmos[vds] @n.xdut.xm8.nsg13_hv_nmos[vdss]
++ @n.xdut.xm5a.nsg13_hv_nmos[vds] @n.xdut.xm5a.nsg13_hv_nmos[vdss]
++ @n.xdut.xm6a.nsg13_hv_nmos[vds] @n.xdut.xm6a.nsg13_hv_nmos[vdss]
++ @n.xdut.xm7a.nsg13_hv_nmos[vds] @n.xdut.xm7a.nsg13_hv_nmos[vdss]
++ @n.xdut.xm8a.nsg13_hv_nmos[vds] @n.xdut.xm8a.nsg13_hv_nmos[vdss]
 + @n.xdut.xm10.nsg13_hv_pmos[vds] @n.xdut.xm10.nsg13_hv_pmos[vdss]
 + @n.xdut.xm11.nsg13_hv_pmos[vds] @n.xdut.xm11.nsg13_hv_pmos[vdss]
 + @n.xdut.xm14.nsg13_hv_pmos[vds] @n.xdut.xm14.nsg13_hv_pmos[vdss]
@@ -47,19 +47,19 @@ dc iin -0.05u 9.95u 0.125u
 let i_in = i(vmin)
 let i_b = i(vmib)
 let i_ref = i(vmref)
-let sig = i_in - i_b
+let sig = i_in - 4 * i_b
 let iout = (v(out) - v(vl)) / 37k
-let ideal = sig * sig / (2 * i_ref)
+let ideal = sig * sig / (10 * i_ref)
 let err = abs(iout - ideal)
 let window = (sig ge -5.001e-6) * (sig le 5.001e-6)
 let werr = err * window
-let transfer_error_pct = 100 * vecmax(werr) / 2.5e-6
+let transfer_error_pct = 100 * vecmax(werr) / 1e-6
 echo "transfer_error_pct = $&transfer_error_pct"
 
 * Set amplitude and zero
 let setw = (abs(abs(sig) - 2.5e-6) le 0.07e-6)
 let zerow = (abs(sig) le 0.07e-6)
-let set_err = 100 * vecmax(err * setw) / 0.625e-6
+let set_err = 100 * vecmax(err * setw) / 0.25e-6
 let zero_na = 1e9 * vecmax(err * zerow)
 echo "set_error_pct = $&set_err"
 echo "zero_offset_na = $&zero_na"
@@ -68,12 +68,12 @@ echo "zero_offset_na = $&zero_na"
 * Judged over the start-up peaks, |i| up to 3.5 uA.
 let sw = (sig ge -3.501e-6) * (sig le 3.501e-6)
 let big = 10 * (1 - sw)
-let m2 = @n.xdut.xm2.nsg13_hv_nmos[vds] - @n.xdut.xm2.nsg13_hv_nmos[vdss] + big
+let m2 = @n.xdut.xm2a.nsg13_hv_nmos[vds] - @n.xdut.xm2a.nsg13_hv_nmos[vdss] + big
 let m4 = @n.xdut.xm4.nsg13_hv_nmos[vds] - @n.xdut.xm4.nsg13_hv_nmos[vdss] + big
-let m5 = @n.xdut.xm5.nsg13_hv_nmos[vds] - @n.xdut.xm5.nsg13_hv_nmos[vdss] + big
-let m6 = @n.xdut.xm6.nsg13_hv_nmos[vds] - @n.xdut.xm6.nsg13_hv_nmos[vdss] + big
-let m7 = @n.xdut.xm7.nsg13_hv_nmos[vds] - @n.xdut.xm7.nsg13_hv_nmos[vdss] + big
-let m8 = @n.xdut.xm8.nsg13_hv_nmos[vds] - @n.xdut.xm8.nsg13_hv_nmos[vdss] + big
+let m5 = @n.xdut.xm5a.nsg13_hv_nmos[vds] - @n.xdut.xm5a.nsg13_hv_nmos[vdss] + big
+let m6 = @n.xdut.xm6a.nsg13_hv_nmos[vds] - @n.xdut.xm6a.nsg13_hv_nmos[vdss] + big
+let m7 = @n.xdut.xm7a.nsg13_hv_nmos[vds] - @n.xdut.xm7a.nsg13_hv_nmos[vdss] + big
+let m8 = @n.xdut.xm8a.nsg13_hv_nmos[vds] - @n.xdut.xm8a.nsg13_hv_nmos[vdss] + big
 let m10 = abs(@n.xdut.xm10.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm10.nsg13_hv_pmos[vdss]) + big
 let m11 = abs(@n.xdut.xm11.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm11.nsg13_hv_pmos[vdss]) + big
 let m14 = abs(@n.xdut.xm14.nsg13_hv_pmos[vds]) - abs(@n.xdut.xm14.nsg13_hv_pmos[vdss]) + big
@@ -87,7 +87,7 @@ end
 echo "margin_v = $&margin_v"
 
 * POLE
-* Biased at i = +2.5 uA, where the small-signal gain is 1.25 i/IREF.
+* Biased at i = +2.5 uA.
 alter iin dc = 7.45u
 alter iin ac = 1
 ac dec 40 1k 1g

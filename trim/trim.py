@@ -1,9 +1,9 @@
 """Io2 trim code of ARASO from two frequency measurements."""
 
 CODES = 32
-MID = 16
-STEP = 1 / 48  # the trim adds one 1/48 unit of IO2 a code
-OFFSET = 32    # units at code 0; 48 units at mid-scale
+MID = 14       # nominal: the internal tuning current equals IO2
+STEP = 1 / 42  # the trim adds one 1/42 unit of IO2 a code
+OFFSET = 28    # units at code 0
 
 
 def ideal_ratio(code):

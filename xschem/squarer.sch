@@ -10,99 +10,136 @@ C {ipin.sym} -400 80 0 0 {name=p3 lab=IREF}
 C {opin.sym} -400 120 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IREF}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IREF}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {IREF input diode, 4/4 for 0.35 V overdrive at 5 uA} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=IN}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {state input diode, same size as M1} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=IB}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=IB}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VSS}
-T {IB input diode, same size as M1} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M4 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=S}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=IN}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VSS}
-T {sinks 1.25 IN from S, sets IA - IC = 1.25 i with M5} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M5 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=T}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=IB}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VSS}
-T {sinks 1.25 IB from T} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M6 l=10u w=4.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l21 lab=GA}
-C {lab_pin.sym} -20 300 0 0 {name=l22 lab=IREF}
-C {lab_pin.sym} 20 330 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 300 0 0 {name=l24 lab=VSS}
-T {c2 into B diode, 0.39 IREF trimmed for moderate inversion at tt; L = 10 um keeps M6 to M8 equal over their drain voltages} 40 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=M7 l=10u w=4.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l25 lab=GC}
-C {lab_pin.sym} 280 300 0 0 {name=l26 lab=IREF}
-C {lab_pin.sym} 320 330 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 320 300 0 0 {name=l28 lab=VSS}
-T {c2 into D diode, same as M6} 340 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 300 0 0 {name=M8 l=10u w=4.15u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l29 lab=OUT}
-C {lab_pin.sym} 580 300 0 0 {name=l30 lab=IREF}
-C {lab_pin.sym} 620 330 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 620 300 0 0 {name=l32 lab=VSS}
-T {subtracts 2 c2 at OUT} 640 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 300 0 0 {name=M9 l=4u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 330 0 0 {name=l33 lab=T}
-C {lab_pin.sym} 880 300 0 0 {name=l34 lab=T}
-C {lab_pin.sym} 920 270 0 0 {name=l35 lab=VDD}
-C {lab_pin.sym} 920 300 0 0 {name=l36 lab=VDD}
-T {T holder, W/L = 16 so T sits near |VT| below VDD and A, C keep 0.2 V margin at ss_cold} 940 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=M10 l=4u w=8u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l37 lab=S}
-C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=T}
-C {lab_pin.sym} 1220 270 0 0 {name=l39 lab=VDD}
-C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=VDD}
-T {copies M9 into S, VSD within 0.2 V of M9} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l41 lab=OUT}
-C {lab_pin.sym} -20 600 0 0 {name=l42 lab=GA}
-C {lab_pin.sym} 20 570 0 0 {name=l43 lab=T}
-C {lab_pin.sym} 20 600 0 0 {name=l44 lab=T}
-T {loop A, well on own source, no body effect} 40 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 600 0 0 {name=M12 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 630 0 0 {name=l45 lab=GC}
-C {lab_pin.sym} 280 600 0 0 {name=l46 lab=GC}
-C {lab_pin.sym} 320 570 0 0 {name=l47 lab=T}
-C {lab_pin.sym} 320 600 0 0 {name=l48 lab=T}
-T {loop D, replica of A} 340 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 600 0 0 {name=M13 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 0 {name=l49 lab=GA}
-C {lab_pin.sym} 580 600 0 0 {name=l50 lab=GA}
-C {lab_pin.sym} 620 570 0 0 {name=l51 lab=S}
-C {lab_pin.sym} 620 600 0 0 {name=l52 lab=S}
-T {loop B, replica of C} 640 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 600 0 0 {name=M14 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 630 0 0 {name=l53 lab=OUT}
-C {lab_pin.sym} 880 600 0 0 {name=l54 lab=GC}
-C {lab_pin.sym} 920 570 0 0 {name=l55 lab=S}
-C {lab_pin.sym} 920 600 0 0 {name=l56 lab=S}
-T {loop C} 940 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 0 {name=l57 lab=IREF}
-C {lab_pin.sym} 1200 630 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l59 lab=T}
-C {lab_pin.sym} 0 930 0 0 {name=l60 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l61 lab=GA}
-C {lab_pin.sym} 300 930 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l63 lab=GC}
-C {lab_pin.sym} 600 930 0 0 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {IREF diode, W/L 1 at 2.5 uA; L = 10 um like the copies M6 to M8} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2A l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {state input diode, two 4/8 units} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M2B l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+T {second unit of the state diode} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=M4 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+T {one unit: sinks IN/2 from S, sets IA - IC = i/2 with M5} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 0 0 0 {name=M3 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
+T {IB/4 input diode, one unit} 1540 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 0 0 0 {name=M5A l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 2020 30 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=VSS}
+T {two units: sinks IB/2 from T} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=M5B l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l25 sig_type=std_logic lab=T}
+C {lab_pin.sym} -20 300 0 0 {name=l26 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 20 330 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 300 0 1 {name=l28 sig_type=std_logic lab=VSS}
+T {second unit of the IB copy} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=M6A l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 270 0 1 {name=l29 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 380 300 0 0 {name=l30 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 420 330 0 1 {name=l31 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 420 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {c2 = 0.33 of the diode current into B; in series with M6B for area, since the 2 c2 subtraction sets the zero} 340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M6B l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l33 sig_type=std_logic lab=N6}
+C {lab_pin.sym} 780 300 0 0 {name=l34 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 820 330 0 1 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=M7A l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 1180 300 0 0 {name=l38 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1220 330 0 1 {name=l39 sig_type=std_logic lab=N7}
+C {lab_pin.sym} 1220 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {c2 into D, as M6} 1140 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=M7B l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 270 0 1 {name=l41 sig_type=std_logic lab=N7}
+C {lab_pin.sym} 1580 300 0 0 {name=l42 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1620 330 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=M8A l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l45 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1980 300 0 0 {name=l46 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2020 330 0 1 {name=l47 sig_type=std_logic lab=N8A}
+C {lab_pin.sym} 2020 300 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {subtracts 2 c2 at OUT: two copies of the M6 stack} 1940 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=M8B l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l49 sig_type=std_logic lab=N8A}
+C {lab_pin.sym} -20 600 0 0 {name=l50 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 630 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M8C l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l53 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 380 600 0 0 {name=l54 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 420 630 0 1 {name=l55 sig_type=std_logic lab=N8C}
+C {lab_pin.sym} 420 600 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M8D l=10u w=6.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l57 sig_type=std_logic lab=N8C}
+C {lab_pin.sym} 780 600 0 0 {name=l58 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 820 630 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 600 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 600 0 0 {name=M9 l=4u w=25.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 600 0 0 {name=l62 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1220 630 0 1 {name=l63 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1220 600 0 1 {name=l64 sig_type=std_logic lab=VDD}
+T {T holder, W/L 6.4 at the current density of the 16/1 first cut, so A and C keep their margin at ss_cold} 1140 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 600 0 0 {name=M10 l=4u w=25.6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 600 0 0 {name=l66 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1620 630 0 1 {name=l67 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1620 600 0 1 {name=l68 sig_type=std_logic lab=VDD}
+T {copies M9 into S, VSD within 0.2 V of M9} 1540 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=M11 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l69 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1980 600 0 0 {name=l70 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2020 630 0 1 {name=l71 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2020 600 0 1 {name=l72 sig_type=std_logic lab=T}
+T {loop A, well on own source; W/L 0.4 keeps the first cut's overdrive at 0.4 of its c2} 1940 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=M12 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l73 sig_type=std_logic lab=T}
+C {lab_pin.sym} -20 900 0 0 {name=l74 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 20 930 0 1 {name=l75 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 20 900 0 1 {name=l76 sig_type=std_logic lab=T}
+T {loop D, replica of A} -60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=M13 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l77 sig_type=std_logic lab=S}
+C {lab_pin.sym} 380 900 0 0 {name=l78 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 420 930 0 1 {name=l79 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 420 900 0 1 {name=l80 sig_type=std_logic lab=S}
+T {loop B, replica of C} 340 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 900 0 0 {name=M14 l=10u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l81 sig_type=std_logic lab=S}
+C {lab_pin.sym} 780 900 0 0 {name=l82 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 820 930 0 1 {name=l83 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 820 900 0 1 {name=l84 sig_type=std_logic lab=S}
+T {loop C} 740 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 0 {name=l85 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1200 930 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 0 {name=l87 sig_type=std_logic lab=T}
+C {lab_pin.sym} 1600 930 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 900 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 0 {name=l89 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 2000 930 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l91 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 0 1230 0 0 {name=l92 sig_type=std_logic lab=VSS}

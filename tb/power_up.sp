@@ -1,0 +1,60 @@
+ARASO power-up with EN tied high through its pin resistor
+.include spice/araso.spice
+.param io2=5u iref=5u code=14
+.param fexp={50e3 + 200e3*range}
+.param tstop={1u + 70/fexp}
+.param tmax={1/(150*fexp)}
+.csparam tstop={tstop}
+.csparam tmax={tmax}
+
+* SUPPLY, RAMPED FROM ZERO
+Vdd VDD 0 pwl(0 0 1u {vdd})
+
+* CURRENT INPUTS, 50 MOHM AND 2 PF SOURCE IMPEDANCE
+Viref VDD nref 0
+Iiref nref IREF {iref}
+Rref nref IREF 50Meg
+Cref nref IREF 2p
+Vio2 VDD nio2 0
+Iio2 nio2 IO2 {io2}
+Rio2 nio2 IO2 50Meg
+Cio2 nio2 IO2 2p
+
+* CMOS PINS THROUGH 1 KOHM
+* EN is strapped to the supply, so it follows the ramp.
+Ren VDD EN 1k
+Vrange nrange 0 pwl(0 0 1u {vdd*range})
+Rrange nrange RANGE 1k
+Vt0 nt0 0 pwl(0 0 1u {vdd*(code-2*floor(code/2))})
+Vt1 nt1 0 pwl(0 0 1u {vdd*(floor(code/2)-2*floor(code/4))})
+Vt2 nt2 0 pwl(0 0 1u {vdd*(floor(code/4)-2*floor(code/8))})
+Vt3 nt3 0 pwl(0 0 1u {vdd*(floor(code/8)-2*floor(code/16))})
+Vt4 nt4 0 pwl(0 0 1u {vdd*floor(code/16)})
+Rt0 nt0 TRIM0 1k
+Rt1 nt1 TRIM1 1k
+Rt2 nt2 TRIM2 1k
+Rt3 nt3 TRIM3 1k
+Rt4 nt4 TRIM4 1k
+
+* ELECTRODE DRIVER INPUT MIRRORS
+Vsin IOUT_SIN lsin 0
+XMsin lsin lsin 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+Csin lsin 0 0.2p
+Vcos IOUT_COS lcos 0
+XMcos lcos lcos 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+Ccos lcos 0 0.2p
+
+Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso
+
+.options method=gear reltol=1e-4
+.control
+save v(en) v(xaraso.xcore.rel) vsin#branch vcos#branch viref#branch vio2#branch
+tran $&tmax $&tstop 0 $&tmax
+meas tran rel_t when v(xaraso.xcore.rel)=1.5 rise=1
+let release_us = (rel_t - 1u) * 1e6
+echo "release_us = $&release_us"
+set wr_singlescale
+set wr_vecnames
+wrdata power_up.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)
+.endc
+.end

@@ -213,10 +213,10 @@ C {lab_pin.sym} -20 1500 0 0 {name=l118 sig_type=std_logic lab=RELN}
 C {lab_pin.sym} 20 1530 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {off once released, so a later dip of XQ cannot drop REL} -60 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CDL model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CDL model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1470 0 0 {name=l121 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 400 1530 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {2 pF: 0.5 uA reaches the inverter threshold in about 6 us} 340 1550 0 0 0.2 0.2 {}
+T {4 pF: 0.5 uA reaches the inverter threshold in about 11 us, once Vref has charged the AGC capacitor through M18} 340 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPD1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 1500 0 0 {name=l124 sig_type=std_logic lab=DLY}

@@ -6,8 +6,8 @@ vdd vdd 0 {vdd}
 vsrc vsrc 0 {vdd}
 
 * CURRENT PINS
-* IN1 and IN2 come from the integrators' detector copies on chip, so their
-* sources carry a wire's 50 fF rather than a pin's 2 pF.
+* IN1, IN2, IB1 and IB2 come from copies on chip (integrators and bias), so
+* their sources carry a wire's 50 fF rather than a pin's 2 pF.
 iin1 vsrc nin1 dc {ib}
 rin1 vsrc nin1 50meg
 cin1 vsrc nin1 50f
@@ -17,11 +17,11 @@ rin2 vsrc in2 50meg
 cin2 vsrc in2 50f
 iib1 vsrc nib1 dc {ib/4}
 rib1 vsrc nib1 50meg
-cib1 vsrc nib1 2p
+cib1 vsrc nib1 50f
 vmib1 nib1 ib1 0
 iib2 vsrc ib2 dc {ib/4}
 rib2 vsrc ib2 50meg
-cib2 vsrc ib2 2p
+cib2 vsrc ib2 50f
 iref vsrc nref dc {iref}
 rref vsrc nref 50meg
 cref vsrc nref 2p

@@ -13,7 +13,7 @@ Ven nen 0 pwl(0 0 2u 0 2.01u {vdd})
 Ren nen EN 1k
 Vrange nrange 0 {vdd}
 Rrange nrange RANGE 1k
-.param code=14
+.param code=12
 Vt0 nt0 0 {vdd*(code-2*floor(code/2))}
 Vt1 nt1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 nt2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -88,6 +88,9 @@ meas tran pd_idd avg i(vdd) from=0.5u to=1.9u
 meas tran idd avg i(vdd) from=18u to=20u
 meas tran ib1 find i(v.xl1.vs) at=19u
 meas tran io21 find i(v.xl11.vs) at=19u
+meas tran ib8 find i(v.xl8.vs) at=19u
+meas tran io11 find i(v.xl9.vs) at=19u
+meas tran ib6 find i(v.xl6.vs) at=19u
 meas tran ipre1 find i(v.xl14.vs) at=19u
 meas tran ipre2 find i(v.xl15.vs) at=19u
 * the pin sources of IREF and IO2 hang on VDD too; they are not the block's
@@ -99,12 +102,18 @@ let supply_ua = (abs(idd) - abs(pins) - abs(pins2)) * 1e6
 let ib_error_pct = abs(ib1 / 5.0e-6 - 1) * 100
 let io2_error_pct = abs(io21 / 3.0e-6 - 1) * 100
 let ipre_ratio = ipre1 / ipre2
+let iref_det_error_pct = abs(ib8 / 5.0e-6 - 1) * 100
+let io1_error_pct = abs(io11 / 5.0e-6 - 1) * 100
+let ib_sq_error_pct = abs(ib6 / 1.25e-6 - 1) * 100
 echo "release_us = $&release_us"
 echo "powerdown_ua = $&powerdown_ua"
 echo "supply_ua = $&supply_ua"
 echo "ib_error_pct = $&ib_error_pct"
 echo "io2_error_pct = $&io2_error_pct"
 echo "ipre_ratio = $&ipre_ratio"
+echo "iref_det_error_pct = $&iref_det_error_pct"
+echo "io1_error_pct = $&io1_error_pct"
+echo "ib_sq_error_pct = $&ib_sq_error_pct"
 
 * SUPPLY STEP
 * Each output at VDD = 3.0 and 3.6 V, the pins left at the corner's level.

@@ -1,6 +1,6 @@
 ARASO power-up with EN tied high through its pin resistor
 .include spice/araso.spice
-.param io2=5u iref=5u code=14
+.param io2=5u iref=5u code=12
 .param fexp={50e3 + 200e3*range}
 .param tstop={1u + 70/fexp}
 .param tmax={1/(150*fexp)}

@@ -18,43 +18,43 @@ class ChooseCode(unittest.TestCase):
         return trim.choose_code((first, response(first)), (second, response(second)), 150e3)
 
     def test_nominal_keeps_the_nominal_code(self):
-        self.assertEqual(self.measure(1.0), 14)
+        self.assertEqual(self.measure(1.0), 12)
 
     def test_fast_oscillator_trims_down(self):
-        # 20% fast: (28 + code) / 42 = 1 / 1.2 gives code 7
-        self.assertEqual(self.measure(1.2), 7)
+        # 20% fast: (28 + code) / 40 = 1 / 1.2 gives code 5.3
+        self.assertEqual(self.measure(1.2), 5)
 
     def test_slow_oscillator_trims_up(self):
-        # 22% slow: (28 + code) / 42 = 1 / 0.78 gives code 25.8
-        self.assertEqual(self.measure(0.78), 26)
+        # 22% slow: (28 + code) / 40 = 1 / 0.78 gives code 23.3
+        self.assertEqual(self.measure(0.78), 23)
 
     def test_order_of_measurements(self):
         response = oscillator(1.1)
-        a, b = (14, response(14)), (6, response(6))
+        a, b = (12, response(12)), (4, response(4))
         self.assertEqual(trim.choose_code(a, b, 150e3), trim.choose_code(b, a, 150e3))
-        self.assertEqual(trim.choose_code(a, b, 150e3), 10)
+        self.assertEqual(trim.choose_code(a, b, 150e3), 8)
 
     def test_order_with_unequal_slopes(self):
-        # 149 kHz at 14 and 131 kHz at 6 put the target at 14.44, so 14
-        a, b = (14, 149e3), (6, 131e3)
-        self.assertEqual(trim.choose_code(a, b, 150e3), 14)
-        self.assertEqual(trim.choose_code(b, a, 150e3), 14)
-        # 147 kHz at 14 and 129 kHz at 6 put it at 15.33, so 15
-        a, b = (14, 147e3), (6, 129e3)
-        self.assertEqual(trim.choose_code(a, b, 150e3), 15)
-        self.assertEqual(trim.choose_code(b, a, 150e3), 15)
+        # 149 kHz at 12 and 131 kHz at 4 put the target at 12.44, so 12
+        a, b = (12, 149e3), (4, 131e3)
+        self.assertEqual(trim.choose_code(a, b, 150e3), 12)
+        self.assertEqual(trim.choose_code(b, a, 150e3), 12)
+        # 147 kHz at 12 and 129 kHz at 4 put it at 13.33, so 13
+        a, b = (12, 147e3), (4, 129e3)
+        self.assertEqual(trim.choose_code(a, b, 150e3), 13)
+        self.assertEqual(trim.choose_code(b, a, 150e3), 13)
 
     def test_residual_error_within_half_a_step(self):
-        # the span reaches 36% fast and 32% slow; the step is 1/(28 + code)
-        for gain in (0.75, 0.8, 0.85, 0.93, 1.0, 1.07, 1.18, 1.3, 1.45):
+        # the span reaches 43% fast and 32% slow; the step is 1/(28 + code)
+        for gain in (0.7, 0.75, 0.8, 0.85, 0.93, 1.0, 1.07, 1.18, 1.3, 1.42):
             response = oscillator(gain)
             code = self.measure(gain)
             self.assertLessEqual(trim.error_pct(response(code), 150e3), 50 / (28 + code), gain)
 
     def test_crossings_within_reach(self):
-        # 26% slow needs code 29, 40% fast needs code 2
-        self.assertEqual(self.measure(1 / 1.35), 29)
-        self.assertEqual(self.measure(1.40), 2)
+        # 28% slow needs code 27.6, 36% fast needs code 1.4
+        self.assertEqual(self.measure(1 / 1.39), 28)
+        self.assertEqual(self.measure(1.36), 1)
 
     def test_clamps_at_the_ends(self):
         self.assertEqual(self.measure(2.0), 0)
@@ -63,27 +63,27 @@ class ChooseCode(unittest.TestCase):
     def test_offset_line(self):
         # frequency with an offset is still linear in the code
         response = lambda code: 100e3 + 3e3 * code
-        self.assertEqual(trim.choose_code((14, response(14)), (22, response(22)), 150e3), 17)
+        self.assertEqual(trim.choose_code((12, response(12)), (20, response(20)), 150e3), 17)
 
     def test_falling_response_fails(self):
         with self.assertRaises(ValueError):
-            trim.choose_code((14, 150e3), (22, 140e3), 150e3)
+            trim.choose_code((12, 150e3), (20, 140e3), 150e3)
 
     def test_one_code_fails(self):
         with self.assertRaises(ValueError):
-            trim.choose_code((14, 150e3), (14, 151e3), 150e3)
+            trim.choose_code((12, 150e3), (12, 151e3), 150e3)
 
     def test_missing_measurement_fails(self):
         with self.assertRaises(ValueError):
-            trim.choose_code((14, 0.0), (22, 151e3), 150e3)
+            trim.choose_code((12, 0.0), (20, 151e3), 150e3)
 
 
 class SecondCode(unittest.TestCase):
     def test_towards_a_higher_target(self):
-        self.assertEqual(trim.second_code(14, 140e3, 150e3), 22)
+        self.assertEqual(trim.second_code(12, 140e3, 150e3), 20)
 
     def test_towards_a_lower_target(self):
-        self.assertEqual(trim.second_code(14, 160e3, 150e3), 6)
+        self.assertEqual(trim.second_code(12, 160e3, 150e3), 4)
 
     def test_stays_in_range(self):
         self.assertEqual(trim.second_code(28, 100e3, 150e3), 31)
@@ -91,18 +91,18 @@ class SecondCode(unittest.TestCase):
 
     def test_bad_frequency_fails(self):
         with self.assertRaises(ValueError):
-            trim.second_code(14, -1.0, 150e3)
+            trim.second_code(12, -1.0, 150e3)
 
 
 class Ratio(unittest.TestCase):
     def test_span(self):
-        self.assertAlmostEqual(trim.ideal_ratio(14), 1.0)
-        self.assertAlmostEqual(trim.ideal_ratio(0), 2 / 3)
-        self.assertAlmostEqual(trim.ideal_ratio(31), 59 / 42)
+        self.assertAlmostEqual(trim.ideal_ratio(12), 1.0)
+        self.assertAlmostEqual(trim.ideal_ratio(0), 0.7)
+        self.assertAlmostEqual(trim.ideal_ratio(31), 59 / 40)
 
-    def test_span_reaches_thirty_percent(self):
-        self.assertLess(trim.ideal_ratio(0), 0.7)
-        self.assertGreater(trim.ideal_ratio(31), 1.3)
+    def test_span_is_two_to_one(self):
+        # -30% to +47.5% of IO2 covers 36% fast to 28% slow with margin
+        self.assertGreater(trim.ideal_ratio(31) / trim.ideal_ratio(0), 2.0)
 
 
 if __name__ == "__main__":

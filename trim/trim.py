@@ -1,8 +1,8 @@
 """Io2 trim code of ARASO from two frequency measurements."""
 
 CODES = 32
-MID = 14       # nominal: the internal tuning current equals IO2
-STEP = 1 / 42  # the trim adds one 1/42 unit of IO2 a code
+MID = 12       # nominal: the internal tuning current equals IO2
+STEP = 1 / 40  # the trim adds one 1/40 unit of IO2 a code
 OFFSET = 28    # units at code 0
 
 

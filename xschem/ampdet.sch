@@ -94,7 +94,7 @@ T {Vref diode at 2 IREF, W/L 1/3 for the overdrive of the first cut, near its ze
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=143u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l53 sig_type=std_logic lab=CTRLN}
 C {lab_pin.sym} 0 630 0 0 {name=l54 sig_type=std_logic lab=VREF}
-T {Rp, 3.4 times the first cut for the squarers at 0.4 of its output current: kp 0.13 with the 1/gm of M7} -60 650 0 0 0.2 0.2 {}
+T {Rp, 3.4 times the first cut for the squarers at 0.4 of its output current: kp 0.12 with the 1/gm of M7} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M10 l=4u w=46.8u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l55 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 380 600 0 0 {name=l56 sig_type=std_logic lab=IO2}

@@ -47,9 +47,9 @@ xdut in1 in2 ib1 ib2 irefp io2 range rel ctrlp ctrln vdd 0 ampdet
 set num_threads=1
 
 * PROPORTIONAL PATH
-* IN1 = IB + a with IN2 = IB, so A = a; the OTA output is left to rail.
+* IN1 = IB + a with IN2 = IB, so A = |a|; the OTA output is left to rail.
 * CTRLN is taken against ground, so the 1/gm of the Vref diode counts with Rp.
-dc iin1 4.95u 8.45u 0.05u
+dc iin1 1.45u 8.45u 0.05u
 let a = i(vmin1) - 4 * i(vmib1)
 let aset = i(vmref) / 2
 let e = a * a / (aset * aset) - 1
@@ -73,9 +73,19 @@ echo "ctrln_offset_mv = $&zero_mv"
 
 * Amplitude at which the error current is zero, against Aset
 let diff = v(ctrln) - v(xdut.vref)
-meas dc aeq find a when diff = 0
+meas dc aeq find a when diff = 0 rise=1
 meas dc asetv find aset when a = 2.5e-6
-let amp_error_pct = 100 * abs(aeq / asetv - 1)
+let amp_error_dc_pct = 100 * abs(aeq / asetv - 1)
+echo "amp_error_dc_pct = $&amp_error_dc_pct"
+
+* In the loop each input is a sine, so an offset between IN and the scaled
+* IB only adds its square. The mean of CTRLN at a = +2.5 and -2.5 uA drops
+* that first-order term of the DC sweep, as the oscillation does.
+meas dc vplus find vp when a = 2.5e-6
+meas dc vminus find vp when a = -2.5e-6
+let mean25 = (vplus + vminus) / 2
+let aeq2 = 6.25e-12 - (mean25 - vref) * asetv * asetv / kp_v
+let amp_error_pct = 100 * abs(sqrt(aeq2) / asetv - 1)
 echo "amp_error_pct = $&amp_error_pct"
 
 * INTEGRAL PATH

@@ -55,7 +55,7 @@ XM d d 0 0 sg13_hv_nmos w=1.5u l=4u ng=1 m=1
 .ends
 .subckt load_det in
 Vs in d 0
-XM d d 0 0 sg13_hv_nmos w=46.8u l=4u ng=6 m=1
+XM d d 0 0 sg13_hv_nmos w=56u l=4u ng=6 m=1
 .ends
 .subckt load_pre in
 Vs in d 0

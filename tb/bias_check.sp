@@ -82,20 +82,22 @@ Crng RNG 0 50f
 .options method=gear reltol=1e-4
 .control
 save all
-tran 20n 20u
+* The release ramp crosses the slow inverter until about 30 us, so the
+* supply is read after it.
+tran 20n 40u
 meas tran rel_t when v(rel)=1.65 rise=1
 meas tran pd_idd avg i(vdd) from=0.5u to=1.9u
-meas tran idd avg i(vdd) from=18u to=20u
-meas tran ib1 find i(v.xl1.vs) at=19u
-meas tran io21 find i(v.xl11.vs) at=19u
-meas tran ib8 find i(v.xl8.vs) at=19u
-meas tran io11 find i(v.xl9.vs) at=19u
-meas tran ib6 find i(v.xl6.vs) at=19u
-meas tran ipre1 find i(v.xl14.vs) at=19u
-meas tran ipre2 find i(v.xl15.vs) at=19u
+meas tran idd avg i(vdd) from=38u to=40u
+meas tran ib1 find i(v.xl1.vs) at=39u
+meas tran io21 find i(v.xl11.vs) at=39u
+meas tran ib8 find i(v.xl8.vs) at=39u
+meas tran io11 find i(v.xl9.vs) at=39u
+meas tran ib6 find i(v.xl6.vs) at=39u
+meas tran ipre1 find i(v.xl14.vs) at=39u
+meas tran ipre2 find i(v.xl15.vs) at=39u
 * the pin sources of IREF and IO2 hang on VDD too; they are not the block's
-meas tran pins avg i(viref) from=18u to=20u
-meas tran pins2 avg i(vio2) from=18u to=20u
+meas tran pins avg i(viref) from=38u to=40u
+meas tran pins2 avg i(vio2) from=38u to=40u
 let release_us = (rel_t - 2.01u) * 1e6
 let powerdown_ua = abs(pd_idd) * 1e6 - 8
 let supply_ua = (abs(idd) - abs(pins) - abs(pins2)) * 1e6

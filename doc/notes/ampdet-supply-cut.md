@@ -6,7 +6,7 @@ We scaled each squarer to 0.4 of its currents. The input copies are now IN/2 and
 
 - The squarers' IREF diodes are tied to the detector's IREF input and share IREF_DET, so the two 5 uA IREF copies and the detector's own IREF diode are gone.
 - The Vref diode runs at 10 uA instead of 15 uA at the same current density, and its 1/gm rises by half.
-- Since the error current is 0.4 of the first cut's, R1 grew from 42.4 to 110 um, which restored kp_est = 0.097 and ki_est_hi = 2.3e-3 (ampdet_gain, tt). The start-up at ff_hot in range 1 then overshot by 10.7%, so R1 went on to 143 um (kp_est = 0.123) and the integral tail down to Io2/470 (M10 117 times M11), which keeps ki_est_hi at 2.3e-3. The overshoot at ff_hot came down to 8.7% at 261 kHz.
+- Since the error current is 0.4 of the first cut's, R1 grew from 42.4 to 110 um, which restored kp_est = 0.097 and ki_est_hi = 2.3e-3 (ampdet_gain, tt). The start-up at ff_hot in range 1 then overshot by 10.7%, so R1 went on to 172 um (kp_est = 0.144) and the integral tail down to Io2/560 (M10 140 times M11), which keeps ki_est_hi near 2.2e-3. The overshoot at ff_hot came down to 8.2% at 275 kHz (code 16), and the start-up at tt in range 1 takes 4.9 cycles.
 - The holders keep the first cut's current density, so T and the loop devices keep their headroom.
 
 The detector now draws 28.9 uA in the supply bench and 25.3 uA in ampdet_gain.

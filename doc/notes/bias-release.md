@@ -17,8 +17,11 @@ The power_up bench straps EN to VDD through the 1 kohm pin resistor and measures
 
 | corner | range | release after the ramp (us) | cycles | overshoot (%) |
 |---|---|---|---|---|
-| tt | 0 | 33.4 | 5.4 | 0.01 |
-| tt | 1 | 33.4 | 14.4 | 6.4 |
-| ss_cold | 0 | 37.2 | 4.9 | 0.01 |
+| tt | 0 | 33.4 | 4.7 | 0.01 |
+| tt | 1 | 33.4 | 10.1 | 3.6 |
+| ss_cold | 0 | 37.2 | 3.9 | 0.01 |
+| ss_cold | 1 | 37.2 | 10.4 | 1.6 |
+| ff_hot | 0 | 29.6 | 6.2 | 0.01 |
+| ff_hot | 1 | 29.6 | 15.4 | 6.6 |
 
-The figures are from the power_up and startup benches (`signoff sim`, schematic) at the corners named.
+The table is from the power_up bench (`signoff sim`, schematic, code 12, IO2 = 5 uA) with the final detector (kp 0.15); the 62 cycles are from the startup bench. The figures of the first paragraph were taken with EN following the supply ramp before the power_up bench existed.

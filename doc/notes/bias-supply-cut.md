@@ -18,8 +18,8 @@ We removed current rather than devices:
 | preset diode and the two presets | 16.25 | 12.5 |
 | Io2 diode, two copies and the detector copy | 20 | 12.8 |
 | preset replica and its sense | | 0.6 |
-| total in the supply bench | 94.9 | 71.9 |
+| total in the supply bench | 94.9 | 72.5 |
 
 The remaining 17 uA over the budget is mostly the presets, which stay on while the loop runs: in the high range the integrator holds its switched bank at the preset replica voltage, so that a change to the low range does not disturb the gate node. Removing them needs the integrator to hold the bank some other way.
 
-The figures are from the supply bench (`signoff sim`, tt, schematic) before and after the change.
+The supply bench keeps code 16, which is now 10% above the nominal code 12, so it runs at 274 kHz and the Io2 copies carry 10% more than at the nominal code. The figures are from the supply bench (`signoff sim`, tt, schematic) before and after the change.

@@ -11,6 +11,6 @@ The PMOS mirrors of the bias are now 8 um long (6 um fingers at the same W/L), a
 | Io2 and its detector copy | +1.20 |
 | presets | +0.81 |
 
-From the bias alone the frequency moves by about +0.8% over the step. A cascode would need a bias branch and about 0.3 V more headroom at ss_cold, so it waits until the integrator's own share of the step is known.
+From the bias alone the frequency moves by about +0.8% over the step. In the oscillator the same step (VDD from 3.0 to 3.6 V at 440 us, tt, IO2 = 3 uA, range 1, code 12) now moves the frequency by +5.3% and the amplitude by -1.3%, so most of the shift comes from inside the integrators. A cascode in the bias would need a bias branch and about 0.3 V more headroom at ss_cold for less than 1% of frequency, so we left it out.
 
-The step figures of the outputs are from bias_check (`signoff sim`, tt, schematic); the oscillator's figures are in the note's last paragraph.
+The output figures are from bias_check (`signoff sim`, tt, schematic). The oscillator's figures are from a direct ngspice run of the startup deck as signoff writes it at tt, with the supply stepped and the settled frequency taken over 140 us before and 140 us after the step.

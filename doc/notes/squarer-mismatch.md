@@ -15,10 +15,12 @@ In ampdet_gain the inputs are DC, so an offset between IN and the scaled IB ente
 
 | source | spread of amplitude (1 sigma) | run |
 |---|---|---|
-| detector (squarers, set point, Vref) | 1.6% | ampdet_gain, 8 samples |
-| IREF_DET copy of the bias | 1.0% | bias_check, 8 samples |
+| detector (squarers, set point, Vref), 1.1 to 6.3% | 1.6% | ampdet_gain, 8 samples |
+| IREF_DET copy of the bias, 1.5 to 4.1% with 2.7% systematic | 1.0% | bias_check, 8 samples |
 | OTA offset of the integral path (estimate) | 1.0% | |
 
 Together about 2.1% (1 sigma) from the bias and the detector, which leaves most of the 10% to the integrators, whose square-root cell and divider set the loop's other amplitude terms.
+
+In the oscillator (startup bench, tt, range 1, eight samples) the amplitude error now spreads from 1.7% to 8.4%, with sample 6 the worst, against 24.8% in the first cut. The same run gives an envelope overshoot of up to 10.0% in one sample, although the agc_stability row judges the nominal run only (4.4%).
 
 The figures are from `signoff sim` of ampdet_gain, bias_check and squarer_transfer at tt with eight samples on the schematic; the OTA offset is the kit's threshold spread of M14 and M15 over the slope kp_v.

@@ -14,4 +14,10 @@ After the bias was cut down, its Io2 copies lost part of their output conductanc
 
 In the bias the IO2 diode is 160 units of 1/10 um, the base branch 28 units and the bits 1, 2, 4, 8 and 16 units. The trimmed branch feeds a one-finger PMOS diode, and the IO2_1 and IO2_2 copies have four fingers, so a unit is Io2/40 at the integrators. trim/trim.py takes its first measurement at the nominal code 12.
 
-The rows trim_slow_hot and trim_fast_cold hold the two crossings. The 145.95 kHz is from the trim bench (`signoff sim`, ss_cold at 85 C) and the 40% from the same bench at ff_hot, -20 C and 3.0 V, both on the schematic before the change.
+| corner | before trim (%) | code | after trim (%) |
+|---|---|---|---|
+| tt | 2.1 | 11 | 0.41 |
+| ss_cold at 85 C (slow and hot) | 28.0 | 27 | 0.49 |
+| ff_hot at -20 C and 3.0 V (fast and cold) | 35.6 | 1 | 1.11 |
+
+The rows trim_slow_hot and trim_fast_cold hold the two crossings. The 145.95 kHz is from the trim bench (`signoff sim`, ss_cold at 85 C) and the 40% from the same bench at ff_hot, -20 C and 3.0 V, both on the schematic before the change. The table is from the same bench after it.

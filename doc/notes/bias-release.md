@@ -1,6 +1,6 @@
 # Bias: release before the presets have settled
 
-With EN strapped to VDD through its pin resistor, the fixed release delay (0.5 uA into 2 pF) ended 4.7 us after the supply ramp (tt, RANGE = 0, IO2 = 5 uA). The gate nodes of the integrators were still near VDD (VG1 2.80 V against its preset of 2.21 V, VG2 2.90 V against 2.26 V), because each preset pulls C_hi, the bank and the state gates (about 83 pF) down with only its 5 or 6.25 uA. Both states and both Iz were zero at release, the sine output swung from 0 to 23 uA, and the envelope overshot by 97% before it settled after 11.5 cycles.
+With EN strapped to VDD through its pin resistor, the fixed release delay (0.5 uA into 2 pF) raised REL at 4.7 us, 3.7 us after the end of the supply ramp (tt, RANGE = 0, IO2 = 5 uA). The gate nodes of the integrators were still near VDD (VG1 2.80 V against its preset of 2.21 V, VG2 2.90 V against 2.26 V), because each preset pulls C_hi, the bank and the state gates (about 83 pF) down with only its 5 or 6.25 uA. Both states and both Iz were zero at release, the sine output swung from 0 to 23 uA, and the envelope overshot by 97% before it settled after 11.7 cycles.
 
 The release now waits for a replica of the slower preset:
 
@@ -24,4 +24,4 @@ The power_up bench straps EN to VDD through the 1 kohm pin resistor and measures
 | ff_hot | 0 | 29.6 | 6.2 | 0.01 |
 | ff_hot | 1 | 29.6 | 15.4 | 6.6 |
 
-The table is from the power_up bench (`signoff sim`, schematic, code 12, IO2 = 5 uA) with the final detector (kp 0.15); the 62 cycles are from the startup bench. The figures of the first paragraph were taken with EN following the supply ramp before the power_up bench existed.
+The table is from the power_up bench (`signoff sim`, schematic, code 12, IO2 = 5 uA) with the final detector (kp 0.15); the 62 cycles are from the startup bench. The release time, overshoot and cycles of the first paragraph are from the power_up bench run on the first-cut schematics (tt, range 0, code 16); the gate-node voltages were read in an earlier run with EN following the supply ramp.

@@ -1,7 +1,7 @@
 ARASO supply and output currents with EN held low
 .include spice/araso.spice
 .param range=1
-.param io2=5u iref=5u code=16
+.param io2=5u iref=5u code=12
 .param ten=1 toff=2 ton2=3
 .param tr1=1 tr2=2
 .csparam t1=60u

@@ -1,7 +1,7 @@
 ARASO range flipped while enabled, high to low and back
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=16
+.param io2=3u iref=5u code=12
 .param ten=40u toff=1 ton2=2
 .param fhigh=150e3 flow=30e3
 .param tr1={ten + 30/fhigh}

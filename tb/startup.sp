@@ -1,6 +1,6 @@
 ARASO start-up from the enable edge, then a re-enable while oscillating
 .include spice/araso.spice
-.param io2=5u iref=5u code=16
+.param io2=5u iref=5u code=12
 .param fexp={50e3 + 200e3*range}
 .param ten=40u
 .param toff={ten + 60/fexp}

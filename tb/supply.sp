@@ -1,7 +1,7 @@
 ARASO supply current at 250 kHz, block by block
 .include spice/araso.spice
 .param range=1
-.param io2=5u iref=5u code=16
+.param io2=5u iref=5u code=12
 .param ten=40u toff=1 ton2=2
 .param fexp=250e3
 .csparam t1={ten + 40/fexp}

@@ -1,7 +1,7 @@
 ARASO frequency and amplitude at 3.0 V and at 3.6 V, one trim code
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=16
+.param io2=3u iref=5u code=12
 .param ten=40u toff=1 ton2=2
 .param tr1=1 tr2=2
 .param fexp=150e3

@@ -1,6 +1,6 @@
 ARASO tuning over five IO2 points in one range
 .include spice/araso.spice
-.param io2=1u iref=5u code=16
+.param io2=1u iref=5u code=12
 .param ten=40u toff=1 ton2=2
 .param kexp={(10e3 + 40e3*range)/1u}
 .csparam kexp={kexp}

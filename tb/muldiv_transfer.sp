@@ -60,7 +60,8 @@ X14 dn vdd vdd vss harness io2=3u iz=5u
 set num_threads=1
 set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
 set grid = ( 1 2 3 4 5 6 7 8 9 )
-set nmos = ( mf mzc mip min mio mca mda mea mta mdoa mcoa mjap mjao mjan mcb mdb meb mtb mdob mcob mjbp mjbo mjbn )
+set nmos = ( mf mzc mip min mio mca mda mea mdoa mcoa mjap mjao mjan mkap mkan mcb mdb meb mdob mcob mjbp mjbo mjbn mkbp mkbn )
+set tails = ( mta mtb )
 set pmos = ( mpz mpda mpca mpea mpsa mpdb mpcb mpeb mpsb )
 
 * ngspice takes a dot as part of a variable name, so every suffix after $n is a variable
@@ -81,7 +82,9 @@ foreach n $points
   save i(v.x$n$mp) i(v.x$n$mn) i(v.x$n$mo) i(v.x$n$mz) i(v.x$n$op) i(v.x$n$on)
 end
 dc Vd -4u 4u 0.25u
+* points 6 to 26 span the signal peaks, INP - INN within 2.5 uA
 let emax = 0
+let esig = 0
 let ecm = 0
 let epoint = 0
 let summax = 0
@@ -96,7 +99,8 @@ foreach n $points
   let e = vecmax(abs(dout - ideal))
   let ep = e / (io2 * 4u / iz)
   let s = i(v.x$n$op) + i(v.x$n$on)
-  echo "point $n io2 $&io2 iz $&iz: error $&e A"
+  let g0 = (dout[18] - dout[14]) / 1u / (io2 / iz)
+  echo "point $n io2 $&io2 iz $&iz: error $&e A, gain at zero $&g0"
   if $n > 9
     if e > ecm
       let ecm = e
@@ -104,6 +108,10 @@ foreach n $points
   else
     if e > emax
       let emax = e
+    end
+    let e = vecmax(abs(dout - ideal)[6,26])
+    if e / (io2 * 2.5u / iz) > esig
+      let esig = e / (io2 * 2.5u / iz)
     end
     if ep > epoint
       let epoint = ep
@@ -120,11 +128,13 @@ let fs = 6.6u * 4u / 3.5u
 let transfer_error_pct = 100 * emax / fs
 let transfer_error_cm_pct = 100 * ecm / fs
 let transfer_error_point_pct = 100 * epoint
+let transfer_error_signal_pct = 100 * esig
 let outsum_max_ua = summax * 1e6
 let outsum_min_ua = summin * 1e6
 echo "transfer_error_pct = $&transfer_error_pct"
 echo "transfer_error_cm_pct = $&transfer_error_cm_pct"
 echo "transfer_error_point_pct = $&transfer_error_point_pct"
+echo "transfer_error_signal_pct = $&transfer_error_signal_pct"
 echo "outsum_max_ua = $&outsum_max_ua"
 echo "outsum_min_ua = $&outsum_min_ua"
 
@@ -146,7 +156,7 @@ echo "gain_error_pct = $&gain_error_pct"
 
 * HEADROOM AT THE SIGNAL PEAKS (|INP - INN| UP TO 2.5 UA) AND OVER THE WIDE SWEEP
 foreach n $grid
-  foreach m $nmos
+  foreach m $nmos $tails
     save @n.x$n$dut$m$nvds @n.x$n$dut$m$nvdss
   end
   foreach m $pmos
@@ -172,11 +182,24 @@ foreach span 2.5e-6 4e-6
       end
     end
   end
+  echo "least margin over +-$span A without the shunt MT: $&margin V at $worst"
+  let core = margin
+  foreach n $grid
+    foreach m $tails
+      let v = vecmin(@n.x$n$dut$m$nvds - @n.x$n$dut$m$nvdss)
+      if v < margin
+        let margin = v
+        set worst = "x$n $m"
+      end
+    end
+  end
   echo "least margin over +-$span A: $&margin V at $worst"
   if $span < 3e-6
     echo "margin_v = $&margin"
+    echo "margin_core_v = $&core"
   else
     echo "margin_wide_v = $&margin"
+    echo "margin_core_wide_v = $&core"
   end
 end
 

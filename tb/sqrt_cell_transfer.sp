@@ -1,12 +1,12 @@
-sqrt_cell block bench: Iz against sqrt(Io1 I), headroom, pole and supply
+sqrt_cell block bench: Iz against sqrt(Io1 I), headroom, pole, supply and supply step
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vss vss 0 0
 
-* BIAS AND STATE INPUTS
-Ii vdd ni DC 5u AC 1
+* BIAS AND STATE INPUTS, THE STATE SWEPT IN DC AND A 2.5 UA SINE FROM 4 US IN THE TRANSIENT
+Ii vdd ni DC 5u AC 1 SIN(5u 2.5u 250k 4u)
 Ri vdd ni 50meg
 Ci vdd ni 2p
 Vmi ni in_i 0
@@ -44,7 +44,6 @@ echo "transfer_error_wide_pct = $&transfer_error_wide_pct"
 meas dc iz_at_2u5 find iz when ii=2.5u
 meas dc iz_at_5u find iz when ii=5u
 meas dc iz_at_7u5 find iz when ii=7.5u
-wrdata /tmp/w/A/sqrt_transfer.txt ii iz ideal
 
 * HEADROOM AT THE SIGNAL PEAKS
 save @n.xdut.xm1.nsg13_hv_nmos[vds] @n.xdut.xm1.nsg13_hv_nmos[vdss]
@@ -131,12 +130,29 @@ let pole_ratio_lo = f3db / 50k
 echo "pole_ratio_hi = $&pole_ratio_hi"
 echo "pole_ratio_lo = $&pole_ratio_lo"
 
-* SUPPLY
+* SUPPLY AT REST AND OVER FOUR CYCLES OF THE STATE
 save i(vddc)
 tran 10n 20u
 let idd = -i(vddc)
-meas tran supply_a avg idd from=10u to=20u
+meas tran supply_a avg idd from=2u to=4u
+meas tran supply_signal_a avg idd from=4u to=20u
 let supply_ua = supply_a * 1e6
+let supply_signal_ua = supply_signal_a * 1e6
 echo "supply_ua = $&supply_ua"
+echo "supply_signal_ua = $&supply_signal_ua"
+
+* SUPPLY STEP 3.0 TO 3.6 V AT I = 5 UA
+save i(vmz)
+alter Vdd dc = 3.0
+alter Vddc dc = 3.0
+op
+let izl = i(vmz)
+set izlow = "$&izl"
+alter Vdd dc = 3.6
+alter Vddc dc = 3.6
+op
+let izlow = $izlow
+let vdd_iz_change_pct = 100 * (i(vmz) / izlow - 1)
+echo "vdd_iz_change_pct = $&vdd_iz_change_pct"
 .endc
 .end

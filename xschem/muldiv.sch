@@ -12,24 +12,24 @@ C {opin.sym} 200 160 0 0 {name=p5 lab=OUTP}
 C {opin.sym} 200 200 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=6.7u w=0.69u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=8u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l1 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 370 0 1 {name=l2 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Iz input, bias half of both loops; narrow so the sum of roots is large} 560 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 400 0 0 {name=MZC l=6.7u w=0.69u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Iz input, bias half of both loops; 1.8 times MD so the sum of roots squared is 0.7 Iz} 560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 400 0 0 {name=MZC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 400 0 0 {name=l5 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 370 0 1 {name=l6 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 940 430 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Iz copy for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 400 0 0 {name=MPZ l=3u w=8.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Iz copy at 0.51 for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 400 0 0 {name=MPZ l=10u w=5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 400 0 0 {name=l9 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 1360 370 0 1 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 430 0 1 {name=l11 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1360 370 0 1 {name=l10 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1360 430 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 400 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {E bias mirror diode} 1400 340 0 0 0.2 0.2 {}
+T {E bias mirror diode, 1 um fingers so E and the return are whole fingers} 1400 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=MIP l=4u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 400 0 0 {name=l13 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1780 370 0 1 {name=l14 sig_type=std_logic lab=INP}
@@ -48,181 +48,205 @@ C {lab_pin.sym} 940 670 0 1 {name=l22 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 940 730 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 700 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {IO2 input} 980 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 700 0 0 {name=MCA l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 700 0 0 {name=MCA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 700 0 0 {name=l25 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 670 0 1 {name=l26 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 730 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 700 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {squaring device at VSS, overdrive up to about 1.1 V} 1400 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 700 0 0 {name=MDA l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks} 1400 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 700 0 0 {name=MDA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 700 0 0 {name=l29 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1780 670 0 1 {name=l30 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 1780 730 0 1 {name=l31 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1780 700 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {squaring device at X, same W/L as MC} 1820 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=MEA l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=MEA l=2.5u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1000 0 0 {name=l33 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 520 970 0 1 {name=l34 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1030 0 1 {name=l35 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 1000 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {bias device at X, E about Iz / 9} 560 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=2u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {tail, narrow so its gate stays above VC - VT; triode at large D} 980 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 980 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1000 0 0 {name=l41 sig_type=std_logic lab=NDA}
-C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1360 1030 0 1 {name=l43 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 1360 1030 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 1000 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {D mirror, forces C - D = x} 1400 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1000 0 0 {name=MPCA l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1000 0 0 {name=MPCA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 1000 0 0 {name=l45 sig_type=std_logic lab=NDA}
-C {lab_pin.sym} 1780 970 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 1030 0 1 {name=l47 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1780 970 0 1 {name=l46 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1780 1030 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1000 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {D plus the positive injections into MC} 1820 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 1300 0 0 {name=MPEA l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 1300 0 0 {name=MPEA l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1300 0 0 {name=l49 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {E source, 0.11 Iz} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=6.7u w=2.002u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 3.3x} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=6.7u w=2.002u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 5.1 times MD} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 3.3x} 1400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPSA l=3u w=17.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {output share of C, 5% narrower than MDO for its higher drain voltage against MC} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPSA l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 1330 0 1 {name=l63 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1780 1330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1300 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {returns 2.1 Iz of the common part so Ip + In stays below 20 uA} 1820 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1600 0 0 {name=MJAP l=4u w=17.396u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {returns Iz of the common part of the output} 1820 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1600 0 0 {name=MJAP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1600 0 0 {name=l65 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 520 1570 0 1 {name=l66 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 520 1570 0 1 {name=l66 sig_type=std_logic lab=JA}
 C {lab_pin.sym} 520 1630 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1600 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {0.43 INP into x, trimmed for the higher drain voltage} 560 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1600 0 0 {name=MJAO l=4u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {INP into x, one finger of MIP, k = 1/4} 560 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1600 0 0 {name=MJAO l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1600 0 0 {name=l69 sig_type=std_logic lab=IO2}
-C {lab_pin.sym} 940 1570 0 1 {name=l70 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 940 1570 0 1 {name=l70 sig_type=std_logic lab=JA}
 C {lab_pin.sym} 940 1630 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1600 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {0.45 Io2 into x} 980 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1600 0 0 {name=MJAN l=4u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Io2 into x, one finger of MIO} 980 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1600 0 0 {name=MJAN l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1600 0 0 {name=l73 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1360 1570 0 1 {name=l74 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1360 1570 0 1 {name=l74 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 1360 1630 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1360 1600 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {0.45 INN out of x} 1400 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1600 0 0 {name=MCB l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 1600 0 0 {name=l77 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1780 1570 0 1 {name=l78 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1780 1630 0 1 {name=l79 sig_type=std_logic lab=VSS}
+T {INN out of x, one finger of MIN} 1400 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1600 0 0 {name=MKAP l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 1600 0 0 {name=l77 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1780 1570 0 1 {name=l78 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 1780 1630 0 1 {name=l79 sig_type=std_logic lab=JA}
 C {lab_pin.sym} 1780 1600 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {squaring device at VSS, overdrive up to about 1.1 V} 1820 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1900 0 0 {name=MDB l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode; holds the copies off the supply so x does not move with VDD} 1820 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1900 0 0 {name=MKAN l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1900 0 0 {name=l81 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 520 1870 0 1 {name=l82 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 520 1930 0 1 {name=l83 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 520 1870 0 1 {name=l82 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 520 1930 0 1 {name=l83 sig_type=std_logic lab=KA}
 C {lab_pin.sym} 520 1900 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {squaring device at X, same W/L as MC} 560 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1900 0 0 {name=MEB l=6.7u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, same drain voltage for every copy} 560 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1900 0 0 {name=MCB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1900 0 0 {name=l85 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 940 1870 0 1 {name=l86 sig_type=std_logic lab=NEB}
-C {lab_pin.sym} 940 1930 0 1 {name=l87 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 940 1870 0 1 {name=l86 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 940 1930 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1900 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {bias device at X, E about Iz / 9} 980 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1900 0 0 {name=MTB l=2u w=1.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1900 0 0 {name=l89 sig_type=std_logic lab=NEB}
-C {lab_pin.sym} 1360 1870 0 1 {name=l90 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1360 1930 0 1 {name=l91 sig_type=std_logic lab=VSS}
+T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks} 980 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1900 0 0 {name=MDB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1900 0 0 {name=l89 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 1870 0 1 {name=l90 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 1360 1930 0 1 {name=l91 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1360 1900 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {tail, narrow so its gate stays above VC - VT; triode at large D} 1400 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1900 0 0 {name=MPDB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1740 1900 0 0 {name=l93 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 1780 1870 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 1930 0 1 {name=l95 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 1780 1900 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {D mirror, forces C - D = x} 1820 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2200 0 0 {name=MPCB l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VDD}
-T {D plus the positive injections into MC} 560 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPEB l=10u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 940 2230 0 1 {name=l103 sig_type=std_logic lab=NEB}
+T {squaring device at X, same W/L as MC} 1400 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1900 0 0 {name=MEB l=2.5u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 1900 0 0 {name=l93 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 1870 0 1 {name=l94 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 1780 1930 0 1 {name=l95 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1780 1900 0 1 {name=l96 sig_type=std_logic lab=VSS}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 560 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPDB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 940 2230 0 1 {name=l103 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 2200 0 1 {name=l104 sig_type=std_logic lab=VDD}
-T {E source, 0.11 Iz} 980 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 2200 0 0 {name=MDOB l=6.7u w=2.002u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2200 0 0 {name=l105 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1360 2170 0 1 {name=l106 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1360 2230 0 1 {name=l107 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1360 2200 0 1 {name=l108 sig_type=std_logic lab=VSS}
-T {output share of D, 3.3x} 1400 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2200 0 0 {name=MCOB l=6.7u w=2.002u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 2200 0 0 {name=l109 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {output share of C, 3.3x} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 2500 0 0 {name=MPSB l=3u w=17.6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VDD}
-T {returns 2.1 Iz of the common part so Ip + In stays below 20 uA} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MJBP l=4u w=17.396u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=NDB}
+T {D mirror, forces C - D = x} 980 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2200 0 0 {name=MPCB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2200 0 0 {name=l105 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 1360 2170 0 1 {name=l106 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1360 2230 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 2200 0 1 {name=l108 sig_type=std_logic lab=VDD}
+T {D plus the positive injections into MC} 1400 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 2200 0 0 {name=MPEB l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1740 2200 0 0 {name=l109 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
+T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {output share of D, 5.1 times MD} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {0.43 INN into x, trimmed for the higher drain voltage} 980 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 2500 0 0 {name=MJBO l=4u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=IO2}
-C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 1360 2530 0 1 {name=l123 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1360 2500 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {0.45 Io2 into x} 1400 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2500 0 0 {name=MJBN l=4u w=18u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 2500 0 0 {name=l125 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1780 2470 0 1 {name=l126 sig_type=std_logic lab=VCB}
+T {output share of C, 5% narrower than MDO for its higher drain voltage against MC} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2500 0 0 {name=MPSB l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1360 2530 0 1 {name=l123 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 2500 0 1 {name=l124 sig_type=std_logic lab=VDD}
+T {returns Iz of the common part of the output} 1400 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2500 0 0 {name=MJBP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 2500 0 0 {name=l125 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1780 2470 0 1 {name=l126 sig_type=std_logic lab=JB}
 C {lab_pin.sym} 1780 2530 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 2500 0 1 {name=l128 sig_type=std_logic lab=VSS}
-T {0.45 INP out of x} 1820 2440 0 0 0.2 0.2 {}
+T {INN into x, one finger of MIN} 1820 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2800 0 0 {name=MJBO l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2800 0 0 {name=l129 sig_type=std_logic lab=IO2}
+C {lab_pin.sym} 520 2770 0 1 {name=l130 sig_type=std_logic lab=JB}
+C {lab_pin.sym} 520 2830 0 1 {name=l131 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2800 0 1 {name=l132 sig_type=std_logic lab=VSS}
+T {Io2 into x, one finger of MIO} 560 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2800 0 0 {name=MJBN l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2800 0 0 {name=l133 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 940 2770 0 1 {name=l134 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 940 2830 0 1 {name=l135 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 2800 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {INP out of x, one finger of MIP} 980 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 2800 0 0 {name=MKBP l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2800 0 0 {name=l137 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 2770 0 1 {name=l138 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 1360 2830 0 1 {name=l139 sig_type=std_logic lab=JB}
+C {lab_pin.sym} 1360 2800 0 1 {name=l140 sig_type=std_logic lab=VSS}
+T {cascode; holds the copies off the supply so x does not move with VDD} 1400 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2800 0 0 {name=MKBN l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 2800 0 0 {name=l141 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1780 2770 0 1 {name=l142 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 2830 0 1 {name=l143 sig_type=std_logic lab=KB}
+C {lab_pin.sym} 1780 2800 0 1 {name=l144 sig_type=std_logic lab=VSS}
+T {cascode, same drain voltage for every copy} 1820 2740 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 270 0 0 {name=l129 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 200 330 0 0 {name=l130 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 270 0 0 {name=l145 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 200 330 0 0 {name=l146 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 320 300 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l131 sig_type=std_logic lab=NZ}
-C {lab_pin.sym} 320 330 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 270 0 0 {name=l147 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 320 330 0 0 {name=l148 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 440 300 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 440 270 0 0 {name=l133 sig_type=std_logic lab=IO2}
-C {lab_pin.sym} 440 330 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 270 0 0 {name=l149 sig_type=std_logic lab=IO2}
+C {lab_pin.sym} 440 330 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 560 300 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 560 270 0 0 {name=l135 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 560 330 0 0 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 270 0 0 {name=l151 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 560 330 0 0 {name=l152 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 680 300 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 680 270 0 0 {name=l137 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 680 330 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 270 0 0 {name=l153 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 680 330 0 0 {name=l154 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 270 0 0 {name=l139 sig_type=std_logic lab=NDA}
-C {lab_pin.sym} 800 330 0 0 {name=l140 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 270 0 0 {name=l155 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 800 330 0 0 {name=l156 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l141 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 920 330 0 0 {name=l142 sig_type=std_logic lab=VSS}
-T {sqrt(C) + sqrt(D) = sqrt(E) + sqrt(F) with C - D = 0.45 (Io2 +- (INP - INN)), so OUTP - OUTN = 3.3 (Sa - Sb) = Io2 (INP - INN) / Iz, S = C + D} 500 200 0 0 0.3 0.3 {}
+C {lab_pin.sym} 920 270 0 0 {name=l157 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 920 330 0 0 {name=l158 sig_type=std_logic lab=VSS}
+T {sqrt(C) + sqrt(D) = sqrt(E) + sqrt(F) with C - D = k (Io2 +- (INP - INN)), k = 1/4, so OUTP - OUTN = M (Sa - Sb) = Io2 (INP - INN) / Iz with S = C + D} 500 200 0 0 0.3 0.3 {}

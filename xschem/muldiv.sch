@@ -23,7 +23,7 @@ C {lab_pin.sym} 900 400 0 0 {name=l5 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 370 0 1 {name=l6 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 940 430 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Iz copy at 0.6 for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
+T {Iz copy at 0.66 for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 400 0 0 {name=MPZ l=10u w=5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 400 0 0 {name=l9 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 370 0 1 {name=l10 sig_type=std_logic lab=NZ}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 480 1000 0 0 {name=l33 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 520 970 0 1 {name=l34 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1030 0 1 {name=l35 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 1000 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {bias device at X, E = 0.12 Iz; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
+T {bias device at X, E = 0.13 Iz; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1780 1330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1300 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {returns 1.2 Iz of the common part of the output} 1820 1240 0 0 0.2 0.2 {}
+T {returns 1.3 Iz of the common part of the output} 1820 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1600 0 0 {name=MJAP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1600 0 0 {name=l65 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 520 1570 0 1 {name=l66 sig_type=std_logic lab=JA}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1740 1900 0 0 {name=l93 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 1870 0 1 {name=l94 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 1930 0 1 {name=l95 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1780 1900 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {bias device at X, E = 0.12 Iz; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
+T {bias device at X, E = 0.13 Iz; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1360 2530 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 2500 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {returns 1.2 Iz of the common part of the output} 1400 2440 0 0 0.2 0.2 {}
+T {returns 1.3 Iz of the common part of the output} 1400 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2500 0 0 {name=MJBP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 2500 0 0 {name=l125 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1780 2470 0 1 {name=l126 sig_type=std_logic lab=JB}

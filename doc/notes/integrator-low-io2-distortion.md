@@ -7,3 +7,11 @@ At 1 uA the DC levels of the two pin currents differed by 0.67 uA (10.61 and 9.9
 A longer output mirror in the integrator (L = 6 um in place of 2 um) left the offsets unchanged, so the mirror is not the source. Lowering kp to 0.05 gave -38 dB at 1 uA. The fix taken is the series resistor of the overshoot note, which let kp come back down to 0.1. The muldiv's output error at low Io2 remains the root cause.
 
 Figures are from the tuning3 bench (`signoff sim`, tt) and the muldiv_transfer bench (`signoff sim`, tt) on the schematic, and from direct ngspice runs of the IO2 = 1 uA point of the tuning3 deck as signoff writes it, with the changes named (schematic).
+
+## After the multiplier/divider rework
+
+The injection copies of the multiplier/divider now drain into cascodes, which removed the dependence of its gain on the common mode of INP and INN (see the injection-copy note). What is left at IO2 = 1 uA is a gain that falls with Iz, from 1.045 at Iz = 3.5 uA to 0.894 at 6.1 uA (muldiv_transfer, tt, "gain at zero" per point, schematic), caused by the drain voltage of the output shares (see the output-ratio note).
+
+The tuning3 bench at ss_cold, range 1 gives a THD of -32.0 dB at IO2 = 1 uA, -48.5 dB at 3 uA and -40.3 dB at 5 uA, so `span_thd_db` is -32.0 dB against -30.4 dB before and the specification's -34 dB. With a smaller sum of roots (0.7 Iz, which failed the AGC overshoot at tt) it was -37.0 dB at 1 uA and -36.8 dB at 5 uA, so the low-Io2 THD follows the Iz spread of the output shares.
+
+Figures are from `signoff sim` of tuning3 (ss_cold, range 1, samples 0, schematic), with the per-point THD taken from its records by the project's oscillation measurement.

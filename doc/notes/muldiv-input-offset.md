@@ -1,9 +1,5 @@
-# muldiv: offset from the injection copies
+# muldiv: injection copies
 
-After the triode fix the gain at Io2 = 1 uA was 15% above the gain at Io2 = 5 uA, which looks like an extra 0.15 uA of Io2.
+The injection copies that feed x into each squarer (MJ) sat at different drain voltages: those at the D mirror near VDD - VSG, those at VC about 1 V lower. Their currents then differed by about 2%, and since INP + INN is 16 uA this acted like extra Io2 and moved with the supply. The first cut trimmed the copies at the D mirror 3% narrower, which held only at one supply and one common mode.
 
-The copies that sink INP and Io2 from the mirror diode ND work at about 2 V of drain voltage, while the copies that sink INN from VC work at 1.2 to 1.5 V. The higher drain voltage raises their current by about 2%, and since INP + INN is 16 uA this adds a common offset to both squarer inputs, which acts like additional Io2.
-
-We made the copies at ND about 3% narrower than those at VC and moved all input devices to L = 4 um. The offset depends on the input common mode, so transfer_error_cm_pct at common modes of 6 and 10 uA is still 2.2% of full scale at tt.
-
-Figures are from the muldiv_transfer bench (`signoff sim`) on the schematic at tt.
+Each group of copies now drains into an NMOS cascode (MK, 10/2 um) whose gate is IZ, so every copy sits near 0.4 V whatever the supply and the node above. All copies are one 10 um finger of their four-finger input diode (k = 1/4), with no trim. The gain at IO2 = 1 uA, Iz = 3.5 uA is now the same within 0.03% at common modes of 6, 8 and 10 uA (points 1, 10 and 11 of the muldiv_transfer bench, tt, schematic).

@@ -7,3 +7,5 @@ The drain of ME drives the gate of the wide tail MT, which held it near 0.6 V wh
 We made the tail narrow (W/L = 1.1/2 um) so that its gate stays above VC - VT of ME. The sum of roots is now constant within 0.5% over the sweep and the gain is flat within 2% at tt.
 
 Figures are from the muldiv_transfer bench (`signoff sim`) on the schematic at tt.
+
+The rework widened ME to 22 times the W/L of MC and made the tail 0.6/4 um, which keeps the same condition with X near VC - VT (see the headroom note).

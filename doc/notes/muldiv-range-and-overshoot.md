@@ -7,3 +7,5 @@ Changing the shunt MT (0.6/2, 1/2, 0.3/4 um) or the length of the return mirror 
 More range costs output current as the square of the range. A PI control with less overshoot in ampdet would let the cell keep its current; we left ampdet as it is.
 
 Figures are from `signoff sim` of the startup bench at tt, range 1, on the schematic, run in scratch copies with the sizes named.
+
+At ff_hot, range 1, the overshoot is 13.6% with 13.0 cycles to settle (7.1% before the rework), so the row fails at that corner. Raising the sum of roots squared once more (MF 0.45 um, with the output shares scaled) gave 8.8% at tt and 12.7% at ff_hot, so the range is not the whole cause. The first cut with only the injection cascodes added gave 4.4% at tt. The remaining difference between the two cells at the oscillator level is not found yet; candidates are the gain spread with Iz of the output shares and the slower E loop with the narrow MT.

@@ -44,3 +44,21 @@ $(BLOCK_BENCHES): netlist
 
 clean:
 	rm -rf build
+
+# INTEGRATOR LAYOUT
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/integrator.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/integrator.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q 'EXTBlock over' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: $(LAYOUT_GDS)
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_GDS) doc/integrator_layout.png
+
+signoff check: layout

@@ -1,0 +1,620 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integrator.tcl
+
+# SIZES
+# device  type  w  l  ng  drain  gate  source, as in the schematics (w is the total width in um).
+# Bodies are VSS for n and VDD for p.
+set sizes(integrator) {
+    XMMD   p 14    2    2  mdn       mdn   VDD
+    XMMC   p 14    2    2  VG        mdn   VDD
+    XMSQ   p 10    4    1  isq       VG    VDD
+    XMNX   p 10    4    1  OUT_NEXT  VG    VDD
+    XMFB   p 10    4    1  OUT_FB    VG    VDD
+    XMDT   p 10    4    1  OUT_DET   VG    VDD
+    XMPN   p 20    4    2  OUT_PIN   VG    VDD
+    XMSR   p 20    0.5  2  bank      RNG   VG
+    XMSH   p 2     0.5  1  bank      rngn  vpre
+    XMIP   p 2     0.5  1  rngn      RNG   VDD
+    XMIN   n 1     0.5  1  rngn      RNG   VSS
+    XMPI   n 4     4    1  IPRE      IPRE  VSS
+    XMPC   n 4     4    1  vpre      IPRE  VSS
+    XMRP   p 10    4    1  vpre      vpre  VDD
+    XMSP   p 2     0.5  1  VG        REL   vpre
+    XMSI   n 4     0.5  1  INP       reln  INN
+    XMIP2  p 2     0.5  1  reln      REL   VDD
+    XMIN2  n 1     0.5  1  reln      REL   VSS
+}
+
+set sizes(sqrt_cell) {
+    XM1    n 1.5    4    1  IO1  IO1  VSS
+    XM3    n 13.5   4    2  ND   IO1  X
+    XM2    n 13.5   4    2  VDD  V2   X
+    XM4    n 1.5    4    1  V2   V2   VSS
+    XMI    n 30     1.5  4  I    I    VSS
+    XMIT   n 30     1.5  4  X    I    VSS
+    XMC    n 20     4    2  NC   NC   VSS
+    XMCT   n 40     4    4  X    NC   VSS
+    XMP1   p 4      4    1  ND   ND   VDD
+    XMP2   p 4      4    1  V2   ND   VDD
+    XMP3   p 2      4    1  NC   ND   VDD
+    XMP4   p 7.524  4    2  IZ   ND   VDD
+    XMO1   n 1.252  4    1  IZ   IO1  VSS
+    XMOI   n 0.36   1.5  1  IZ   I    VSS
+}
+
+set sizes(muldiv) {
+    XMF    n 0.69    6.7  1  IZ    IZ    VSS
+    XMZC   n 0.69    6.7  1  NZ    IZ    VSS
+    XMPZ   p 8.4     3    1  NZ    NZ    VDD
+    XMIP   n 40      4    4  INP   INP   VSS
+    XMIN   n 40      4    4  INN   INN   VSS
+    XMIO   n 40      4    4  IO2   IO2   VSS
+    XMCA   n 0.6     6.7  1  VCA   VCA   VSS
+    XMDA   n 0.6     6.7  1  NDA   IZ    XA
+    XMEA   n 0.6     6.7  1  NEA   VCA   XA
+    XMTA   n 1.1     2    1  XA    NEA   VSS
+    XMPDA  p 4       4    1  NDA   NDA   VDD
+    XMPCA  p 4       4    1  VCA   NDA   VDD
+    XMPEA  p 3       10   1  NEA   NZ    VDD
+    XMDOA  n 2.002   6.7  1  OUTP  IZ    XA
+    XMCOA  n 2.002   6.7  1  OUTP  VCA   VSS
+    XMPSA  p 17.6    3    2  OUTP  NZ    VDD
+    XMJAP  n 17.396  4    2  NDA   INP   VSS
+    XMJAO  n 18      4    2  NDA   IO2   VSS
+    XMJAN  n 18      4    2  VCA   INN   VSS
+    XMCB   n 0.6     6.7  1  VCB   VCB   VSS
+    XMDB   n 0.6     6.7  1  NDB   IZ    XB
+    XMEB   n 0.6     6.7  1  NEB   VCB   XB
+    XMTB   n 1.1     2    1  XB    NEB   VSS
+    XMPDB  p 4       4    1  NDB   NDB   VDD
+    XMPCB  p 4       4    1  VCB   NDB   VDD
+    XMPEB  p 3       10   1  NEB   NZ    VDD
+    XMDOB  n 2.002   6.7  1  OUTN  IZ    XB
+    XMCOB  n 2.002   6.7  1  OUTN  VCB   VSS
+    XMPSB  p 17.6    3    2  OUTN  NZ    VDD
+    XMJBP  n 17.396  4    2  NDB   INN   VSS
+    XMJBO  n 18      4    2  NDB   IO2   VSS
+    XMJBN  n 18      4    2  VCB   INP   VSS
+}
+
+# subcircuit instances and their port nets in the integrator
+set instances {
+    x1 sqrt_cell {I isq IO1 IO1 IZ iz VDD VDD VSS VSS}
+    x2 muldiv    {INP INP INN INN IO2 IO2 IZ iz OUTP VG OUTN mdn VDD VDD VSS VSS}
+}
+
+# Units per device where they differ from ng. Each unit is one kit device, so
+# the halves of a matched pair draw their own mismatch.
+array set unit_count {
+    XMSQ 2  XMNX 2  XMFB 2  XMDT 2  XMPN 4
+    x2/XMDOA 2  x2/XMCOA 2  x2/XMDOB 2  x2/XMCOB 2
+}
+
+# capacitors: name  top plate  bottom plate  w = l (um)
+set capacitors {
+    XCH0 vch  VDD 73
+    XCH1 vch  VDD 73
+    XCB0 bank VDD 74.6
+    XCB1 bank VDD 74.6
+    XCB2 bank VDD 74.6
+    XCB3 bank VDD 74.6
+    XCB4 bank VDD 74.6
+    XCB5 bank VDD 74.6
+    XCB6 bank VDD 74.6
+    XCB7 bank VDD 74.6
+}
+
+# resistor: name  ends  w  l
+set resistors {
+    XRZ VG vch 1 2.1
+}
+
+# PLACEMENT
+# One row of kit devices per line, drawn from the top down. A name takes the
+# next unit of that device and "dummy" a shorted unit sized like its neighbour.
+# Units left out of every row are placed in rows of their own at the bottom.
+set rows {
+    p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
+    p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
+    p {dummy XMMD XMMC XMMC XMMD dummy XMRP}
+    p {XMSR XMSR XMSH XMIP XMSP XMIP2}
+    p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPDA x2/XMPCA x2/XMPZ x2/XMPCB x2/XMPDB x2/XMPSB x2/XMPSA dummy}
+    p {x2/XMPEA x2/XMPEB}
+    n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
+    n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
+    n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
+    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMEA x2/XMDA x2/XMDOA x2/XMCOA x2/XMF
+       x2/XMZC x2/XMCOB x2/XMDOB x2/XMDB x2/XMEB x2/XMCB x2/XMDOB x2/XMCOB dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAN x2/XMJAO x2/XMJBP x2/XMJBN x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBN x2/XMJBP x2/XMJAO x2/XMJAN x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {x2/XMTA x2/XMTB XMIN XMIN2 XMSI XMPI XMPC XRZ}
+}
+
+set ports {INP INN IO1 IO2 IPRE REL RNG OUT_NEXT OUT_FB OUT_DET OUT_PIN VDD VSS}
+set labelled {VG mdn isq iz vch bank vpre rngn reln}
+
+# GRID AND PITCHES (um)
+set track_pitch 0.6
+set spine_pitch 0.6
+set row_gap 1.0          ;# bbox edge to the first track
+set channel_end 0.6      ;# last track to the next channel
+set spine_clearance 3.0
+
+# HELPERS
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# NETLIST OF UNITS
+set devices {}
+proc add_device {name type w l ng drain gate source} {
+    global devices device unit_count
+    set units [expr {[info exists unit_count($name)] ? $unit_count($name) : $ng}]
+    set unit_w [expr {round(100.0 * $w / $units) / 100.0}]
+    dict set device($name) type $type
+    dict set device($name) w $unit_w
+    dict set device($name) l $l
+    dict set device($name) units $units
+    dict set device($name) used 0
+    dict set device($name) nets [list $drain $gate $source]
+    lappend devices $name
+}
+
+foreach {name type w l ng drain gate source} $sizes(integrator) {
+    add_device $name $type $w $l $ng $drain $gate $source
+}
+foreach {instance cell portmap} $instances {
+    foreach {name type w l ng drain gate source} $sizes($cell) {
+        set nets {}
+        foreach net [list $drain $gate $source] {
+            if {[dict exists $portmap $net]} {
+                lappend nets [dict get $portmap $net]
+            } else {
+                lappend nets ${instance}_$net
+            }
+        }
+        add_device $instance/$name $type $w $l $ng {*}$nets
+    }
+}
+foreach {name end1 end2 w l} $resistors {
+    dict set device($name) type r
+    dict set device($name) w $w
+    dict set device($name) l $l
+    dict set device($name) units 1
+    dict set device($name) used 0
+    dict set device($name) nets [list $end1 {} $end2]
+    lappend devices $name
+}
+
+# rows: unit records {device type w l drain gate source}
+proc take_unit {name} {
+    global device
+    if {![info exists device($name)]} {
+        puts stderr "placement names $name, which no schematic table holds"
+        return {}
+    }
+    set used [dict get $device($name) used]
+    if {$used >= [dict get $device($name) units]} {
+        puts stderr "placement has more units of $name than the table"
+        return {}
+    }
+    dict set device($name) used [expr {$used + 1}]
+    set record [dict get $device($name)]
+    return [list $name [dict get $record type] [dict get $record w] [dict get $record l] {*}[dict get $record nets]]
+}
+
+set row_units {}
+foreach {type tokens} $rows {
+    set units {}
+    foreach token $tokens {
+        if {$token eq "dummy"} {
+            lappend units dummy
+        } else {
+            set unit [take_unit $token]
+            if {$unit ne {}} {lappend units $unit}
+        }
+    }
+    lappend row_units [list $type $units]
+}
+
+# Units that no row placed go into rows of their own, eight to a row.
+foreach type {p n r} {
+    set spare {}
+    foreach name $devices {
+        if {[dict get $device($name) type] ne $type} continue
+        while {[dict get $device($name) used] < [dict get $device($name) units]} {
+            puts stderr "placing a spare unit of $name"
+            lappend spare [take_unit $name]
+        }
+    }
+    set row_type [expr {$type eq "r" ? "n" : $type}]
+    for {set i 0} {$i < [llength $spare]} {incr i 8} {
+        lappend row_units [list $row_type [lrange $spare $i [expr {$i + 7}]]]
+    }
+}
+
+# Dummies take the size of the nearest real unit of their row.
+set sized_rows {}
+foreach row $row_units {
+    lassign $row type units
+    set sized {}
+    set count [llength $units]
+    for {set i 0} {$i < $count} {incr i} {
+        set unit [lindex $units $i]
+        if {$unit eq "dummy"} {
+            set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+            foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
+                set near [lindex $units $j]
+                if {$near ne "" && $near ne "dummy" && [lindex $near 1] ne "r"} break
+            }
+            set unit [list dummy $type [lindex $near 2] [lindex $near 3] $rail $rail $rail]
+        }
+        lappend sized $unit
+    }
+    lappend sized_rows [list $type $sized]
+}
+
+# KIT CELLS
+# One kit cell per distinct size, with the terminal points read from its labels.
+proc kit_cell {type w l} {
+    global kit
+    set key $type/$w/$l
+    if {[info exists kit($key)]} {return $kit($key)}
+    switch $type {
+        n {set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf 1 guard 1]}
+        p {set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 guard 1]}
+        r {set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]}
+    }
+    load $cell
+    select top cell
+    set geometry [dict create cell $cell bbox [box values]]
+    for {set i [port first]} {$i ne "" && $i >= 0} {set i [port $i next]} {
+        set label [port $i name]
+        findlabel $label
+        lassign [box values] x y
+        dict set geometry $label [list $x $y]
+    }
+    set kit($key) $geometry
+    return $geometry
+}
+
+load integrator -silent
+units microns
+set kit_cells {}
+foreach row $sized_rows {
+    foreach unit [lindex $row 1] {
+        lassign $unit name type w l
+        kit_cell $type $w $l
+    }
+}
+load integrator
+units microns
+
+# ROW PLACEMENT
+# Stubs run on Metal3 from each terminal to a Metal4 track in the channel of
+# its row: drain and gate above, source and body below. Each net then runs on
+# a Metal3 spine right of the rows.
+set y_top 0.0
+set stubs {}           ;# {channel net x y_from}
+set channels {}        ;# channel -> {y_edge direction}
+set row_index 0
+set x_right 0.0
+set placed {}
+foreach row $sized_rows {
+    lassign $row type units
+    set height 0
+    set width 0
+    foreach unit $units {
+        lassign $unit name utype w l
+        set geometry [kit_cell [expr {$utype eq "r" ? "r" : $utype}] $w $l]
+        lassign [dict get $geometry bbox] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+        set width [expr {$width + $x2 - $x1}]
+        set x_right [expr {max($x_right, $width)}]
+    }
+    lappend placed [list $row_index $type $units $height]
+    incr row_index
+}
+
+# Count the nets of each channel first, so the row pitch is known.
+proc channel_nets {units side} {
+    global kit
+    set nets {}
+    foreach unit $units {
+        lassign $unit name type w l drain gate source
+        set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+        if {$side eq "top"} {
+            foreach net [list $drain $gate] {if {$net ne ""} {lappend nets $net}}
+        } else {
+            foreach net [list $source $rail] {if {$net ne ""} {lappend nets $net}}
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+set spine_x0 [expr {$x_right + $spine_clearance}]
+set tracks {}          ;# net -> list of {y x_min}
+set y_cursor 0.0
+set previous_type ""
+foreach entry $placed {
+    lassign $entry index type units height
+    set top_nets [channel_nets $units top]
+    set bottom_nets [channel_nets $units bottom]
+    if {$previous_type ne "" && $previous_type ne $type} {
+        set y_cursor [expr {$y_cursor - 2.0}]
+    }
+    set previous_type $type
+
+    # top channel
+    set track_y [dict create]
+    set y_row_top [expr {$y_cursor - $row_gap - [llength $top_nets] * $track_pitch - $channel_end}]
+    set k 0
+    foreach net $top_nets {
+        dict set track_y top/$net [expr {$y_row_top + $row_gap + $k * $track_pitch}]
+        incr k
+    }
+    set y0 [snap [expr {$y_row_top - $height / 2.0}]]
+    set y_row_bottom [expr {$y0 - $height / 2.0}]
+    set k 0
+    foreach net $bottom_nets {
+        dict set track_y bottom/$net [expr {$y_row_bottom - $row_gap - $k * $track_pitch}]
+        incr k
+    }
+    set y_cursor [expr {$y_row_bottom - $row_gap - [llength $bottom_nets] * $track_pitch - $channel_end}]
+
+    # units, left to right
+    set x 0.0
+    set reach [dict create]
+    set serial 0
+    foreach unit $units {
+        lassign $unit name utype w l drain gate source
+        set geometry [kit_cell $utype $w $l]
+        lassign [dict get $geometry bbox] bx1 by1 bx2 by2
+        set x0 [snap [expr {$x - $bx1}]]
+        set x [expr {$x + $bx2 - $bx1}]
+        box values $x0 $y0 $x0 $y0
+        set instance [getcell [dict get $geometry cell] child 0 0 parent $x0 $y0]
+        identify [string map {/ _} ${name}_[incr serial]_r$index]
+        set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+        set gate_net $gate
+
+        # terminal points, relative to the unit centre
+        if {$utype eq "r"} {
+            lassign [dict get $geometry R1] tx ty
+            set terminals [list top $drain 0 $ty bottom $source 0 [lindex [dict get $geometry R2] 1]]
+        } else {
+            lassign [dict get $geometry D] xd yd
+            lassign [dict get $geometry S] xs ys
+            set yg [lindex [dict get $geometry G] 1]
+            set terminals [list top $drain $xd $yd top $gate_net 0 $yg bottom $source $xs $ys]
+
+            # Narrow units: the kit cell's contact stripes and short gate
+            # pads fall under the minimum Metal1 and Metal2 areas, so pad
+            # them away from the gate.
+            set stripe [expr {$w - 0.06}]
+            if {$w < 1.0} {
+                foreach {tx ty outward} [list $xd $yd -1 $xs $ys 1] {
+                    set sx [expr {$x0 + $tx}]
+                    set sy [expr {$y0 + $ty}]
+                    rect metal2 [expr {$sx - 0.1 + min(0, $outward) * 0.3}] [expr {$sy - $stripe / 2}] \
+                        [expr {$sx + 0.1 + max(0, $outward) * 0.3}] [expr {$sy + $stripe / 2}]
+                }
+            }
+            if {$w < 0.5} {
+                foreach {tx ty outward} [list $xd $yd -1 $xs $ys 1] {
+                    set sx [expr {$x0 + $tx}]
+                    set sy [expr {$y0 + $ty}]
+                    set inner [expr {$sx - $outward * 0.07}]
+                    set outer [expr {$sx + $outward * 0.25}]
+                    rect metal1 [expr {min($inner, $outer)}] [expr {$sy - 0.3}] [expr {max($inner, $outer)}] [expr {$sy + 0.3}]
+                }
+            }
+            rect metal2 [expr {$x0 - 0.14}] [expr {$y0 + $yg - 0.145}] [expr {$x0 + 0.14}] [expr {$y0 + $yg + 0.45}]
+            rect metal2 [expr {$x0 - 0.14}] [expr {$y0 - $yg - 0.45}] [expr {$x0 + 0.14}] [expr {$y0 - $yg + 0.145}]
+        }
+        foreach {side net tx ty} $terminals {
+            set sx [expr {$x0 + $tx}]
+            set sy [expr {$y0 + $ty}]
+            square via2 $sx $sy 0.1
+            set ty_track [dict get $track_y $side/$net]
+            if {$side eq "top"} {
+                rect metal3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$ty_track + 0.15}]
+            } else {
+                rect metal3 [expr {$sx - 0.1}] [expr {$ty_track - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.15}]
+            }
+            square via3 $sx $ty_track 0.1
+            dict lappend reach $side/$net $sx
+        }
+
+        # body: the guard ring's lower left corner, down on Metal2 below the row
+        set ring [expr {[lindex [dict get $geometry B] 1] - $by1}]
+        set bx [expr {$x0 + $bx1 + $ring}]
+        set by [expr {$y0 + $by1 + $ring}]
+        square metal1 $bx $by 0.15
+        square via1 $bx $by 0.1
+        set y_via [expr {$y_row_bottom - 0.45}]
+        rect metal2 [expr {$bx - 0.1}] [expr {$y_via - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
+        square via2 $bx $y_via 0.1
+        set ty_track [dict get $track_y bottom/$rail]
+        rect metal3 [expr {$bx - 0.1}] [expr {$ty_track - 0.15}] [expr {$bx + 0.1}] [expr {$y_via + 0.15}]
+        square via3 $bx $ty_track 0.1
+        dict lappend reach bottom/$rail $bx
+    }
+
+    # Metal4 tracks, each from its leftmost stub to the spine column
+    dict for {key xs} $reach {
+        set net [lindex [split $key /] 1]
+        set y [dict get $track_y $key]
+        set x_min [tcl::mathfunc::min {*}$xs]
+        dict lappend tracks $net [list $y $x_min]
+    }
+}
+set y_devices_bottom $y_cursor
+
+# SPINES
+# Cap nets get wide spacing at the right so their via stacks clear each other.
+set cap_nets {VDD bank vch}
+set spine_nets [lsort [dict keys $tracks]]
+set spine_x [dict create]
+set x $spine_x0
+foreach net $spine_nets {
+    if {$net in $cap_nets} continue
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+foreach net $cap_nets {
+    set x [expr {$x + 6.0}]
+    dict set spine_x $net $x
+}
+set spine_x_end $x
+
+dict for {net list} $tracks {
+    set x [dict get $spine_x $net]
+    set ys {}
+    foreach item $list {
+        lassign $item y x_min
+        rect metal4 [expr {$x_min - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+        square via3 $x $y 0.1
+        lappend ys $y
+    }
+    dict set spine_span $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+# CAPACITORS
+# Plates abut, so the Metal5 bottom plates form one VDD sheet. TopMetal1 covers
+# each group whole, since adjacent plates are 1.6 um apart, under the TopMetal1
+# spacing.
+proc cap_cell {w} {
+    global kit
+    if {![info exists kit(c/$w)]} {
+        set kit(c/$w) [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+        load integrator
+    }
+    return $kit(c/$w)
+}
+
+set band 16.0
+set y_cap_top [expr {$y_devices_bottom - $band}]
+set groups [dict create]
+foreach {name top bottom w} $capacitors {
+    dict lappend groups $top [list $name $w]
+}
+set x_cap 0.0
+set cap_extent [dict create]
+foreach top [lsort [dict keys $groups]] {
+    set members [dict get $groups $top]
+    set count [llength $members]
+    set columns [expr {$count > 2 ? int(ceil($count / 2.0)) : 1}]
+    set i 0
+    set pitch [expr {[lindex $members 0 1] + 1.2}]
+    foreach member $members {
+        lassign $member name w
+        set cell [cap_cell $w]
+        set column [expr {$i % $columns}]
+        set line [expr {$i / $columns}]
+        set cx [expr {$x_cap + ($column + 0.5) * $pitch}]
+        set cy [expr {$y_cap_top - ($line + 0.5) * $pitch}]
+        box values [snap $cx] [snap $cy] [snap $cx] [snap $cy]
+        getcell $cell child 0 0 parent [snap $cx] [snap $cy]
+        identify $name
+        incr i
+    }
+    set lines [expr {int(ceil($count / double($columns)))}]
+    set x_end [expr {$x_cap + $columns * $pitch}]
+    rect metal6 [expr {$x_cap + 0.8}] [expr {$y_cap_top - $lines * $pitch + 0.8}] [expr {$x_end - 0.8}] [expr {$y_cap_top - 0.8}]
+    dict set cap_extent $top [list $x_cap $x_end [expr {$y_cap_top - $lines * $pitch}]]
+    set x_cap [expr {$x_end + 3.0}]
+}
+set y_cap_bottom [tcl::mathfunc::min {*}[lmap {k v} $cap_extent {lindex $v 2}]]
+rect metal5 0 $y_cap_bottom [expr {$x_cap - 3.0}] $y_cap_top
+
+# Via stack from a Metal3 spine end up to Metal5 or TopMetal1
+proc stack {x y top} {
+    square metal3 $x $y 0.15
+    square via3 $x $y 0.1
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 1.15}]
+    square via4 $x [expr {$y + 1.0}] 0.1
+    if {$top eq "metal5"} {
+        square metal5 $x [expr {$y + 1.0}] 0.3
+        return [expr {$y + 1.0}]
+    }
+    rect metal5 [expr {$x - 0.5}] [expr {$y + 0.7}] [expr {$x + 0.5}] [expr {$y + 2.8}]
+    square via5 $x [expr {$y + 2.3}] 0.31
+    square metal6 $x [expr {$y + 2.3}] 1.0
+    return [expr {$y + 2.3}]
+}
+
+# VDD: Metal5 from the sheet up to its spine
+set x [dict get $spine_x VDD]
+set y_land [expr {$y_cap_top + 2.0}]
+set y_m5 [stack $x $y_land metal5]
+rect metal5 [expr {$x - 0.5}] $y_cap_top [expr {$x + 0.5}] [expr {$y_m5 + 0.3}]
+dict set spine_span VDD [list $y_land [lindex [dict get $spine_span VDD] 1]]
+
+# top plates: TopMetal1 from each landing to its group
+set landing 5.0
+foreach top [lsort [dict keys $groups]] {
+    set x [dict get $spine_x $top]
+    set y_land [expr {$y_cap_top + $landing}]
+    set y_m6 [stack $x $y_land metal6]
+    lassign [dict get $cap_extent $top] gx1 gx2
+    set target [expr {($gx1 + $gx2) / 2.0}]
+    if {$x > $gx1 + 2.0 && $x < $gx2 - 2.0} {set target $x}
+    rect metal6 [expr {min($x, $target) - 1.0}] [expr {$y_m6 - 1.0}] [expr {max($x, $target) + 1.0}] [expr {$y_m6 + 1.0}]
+    rect metal6 [expr {$target - 1.0}] [expr {$y_cap_top - 2.0}] [expr {$target + 1.0}] [expr {$y_m6 + 1.0}]
+    if {[dict exists $spine_span $top]} {
+        dict set spine_span $top [list $y_land [lindex [dict get $spine_span $top] 1]]
+    } else {
+        dict set spine_span $top [list $y_land $y_land]
+    }
+    set landing [expr {$landing + 5.0}]
+}
+
+# RESISTOR END ON THE CAPACITOR NET is routed through the vch spine like any net.
+
+# spines and their labels
+dict for {net span} $spine_span {
+    lassign $span y1 y2
+    set x [dict get $spine_x $net]
+    if {$y2 - $y1 < 1.0} {set y2 [expr {$y1 + 1.0}]}
+    rect metal3 [expr {$x - 0.1}] [expr {$y1 - 0.15}] [expr {$x + 0.1}] [expr {$y2 + 0.15}]
+    if {$net in $ports || $net in $labelled} {
+        box values [snap [expr {$x - 0.1}]] [snap [expr {$y2 - 0.15}]] [snap [expr {$x + 0.1}]] [snap [expr {$y2 + 0.15}]]
+        label $net center metal3
+    }
+}
+
+set index 1
+foreach net $ports {
+    if {[catch {findlabel $net}]} {
+        puts stderr "port $net has no net in the layout"
+        continue
+    }
+    port make $index
+    incr index
+}
+
+# OUTPUT
+select top cell
+puts "integrator bbox [box values]"
+set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $output
+drc check
+drc catchup
+puts "magic drc count [drc list count total]"
+gds write $output/integrator.gds
+
+# Magic leaves EXTBlock out of the rppd it writes, and the kit's DRC and LVS need it.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+puts [exec $python layout/extblock.py $output/integrator.gds]
+quit -noprompt

@@ -58,6 +58,14 @@ $(LAYOUT_GDS): layout/integrator.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q 'EXTBlock over' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
+# LVS source: the schematic less its estimated wire loads, which the layout replaces
+LVS_NETLIST := build/netlist/integrator_drawn.spice
+
+$(LVS_NETLIST): build/netlist/integrator.spice
+	grep -v ' cparasitic ' $< > $@
+
+layout: $(LVS_NETLIST)
+
 layout-png: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_GDS) doc/integrator_layout.png
 

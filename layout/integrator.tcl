@@ -85,9 +85,10 @@ set instances {
 
 # Units per device where they differ from ng. Each unit is one kit device, so
 # the halves of a matched pair draw their own mismatch.
+# The 2 um partners of the squaring sets stay whole: two 1 um halves model
+# about 5% less drive than one 2 um device, which would move K.
 array set unit_count {
     XMSQ 2  XMNX 2  XMFB 2  XMDT 2  XMPN 4
-    x2/XMDOA 2  x2/XMCOA 2  x2/XMDOB 2  x2/XMCOB 2
 }
 
 # capacitors: name  top plate  bottom plate  w = l (um)
@@ -110,22 +111,23 @@ set resistors {
 }
 
 # PLACEMENT
-# One row of kit devices per line, drawn from the top down. A name takes the
-# next unit of that device and "dummy" a shorted unit sized like its neighbour.
-# Units left out of every row are placed in rows of their own at the bottom.
+# One row of kit devices per line, in two columns drawn from the top down on
+# either side of the spine field: PMOS on the left, NMOS on the right. A name
+# takes the next unit of that device and "dummy" a shorted unit sized like its
+# neighbour. Units left out of every row get rows of their own at the bottom.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
-    p {dummy XMMD XMMC XMMC XMMD dummy XMRP}
-    p {XMSR XMSR XMSH XMIP XMSP XMIP2}
+    p {dummy XMMD XMMC XMMC XMMD dummy}
+    p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPDA x2/XMPCA x2/XMPZ x2/XMPCB x2/XMPDB x2/XMPSB x2/XMPSA dummy}
     p {x2/XMPEA x2/XMPEB}
     n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
-    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMEA x2/XMDA x2/XMDOA x2/XMCOA x2/XMF
-       x2/XMZC x2/XMCOB x2/XMDOB x2/XMDB x2/XMEB x2/XMCB x2/XMDOB x2/XMCOB dummy}
+    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMEA x2/XMDA x2/XMF
+       x2/XMZC x2/XMDB x2/XMEB x2/XMCB x2/XMDOB x2/XMCOB dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAN x2/XMJAO x2/XMJBP x2/XMJBN x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBN x2/XMJBP x2/XMJAO x2/XMJAN x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
     n {x2/XMTA x2/XMTB XMIN XMIN2 XMSI XMPI XMPC XRZ}
@@ -301,63 +303,105 @@ load integrator
 units microns
 
 # ROW PLACEMENT
-# Stubs run on Metal3 from each terminal to a Metal4 track in the channel of
-# its row: drain and gate above, source and body below. Each net then runs on
-# a Metal3 spine right of the rows.
-set y_top 0.0
-set stubs {}           ;# {channel net x y_from}
-set channels {}        ;# channel -> {y_edge direction}
-set row_index 0
-set x_right 0.0
-set placed {}
-foreach row $sized_rows {
-    lassign $row type units
-    set height 0
+# Stubs run on Metal3 from each terminal to a track in the channel of its row:
+# drain and gate above, source and body below. Each net has a Metal3 spine in
+# the field between the columns. Tracks reach it on Metal4 from the left
+# column and on Metal2 from the right one, so the two columns never meet.
+proc row_width {units} {
     set width 0
     foreach unit $units {
-        lassign $unit name utype w l
-        set geometry [kit_cell [expr {$utype eq "r" ? "r" : $utype}] $w $l]
-        lassign [dict get $geometry bbox] x1 y1 x2 y2
-        set height [expr {max($height, $y2 - $y1)}]
+        lassign $unit name type w l
+        lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
         set width [expr {$width + $x2 - $x1}]
-        set x_right [expr {max($x_right, $width)}]
     }
-    lappend placed [list $row_index $type $units $height]
-    incr row_index
+    return $width
 }
 
-# Count the nets of each channel first, so the row pitch is known.
-proc channel_nets {units side} {
-    global kit
+proc row_height {units} {
+    set height 0
+    foreach unit $units {
+        lassign $unit name type w l
+        lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    return $height
+}
+
+proc channel_nets {type units side} {
+    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
     set nets {}
     foreach unit $units {
-        lassign $unit name type w l drain gate source
-        set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+        lassign $unit name utype w l drain gate source
         if {$side eq "top"} {
-            foreach net [list $drain $gate] {if {$net ne ""} {lappend nets $net}}
+            lappend nets $drain
+            if {$gate ne ""} {lappend nets $gate}
         } else {
-            foreach net [list $source $rail] {if {$net ne ""} {lappend nets $net}}
+            lappend nets $source $rail
         }
     }
     return [lsort -unique $nets]
 }
 
-set spine_x0 [expr {$x_right + $spine_clearance}]
-set tracks {}          ;# net -> list of {y x_min}
-set y_cursor 0.0
-set previous_type ""
-foreach entry $placed {
-    lassign $entry index type units height
-    set top_nets [channel_nets $units top]
-    set bottom_nets [channel_nets $units bottom]
-    if {$previous_type ne "" && $previous_type ne $type} {
-        set y_cursor [expr {$y_cursor - 2.0}]
-    }
-    set previous_type $type
+set width(left) 0
+set width(right) 0
+set all_nets {}
+foreach row $sized_rows {
+    lassign $row type units
+    set column [expr {$type eq "p" ? "left" : "right"}]
+    set width($column) [expr {max($width($column), [row_width $units])}]
+    lappend all_nets {*}[channel_nets $type $units top] {*}[channel_nets $type $units bottom]
+}
 
-    # top channel
+# SPINE FIELD
+# The capacitor nets come last, 6 um apart, so their via stacks clear each other.
+set cap_nets {VDD bank vch}
+set spine_x [dict create]
+set x [expr {$width(left) + $spine_clearance}]
+foreach net [lsort -unique $all_nets] {
+    if {$net in $cap_nets} continue
+    dict set spine_x $net $x
+    set x [expr {$x + $spine_pitch}]
+}
+foreach net $cap_nets {
+    set x [expr {$x + 6.0}]
+    dict set spine_x $net $x
+}
+set x_right_column [expr {$x + $spine_clearance}]
+set spine_span [dict create]
+
+proc extend_spine {net y} {
+    global spine_span
+    if {[dict exists $spine_span $net]} {
+        lassign [dict get $spine_span $net] y1 y2
+        dict set spine_span $net [list [expr {min($y1, $y)}] [expr {max($y2, $y)}]]
+    } else {
+        dict set spine_span $net [list $y $y]
+    }
+}
+
+set cursor(left) 0.0
+set cursor(right) 0.0
+set row_index 0
+foreach row $sized_rows {
+    lassign $row type units
+    set column [expr {$type eq "p" ? "left" : "right"}]
+    if {$column eq "left"} {
+        set track_layer metal4
+        set track_via via3
+        set x [expr {$width(left) - [row_width $units]}]
+    } else {
+        set track_layer metal2
+        set track_via via2
+        set x $x_right_column
+    }
+    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
+    set top_nets [channel_nets $type $units top]
+    set bottom_nets [channel_nets $type $units bottom]
+    set height [row_height $units]
+
+    # channels and row centre line
     set track_y [dict create]
-    set y_row_top [expr {$y_cursor - $row_gap - [llength $top_nets] * $track_pitch - $channel_end}]
+    set y_row_top [expr {$cursor($column) - $row_gap - [llength $top_nets] * $track_pitch - $channel_end}]
     set k 0
     foreach net $top_nets {
         dict set track_y top/$net [expr {$y_row_top + $row_gap + $k * $track_pitch}]
@@ -370,10 +414,9 @@ foreach entry $placed {
         dict set track_y bottom/$net [expr {$y_row_bottom - $row_gap - $k * $track_pitch}]
         incr k
     }
-    set y_cursor [expr {$y_row_bottom - $row_gap - [llength $bottom_nets] * $track_pitch - $channel_end}]
+    set cursor($column) [expr {$y_row_bottom - $row_gap - [llength $bottom_nets] * $track_pitch - $channel_end}]
 
     # units, left to right
-    set x 0.0
     set reach [dict create]
     set serial 0
     foreach unit $units {
@@ -383,20 +426,17 @@ foreach entry $placed {
         set x0 [snap [expr {$x - $bx1}]]
         set x [expr {$x + $bx2 - $bx1}]
         box values $x0 $y0 $x0 $y0
-        set instance [getcell [dict get $geometry cell] child 0 0 parent $x0 $y0]
-        identify [string map {/ _} ${name}_[incr serial]_r$index]
-        set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
-        set gate_net $gate
+        getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
+        identify [string map {/ _} ${name}_[incr serial]_r$row_index]
 
         # terminal points, relative to the unit centre
         if {$utype eq "r"} {
-            lassign [dict get $geometry R1] tx ty
-            set terminals [list top $drain 0 $ty bottom $source 0 [lindex [dict get $geometry R2] 1]]
+            set terminals [list top $drain {*}[dict get $geometry R1] bottom $source {*}[dict get $geometry R2]]
         } else {
             lassign [dict get $geometry D] xd yd
             lassign [dict get $geometry S] xs ys
             set yg [lindex [dict get $geometry G] 1]
-            set terminals [list top $drain $xd $yd top $gate_net 0 $yg bottom $source $xs $ys]
+            set terminals [list top $drain $xd $yd top $gate 0 $yg bottom $source $xs $ys]
 
             # Narrow units: the kit cell's contact stripes and short gate
             # pads fall under the minimum Metal1 and Metal2 areas, so pad
@@ -426,13 +466,13 @@ foreach entry $placed {
             set sx [expr {$x0 + $tx}]
             set sy [expr {$y0 + $ty}]
             square via2 $sx $sy 0.1
-            set ty_track [dict get $track_y $side/$net]
+            set y_track [dict get $track_y $side/$net]
             if {$side eq "top"} {
-                rect metal3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$ty_track + 0.15}]
+                rect metal3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$y_track + 0.15}]
             } else {
-                rect metal3 [expr {$sx - 0.1}] [expr {$ty_track - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.15}]
+                rect metal3 [expr {$sx - 0.1}] [expr {$y_track - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.15}]
             }
-            square via3 $sx $ty_track 0.1
+            square $track_via $sx $y_track 0.1
             dict lappend reach $side/$net $sx
         }
 
@@ -445,50 +485,26 @@ foreach entry $placed {
         set y_via [expr {$y_row_bottom - 0.45}]
         rect metal2 [expr {$bx - 0.1}] [expr {$y_via - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
         square via2 $bx $y_via 0.1
-        set ty_track [dict get $track_y bottom/$rail]
-        rect metal3 [expr {$bx - 0.1}] [expr {$ty_track - 0.15}] [expr {$bx + 0.1}] [expr {$y_via + 0.15}]
-        square via3 $bx $ty_track 0.1
+        set y_track [dict get $track_y bottom/$rail]
+        rect metal3 [expr {$bx - 0.1}] [expr {$y_track - 0.15}] [expr {$bx + 0.1}] [expr {$y_via + 0.15}]
+        square $track_via $bx $y_track 0.1
         dict lappend reach bottom/$rail $bx
     }
 
-    # Metal4 tracks, each from its leftmost stub to the spine column
+    # tracks, each from its farthest stub to the spine
     dict for {key xs} $reach {
         set net [lindex [split $key /] 1]
         set y [dict get $track_y $key]
-        set x_min [tcl::mathfunc::min {*}$xs]
-        dict lappend tracks $net [list $y $x_min]
+        set xn [dict get $spine_x $net]
+        set xs [linsert $xs end $xn]
+        rect $track_layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
+        square $track_via $xn $y 0.1
+        extend_spine $net $y
     }
+    incr row_index
 }
-set y_devices_bottom $y_cursor
-
-# SPINES
-# Cap nets get wide spacing at the right so their via stacks clear each other.
-set cap_nets {VDD bank vch}
-set spine_nets [lsort [dict keys $tracks]]
-set spine_x [dict create]
-set x $spine_x0
-foreach net $spine_nets {
-    if {$net in $cap_nets} continue
-    dict set spine_x $net $x
-    set x [expr {$x + $spine_pitch}]
-}
-foreach net $cap_nets {
-    set x [expr {$x + 6.0}]
-    dict set spine_x $net $x
-}
-set spine_x_end $x
-
-dict for {net list} $tracks {
-    set x [dict get $spine_x $net]
-    set ys {}
-    foreach item $list {
-        lassign $item y x_min
-        rect metal4 [expr {$x_min - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-        square via3 $x $y 0.1
-        lappend ys $y
-    }
-    dict set spine_span $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
-}
+set y_devices_bottom [expr {min($cursor(left), $cursor(right))}]
 
 # CAPACITORS
 # Plates abut, so the Metal5 bottom plates form one VDD sheet. TopMetal1 covers
@@ -559,7 +575,7 @@ set x [dict get $spine_x VDD]
 set y_land [expr {$y_cap_top + 2.0}]
 set y_m5 [stack $x $y_land metal5]
 rect metal5 [expr {$x - 0.5}] $y_cap_top [expr {$x + 0.5}] [expr {$y_m5 + 0.3}]
-dict set spine_span VDD [list $y_land [lindex [dict get $spine_span VDD] 1]]
+extend_spine VDD $y_land
 
 # top plates: TopMetal1 from each landing to its group
 set landing 5.0
@@ -572,17 +588,11 @@ foreach top [lsort [dict keys $groups]] {
     if {$x > $gx1 + 2.0 && $x < $gx2 - 2.0} {set target $x}
     rect metal6 [expr {min($x, $target) - 1.0}] [expr {$y_m6 - 1.0}] [expr {max($x, $target) + 1.0}] [expr {$y_m6 + 1.0}]
     rect metal6 [expr {$target - 1.0}] [expr {$y_cap_top - 2.0}] [expr {$target + 1.0}] [expr {$y_m6 + 1.0}]
-    if {[dict exists $spine_span $top]} {
-        dict set spine_span $top [list $y_land [lindex [dict get $spine_span $top] 1]]
-    } else {
-        dict set spine_span $top [list $y_land $y_land]
-    }
+    extend_spine $top $y_land
     set landing [expr {$landing + 5.0}]
 }
 
-# RESISTOR END ON THE CAPACITOR NET is routed through the vch spine like any net.
-
-# spines and their labels
+# SPINES AND LABELS
 dict for {net span} $spine_span {
     lassign $span y1 y2
     set x [dict get $spine_x $net]
@@ -607,7 +617,7 @@ foreach net $ports {
 # OUTPUT
 select top cell
 puts "integrator bbox [box values]"
-set output [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set output build/layout
 file mkdir $output
 drc check
 drc catchup

@@ -55,8 +55,9 @@ layout: $(LAYOUT_GDS)
 
 $(LAYOUT_GDS): layout/integrator.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
-	@grep -q 'EXTBlock over' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q 'EXTBlock over' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
 # LVS source: the schematic less its estimated wire loads, which the layout replaces
 LVS_NETLIST := build/netlist/integrator_drawn.spice
@@ -69,4 +70,5 @@ layout: $(LVS_NETLIST)
 layout-png: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_GDS) doc/integrator_layout.png
 
-signoff check: layout
+# Every configuration that simulates the integrator reads its extracted layout.
+signoff check oscillator $(BLOCK_BENCHES): layout

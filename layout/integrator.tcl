@@ -292,7 +292,6 @@ proc kit_cell {type w l} {
 
 load integrator -silent
 units microns
-set kit_cells {}
 foreach row $sized_rows {
     foreach unit [lindex $row 1] {
         lassign $unit name type w l

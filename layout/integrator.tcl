@@ -122,19 +122,25 @@ set rows {
     p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPDA x2/XMPCA x2/XMPZ x2/XMPCB x2/XMPDB x2/XMPSB x2/XMPSA dummy}
-    p {x2/XMPEA x2/XMPEB}
     n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
-    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMEA x2/XMDA x2/XMF
-       x2/XMZC x2/XMDB x2/XMEB x2/XMCB x2/XMDOB x2/XMCOB dummy}
+    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMDA x2/XMTA x2/XMEA x2/XMPEA x2/XMF
+       x2/XMZC x2/XMPEB x2/XMEB x2/XMTB x2/XMDB x2/XMCB x2/XMDOB x2/XMCOB dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAN x2/XMJAO x2/XMJBP x2/XMJBN x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBN x2/XMJBP x2/XMJAO x2/XMJAN x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
-    n {x2/XMTA x2/XMTB XMIN XMIN2 XMSI XMPI XMPC XRZ}
+    n {XMIN XMIN2 XMSI XMPI XMPC XRZ}
 }
 
 set ports {INP INN IO1 IO2 IPRE REL RNG OUT_NEXT OUT_FB OUT_DET OUT_PIN VDD VSS}
 set labelled {VG mdn isq iz vch bank vpre rngn reln}
+
+# Halves of the differential signal path. Their tracks and spines are kept on
+# opposite sides of every channel and of the spine field, with the other nets
+# between them: 13 fF between the high-impedance nodes NEA and NEB alone added
+# 1.9 degrees of excess phase at IO2 = 1 uA.
+set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA}
+set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
@@ -142,6 +148,7 @@ set spine_pitch 0.6
 set row_gap 1.0          ;# bbox edge to the first track
 set channel_end 0.6      ;# last track to the next channel
 set spine_clearance 3.0
+set type_gap 0.35        ;# between an NMOS and a PMOS unit in one row
 
 # HELPERS
 proc snap {value} {
@@ -254,12 +261,13 @@ foreach row $row_units {
     for {set i 0} {$i < $count} {incr i} {
         set unit [lindex $units $i]
         if {$unit eq "dummy"} {
-            set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
             foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
                 set near [lindex $units $j]
                 if {$near ne "" && $near ne "dummy" && [lindex $near 1] ne "r"} break
             }
-            set unit [list dummy $type [lindex $near 2] [lindex $near 3] $rail $rail $rail]
+            set near_type [lindex $near 1]
+            set rail [expr {$near_type eq "p" ? "VDD" : "VSS"}]
+            set unit [list dummy $near_type [lindex $near 2] [lindex $near 3] $rail $rail $rail]
         }
         lappend sized $unit
     }
@@ -307,11 +315,17 @@ units microns
 # the field between the columns. Tracks reach it on Metal4 from the left
 # column and on Metal2 from the right one, so the two columns never meet.
 proc row_width {units} {
+    global type_gap
     set width 0
+    set previous ""
     foreach unit $units {
         lassign $unit name type w l
         lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
         set width [expr {$width + $x2 - $x1}]
+        if {$previous ne "" && ($previous eq "p") != ($type eq "p")} {
+            set width [expr {$width + $type_gap}]
+        }
+        set previous $type
     }
     return $width
 }
@@ -326,11 +340,28 @@ proc row_height {units} {
     return $height
 }
 
+proc ordered {nets} {
+    global side_a side_b
+    set first {}
+    set middle {}
+    set last {}
+    foreach net [lsort $nets] {
+        if {$net in $side_a} {
+            lappend first $net
+        } elseif {$net in $side_b} {
+            lappend last $net
+        } else {
+            lappend middle $net
+        }
+    }
+    return [concat $first $middle $last]
+}
+
 proc channel_nets {type units side} {
-    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
     set nets {}
     foreach unit $units {
         lassign $unit name utype w l drain gate source
+        set rail [expr {$utype eq "p" ? "VDD" : "VSS"}]
         if {$side eq "top"} {
             lappend nets $drain
             if {$gate ne ""} {lappend nets $gate}
@@ -338,17 +369,29 @@ proc channel_nets {type units side} {
             lappend nets $source $rail
         }
     }
-    return [lsort -unique $nets]
+    return [ordered [lsort -unique $nets]]
 }
 
 set width(left) 0
 set width(right) 0
 set all_nets {}
+set channel_count [dict create]
 foreach row $sized_rows {
     lassign $row type units
     set column [expr {$type eq "p" ? "left" : "right"}]
     set width($column) [expr {max($width($column), [row_width $units])}]
-    lappend all_nets {*}[channel_nets $type $units top] {*}[channel_nets $type $units bottom]
+    foreach side {top bottom} {
+        foreach net [channel_nets $type $units $side] {
+            lappend all_nets $net
+            dict incr channel_count $net
+        }
+    }
+}
+
+# A net that stays within one channel needs no spine.
+proc local {net} {
+    global channel_count ports labelled
+    return [expr {[dict get $channel_count $net] == 1 && $net ni $ports && $net ni $labelled}]
 }
 
 # SPINE FIELD
@@ -356,8 +399,8 @@ foreach row $sized_rows {
 set cap_nets {VDD bank vch}
 set spine_x [dict create]
 set x [expr {$width(left) + $spine_clearance}]
-foreach net [lsort -unique $all_nets] {
-    if {$net in $cap_nets} continue
+foreach net [ordered [lsort -unique $all_nets]] {
+    if {$net in $cap_nets || [local $net]} continue
     dict set spine_x $net $x
     set x [expr {$x + $spine_pitch}]
 }
@@ -393,7 +436,6 @@ foreach row $sized_rows {
         set track_via via2
         set x $x_right_column
     }
-    set rail [expr {$type eq "p" ? "VDD" : "VSS"}]
     set top_nets [channel_nets $type $units top]
     set bottom_nets [channel_nets $type $units bottom]
     set height [row_height $units]
@@ -418,10 +460,18 @@ foreach row $sized_rows {
     # units, left to right
     set reach [dict create]
     set serial 0
+    set previous ""
     foreach unit $units {
         lassign $unit name utype w l drain gate source
+        set rail [expr {$utype eq "p" ? "VDD" : "VSS"}]
         set geometry [kit_cell $utype $w $l]
         lassign [dict get $geometry bbox] bx1 by1 bx2 by2
+
+        # An NWell edge must clear the next substrate tie by 0.62 um (NW.f1).
+        if {$previous ne "" && ($previous eq "p") != ($utype eq "p")} {
+            set x [expr {$x + $type_gap}]
+        }
+        set previous $utype
         set x0 [snap [expr {$x - $bx1}]]
         set x [expr {$x + $bx2 - $bx1}]
         box values $x0 $y0 $x0 $y0
@@ -494,12 +544,14 @@ foreach row $sized_rows {
     dict for {key xs} $reach {
         set net [lindex [split $key /] 1]
         set y [dict get $track_y $key]
-        set xn [dict get $spine_x $net]
-        set xs [linsert $xs end $xn]
+        if {![local $net]} {
+            set xn [dict get $spine_x $net]
+            lappend xs $xn
+            square $track_via $xn $y 0.1
+            extend_spine $net $y
+        }
         rect $track_layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
-        square $track_via $xn $y 0.1
-        extend_spine $net $y
     }
     incr row_index
 }

@@ -112,23 +112,27 @@ set resistors {
 
 # PLACEMENT
 # One row of kit devices per line, in two columns drawn from the top down on
-# either side of the spine field: PMOS on the left, NMOS on the right. A name
-# takes the next unit of that device and "dummy" a shorted unit sized like its
-# neighbour. Units left out of every row get rows of their own at the bottom.
+# either side of the spine field: p rows on the left, n rows on the right. A
+# name takes the next unit of that device and "dummy" a shorted unit sized like
+# its neighbour. Units left out of every row get rows of their own at the
+# bottom. The multiplier's tail and load devices (XMTA, XMPEA and their B twins)
+# sit beside XMEA in the squaring row, because the node NEA between them has
+# only the tail's gate to hold it, and every femtofarad of wire on it adds
+# excess phase at low IO2.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
     p {dummy XMMD XMMC XMMC XMMD dummy}
     p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
-    p {dummy x2/XMPSA x2/XMPSB x2/XMPDA x2/XMPCA x2/XMPZ x2/XMPCB x2/XMPDB x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
-    n {dummy x2/XMCOA x2/XMDOA x2/XMCA x2/XMDA x2/XMTA x2/XMEA x2/XMPEA x2/XMF
-       x2/XMZC x2/XMPEB x2/XMEB x2/XMTB x2/XMDB x2/XMCB x2/XMDOB x2/XMCOB dummy}
-    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAN x2/XMJAO x2/XMJBP x2/XMJBN x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
-    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBN x2/XMJBP x2/XMJAO x2/XMJAN x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {dummy x2/XMCOA x2/XMDOA x2/XMPCA x2/XMJAN x2/XMCA x2/XMJAN x2/XMDA x2/XMPDA x2/XMTA x2/XMEA x2/XMPEA x2/XMF
+       x2/XMZC x2/XMPEB x2/XMEB x2/XMTB x2/XMPDB x2/XMDB x2/XMJBN x2/XMCB x2/XMJBN x2/XMPCB x2/XMDOB x2/XMCOB dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBP x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBP x2/XMJAO x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
     n {XMIN XMIN2 XMSI XMPI XMPC XRZ}
 }
 
@@ -144,7 +148,7 @@ set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
-set spine_pitch 0.6
+set spine_pitch 1.2
 set row_gap 1.0          ;# bbox edge to the first track
 set channel_end 0.6      ;# last track to the next channel
 set spine_clearance 3.0
@@ -357,6 +361,16 @@ proc ordered {nets} {
     return [concat $first $middle $last]
 }
 
+# Signal tracks keep an empty slot to the next track, so that neighbours in a
+# channel couple through twice the spacing. Rails need none.
+proc slots {nets} {
+    set count 0
+    foreach net $nets {
+        incr count [expr {$net in {VDD VSS} ? 1 : 2}]
+    }
+    return $count
+}
+
 proc channel_nets {type units side} {
     set nets {}
     foreach unit $units {
@@ -376,6 +390,7 @@ set width(left) 0
 set width(right) 0
 set all_nets {}
 set channel_count [dict create]
+set net_columns [dict create]
 foreach row $sized_rows {
     lassign $row type units
     set column [expr {$type eq "p" ? "left" : "right"}]
@@ -384,6 +399,7 @@ foreach row $sized_rows {
         foreach net [channel_nets $type $units $side] {
             lappend all_nets $net
             dict incr channel_count $net
+            dict lappend net_columns $net $column
         }
     }
 }
@@ -395,19 +411,29 @@ proc local {net} {
 }
 
 # SPINE FIELD
-# The capacitor nets come last, 6 um apart, so their via stacks clear each other.
+# The capacitor nets come first, 6 um apart, so their via stacks clear each
+# other. Then the nets of the left column alone, the shared ones and those of
+# the right column alone, so that every track stops near its own column.
 set cap_nets {VDD bank vch}
 set spine_x [dict create]
 set x [expr {$width(left) + $spine_clearance}]
-foreach net [ordered [lsort -unique $all_nets]] {
-    if {$net in $cap_nets || [local $net]} continue
-    dict set spine_x $net $x
-    set x [expr {$x + $spine_pitch}]
-}
 foreach net $cap_nets {
-    set x [expr {$x + 6.0}]
     dict set spine_x $net $x
+    set x [expr {$x + 6.0}]
 }
+set spine_groups {left {} both {} right {}}
+foreach net [lsort -unique $all_nets] {
+    if {$net in $cap_nets || [local $net]} continue
+    set columns [lsort -unique [dict get $net_columns $net]]
+    dict lappend spine_groups [expr {[llength $columns] > 1 ? "both" : $columns}] $net
+}
+foreach group {left both right} {
+    foreach net [ordered [dict get $spine_groups $group]] {
+        dict set spine_x $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+}
+set x [expr {$x - $spine_pitch}]
 set x_right_column [expr {$x + $spine_clearance}]
 set spine_span [dict create]
 
@@ -442,20 +468,20 @@ foreach row $sized_rows {
 
     # channels and row centre line
     set track_y [dict create]
-    set y_row_top [expr {$cursor($column) - $row_gap - [llength $top_nets] * $track_pitch - $channel_end}]
+    set y_row_top [expr {$cursor($column) - $row_gap - [slots $top_nets] * $track_pitch - $channel_end}]
     set k 0
     foreach net $top_nets {
         dict set track_y top/$net [expr {$y_row_top + $row_gap + $k * $track_pitch}]
-        incr k
+        incr k [expr {$net in {VDD VSS} ? 1 : 2}]
     }
     set y0 [snap [expr {$y_row_top - $height / 2.0}]]
     set y_row_bottom [expr {$y0 - $height / 2.0}]
     set k 0
     foreach net $bottom_nets {
         dict set track_y bottom/$net [expr {$y_row_bottom - $row_gap - $k * $track_pitch}]
-        incr k
+        incr k [expr {$net in {VDD VSS} ? 1 : 2}]
     }
-    set cursor($column) [expr {$y_row_bottom - $row_gap - [llength $bottom_nets] * $track_pitch - $channel_end}]
+    set cursor($column) [expr {$y_row_bottom - $row_gap - [slots $bottom_nets] * $track_pitch - $channel_end}]
 
     # units, left to right
     set reach [dict create]

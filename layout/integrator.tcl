@@ -115,10 +115,9 @@ set resistors {
 # either side of the spine field: p rows on the left, n rows on the right. A
 # name takes the next unit of that device and "dummy" a shorted unit sized like
 # its neighbour. Units left out of every row get rows of their own at the
-# bottom. The multiplier's tail and load devices (XMTA, XMPEA and their B twins)
-# sit beside XMEA in the squaring row, because the node NEA between them has
-# only the tail's gate to hold it, and every femtofarad of wire on it adds
-# excess phase at low IO2.
+# bottom. The multiplier's loads, tails and INN copies sit in the squaring row
+# beside the devices they serve, because wire on its diode and tail nodes (VCA,
+# NDA, NEA and their twins) adds excess phase to the integrator.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}

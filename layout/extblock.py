@@ -1,8 +1,3 @@
-"""Add the EXTBlock layer (111/0) over every rppd body of a GDS written by Magic.
-
-Magic leaves EXTBlock out of the GDS it writes. The block covers the
-resistor's poly, heads included, by 0.18 um, as the kit's own PCell draws it.
-"""
 import sys
 
 import klayout.db as db
@@ -10,7 +5,7 @@ import klayout.db as db
 POLY = (5, 0)
 RPPD = (128, 0)
 EXTBLOCK = (111, 0)
-SURROUND_UM = 0.18
+SURROUND_UM = 0.18  # over the resistor's poly, heads included, as the kit's PCell draws it
 
 
 def main():
@@ -24,6 +19,7 @@ def main():
     body = db.Region(top.begin_shapes_rec(layout.layer(*RPPD)))
     if body.is_empty():
         sys.exit(f"{path}: no rppd body on {RPPD}")
+    # Magic writes rppd without EXTBlock, which the kit's DRC and LVS need.
     resistors = (poly.interacting(body) + body).merged()
     block = db.Region()
     for polygon in resistors.each():

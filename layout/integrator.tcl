@@ -1,6 +1,3 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/integrator.tcl
-
 # SIZES
 # device  type  w  l  ng  drain  gate  source, as in the schematics (w is the total width in um).
 # Bodies are VSS for n and VDD for p.

@@ -1,4 +1,3 @@
-"""Render a GDS layout to a PNG with KLayout's layout view."""
 import sys
 
 import klayout.lay as lay

@@ -53,6 +53,8 @@ In range 0 at tt the extracted integrator gives 5.24 cycles, 0.007% overshoot, 3
 
 The overshoot follows the excess phase of the integrators closely: an earlier drawing with -1.26 degrees at the top of the high range gave 8.3% at tt and 10.7% at ff_hot, over the agc_stability limit of 10%.
 
+With the eight fixed-seed mismatch samples (startup, tt, range 1, extracted integrator), where every unit of the drawn cell draws its own mismatch, the amplitude error runs from 1.9% to 14.9%, with samples 6 (14.9%) and 8 (14.2%) over the 10% of the amplitude_mismatch row. The schematic's worst was 24.8% (sample 6). The quadrature error stays within 1.41 degrees. The envelope overshoot, which no row samples, reaches 11.8% (sample 2) and 16.2% (sample 7).
+
 ## Bank against the fixed part
 
 We measured the capacitance of each node from K, with C_hi's plates shrunk to 60 um in one copy of the extracted netlist, so that the gain constant drops out (integrator_k, tt, extracted):

@@ -52,3 +52,31 @@ crossings: netlist
 
 clean:
 	rm -rf build
+
+# INTEGRATOR LAYOUT
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/integrator.gds
+
+.PHONY: layout layout-png
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/integrator.tcl layout/extblock.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/integrator.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q 'EXTBlock over' build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+# LVS source: the schematic less its estimated wire loads, which the layout replaces
+LVS_NETLIST := build/netlist/integrator_drawn.spice
+
+$(LVS_NETLIST): build/netlist/integrator.spice
+	grep -v ' cparasitic ' $< > $@
+
+layout: $(LVS_NETLIST)
+
+layout-png: $(LAYOUT_GDS)
+	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_GDS) doc/integrator_layout.png
+
+# Every configuration that simulates the integrator reads its extracted layout.
+signoff check oscillator $(BLOCK_BENCHES): layout

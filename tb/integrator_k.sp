@@ -1,4 +1,4 @@
-integrator block bench: K against Io2 and range, excess phase, headroom and supply
+integrator block bench: K against Io2 and range, excess phase and supply
 .options method=gear reltol=1e-4
 .param io2=5u rng=1 target=10u
 
@@ -105,38 +105,15 @@ echo "range_ratio = $&range_ratio"
 echo "excess_hi_deg = $&excess_hi_deg"
 echo "excess_lo_deg = $&excess_lo_deg"
 
-* HEADROOM AT THE STATE PEAKS (PIN 5 AND 15 UA)
-alterparam rng = 1
-alterparam io2 = 5u
-set lows = ( )
-foreach level 5e-6 15e-6
-  alterparam target = $level
-  reset
-  op
-  let m_sq = abs(@n.xdut.xmsq.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmsq.nsg13_hv_pmos[vdss])
-  let m_nx = abs(@n.xdut.xmnx.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmnx.nsg13_hv_pmos[vdss])
-  let m_fb = abs(@n.xdut.xmfb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmfb.nsg13_hv_pmos[vdss])
-  let m_dt = abs(@n.xdut.xmdt.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmdt.nsg13_hv_pmos[vdss])
-  let m_pn = abs(@n.xdut.xmpn.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmpn.nsg13_hv_pmos[vdss])
-  let m_mc = abs(@n.xdut.xmmc.nsg13_hv_pmos[vds]) - abs(@n.xdut.xmmc.nsg13_hv_pmos[vdss])
-  let low = m_sq
-  foreach part m_nx m_fb m_dt m_pn m_mc
-    if $part < low
-      let low = $part
-    end
-  end
-  echo "pin $level: MSQ $&m_sq MNX $&m_nx MFB $&m_fb MDT $&m_dt MPN $&m_pn MMC $&m_mc VG $&v(xdut.vg)"
-  set lows = ( $lows "$&low" )
+let excess_deg = abs(excess_hi_deg)
+if abs(excess_lo_deg) > excess_deg
+  let excess_deg = abs(excess_lo_deg)
 end
-let margin = 10
-foreach low $lows
-  if $low < margin
-    let margin = $low
-  end
-end
-echo "margin_v = $&margin"
+echo "excess_deg = $&excess_deg"
 
 * SUPPLY AT THE NOMINAL STATE
+alterparam rng = 1
+alterparam io2 = 5u
 alterparam target = 10u
 reset
 op

@@ -132,19 +132,19 @@ C {lab_pin.sym} 1580 600 0 0 {name=l64 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1620 630 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
 T {IREF/4 into the preset diode, stays on with EN low} 1540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPP l=8u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPP l=8u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 2020 630 0 1 {name=l69 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 2020 600 0 1 {name=l70 sig_type=std_logic lab=VDD}
-T {preset diode, one finger} 1940 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MC_IPRE1 l=8u w=30u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {preset diode, two fingers at IREF/8 each} 1940 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MC_IPRE1 l=8u w=66u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l72 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 20 930 0 1 {name=l73 sig_type=std_logic lab=IPRE1}
 C {lab_pin.sym} 20 900 0 1 {name=l74 sig_type=std_logic lab=VDD}
-T {1.25 IB: first state preset at 50% of the set amplitude} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MC_IPRE2 l=8u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1.375 IB: first state preset at 75% of the set amplitude} -60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 900 0 0 {name=MC_IPRE2 l=8u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 870 0 1 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 900 0 0 {name=l76 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 420 930 0 1 {name=l77 sig_type=std_logic lab=IPRE2}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 820 1170 0 1 {name=l101 sig_type=std_logic lab=XQN}
 C {lab_pin.sym} 780 1200 0 0 {name=l102 sig_type=std_logic lab=XQ}
 C {lab_pin.sym} 820 1230 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MDL l=8u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MDL l=8u w=4.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l105 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1200 0 0 {name=l106 sig_type=std_logic lab=PP}
 C {lab_pin.sym} 1220 1230 0 1 {name=l107 sig_type=std_logic lab=DLY}

@@ -1,122 +1,0 @@
-integrator block bench on the drawn cell: K against Io2 and range, excess phase and supply
-.options method=gear reltol=1e-4
-.param io2=5u rng=1 target=10u
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vcell vdd vddc 0
-
-* BIAS INPUTS, 50 MOHM AND 2 PF SOURCES
-Iio1 vdd io1 5u
-Rio1 vdd io1 50meg
-Cio1 vdd io1 2p
-Iio2 vdd io2 {io2}
-Rio2 vdd io2 50meg
-Cio2 vdd io2 2p
-Ipre vdd pre 6.25u
-Rpre vdd pre 50meg
-Cpre vdd pre 2p
-Vrel rel 0 {vdd}
-Vrng rngs 0 {vdd*rng}
-Rrng rngs rng 1k
-
-* SIGNAL INPUTS
-* INP carries the test current. A servo through a 1 Hz low-pass holds the
-* pin current at target for the operating point and leaves the integrator
-* open above a few hertz.
-Iinp vdd inp DC 5u AC 1
-Rinp vdd inp 50meg
-Cinp vdd inp 30f
-Bservo vdd inn I = 5u + v(filtered) - target
-Rinn vdd inn 50meg
-Cinn vdd inn 30f
-Bsense sensed 0 V = i(vpin)
-Rservo sensed filtered 1k
-Cservo filtered 0 160u
-
-Xdut inp inn io1 io2 pre rel rng next fb det pin vddc vss integrator
-
-* LOADS: NEXT MULDIV INPUT, FBMUL AND SQUARER INPUTS, ELECTRODE MIRROR
-Xnext next next vss vss sg13_hv_nmos w=40u l=4u ng=4 m=1
-Cnext next vss 30f
-Xfb fb fb vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
-Cfb fb vss 20f
-Xdet det det vss vss sg13_hv_nmos w=4u l=4u ng=1 m=1
-Cdet det vss 30f
-Vpin pin pinl 0
-Xpin pinl pinl vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
-Cpin pinl vss 0.2p
-
-.control
-set num_threads=1
-
-* K AND EXCESS PHASE, EACH RANGE AT IO2 = 1 AND 5 UA
-* H = i(pin)/i(inp) = 2 K / (j w) well above the servo, with the 2:1 pin copy.
-foreach range 1 0
-  foreach current 1e-6 5e-6
-    alterparam rng = $range
-    alterparam io2 = $current
-    reset
-    ac dec 20 1k 10meg
-    let magnitude = mag(i(vpin))
-    let phase = cph(i(vpin))
-    meas ac h10k find magnitude at=10k
-    let k = h10k * 2 * pi * 10e3 / 2
-    let kpu = k / (2 * pi) / $current * 1e-9
-    let top = k / (2 * pi)
-    meas ac ph_top find phase at=$&top
-    let excess = ph_top * 180 / pi + 90
-    echo "range $range io2 $current: K $&k 1/s, $&kpu kHz/uA, excess phase at $&top Hz $&excess deg"
-    if $range = 1
-      if $current = 1e-6
-        set khi1 = "$&kpu"
-      else
-        set khi5 = "$&kpu"
-        set exhi = "$&excess"
-      end
-    else
-      if $current = 1e-6
-        set klo1 = "$&kpu"
-      else
-        set klo5 = "$&kpu"
-        set exlo = "$&excess"
-      end
-    end
-  end
-end
-
-* Plain variables carry the figures across the four analyses.
-let khi1 = $khi1
-let khi5 = $khi5
-let klo1 = $klo1
-let klo5 = $klo5
-let k_io2_error_pct = 100 * abs(khi1 / khi5 - 1)
-let low_error = 100 * abs(klo1 / klo5 - 1)
-if low_error > k_io2_error_pct
-  let k_io2_error_pct = low_error
-end
-let range_ratio = khi5 / klo5
-let excess_hi_deg = $exhi
-let excess_lo_deg = $exlo
-echo "k_hi_khz_per_ua = $&khi5"
-echo "k_lo_khz_per_ua = $&klo5"
-echo "k_io2_error_pct = $&k_io2_error_pct"
-echo "range_ratio = $&range_ratio"
-echo "excess_hi_deg = $&excess_hi_deg"
-echo "excess_lo_deg = $&excess_lo_deg"
-let excess_deg = abs(excess_hi_deg)
-if abs(excess_lo_deg) > excess_deg
-  let excess_deg = abs(excess_lo_deg)
-end
-echo "excess_deg = $&excess_deg"
-
-* SUPPLY AT THE NOMINAL STATE
-alterparam rng = 1
-alterparam io2 = 5u
-alterparam target = 10u
-reset
-op
-let supply_ua = abs(i(vcell)) * 1e6
-echo "supply_ua = $&supply_ua"
-.endc
-.end

@@ -3,6 +3,7 @@ SHELL := /bin/bash
 CELLS := sqrt_cell muldiv integrator invmirror fbmul squarer ampdet bias
 SCH := $(wildcard xschem/*.sch xschem/*.sym)
 CONFIG := signoff/araso.toml
+CONFIGS := signoff/araso.toml signoff/integrator.toml
 CORNER ?= tt
 BLOCK_BENCHES := sqrt_cell_transfer muldiv_transfer squarer_transfer ampdet_gain fbmul_transfer invmirror_transfer integrator_k bias_check
 export PDK := ihp-sg13g2
@@ -29,11 +30,14 @@ test: setup
 	bash tests/run.sh
 
 signoff: netlist
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# Both halves run even when the first fails, so CI always shows the verdict.
+# Every configuration runs even when the tests or another one fail, so CI
+# always shows each verdict.
 check: setup netlist
-	bash tests/run.sh; tests=$$?; signoff run $(CONFIG); verdict=$$?; exit $$((tests || verdict))
+	bash tests/run.sh; status=$$?; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 # MAIN JOB: THE OSCILLATOR AT TT WITH A PLOT OF BOTH OUTPUTS
 oscillator: setup netlist

@@ -98,3 +98,53 @@ Cases of the second review
      - A linearity error taken against full scale hides a 7% miss at the low end of the span.
      - lin_error_pct is the largest of abs(f - line)/line, with the line evaluated at the same Io2.
      - measurement test with a known curved response (85, 150 and 250 kHz gives 7.4%)
+
+Cases of the third review
+-------------------------
+
+A review of the first landing read the netlists and benches and ran the oscillator at the crossings and in modes that no bench covered. Figures in the fix column come from ``signoff sim`` runs on the schematic unless they name the extracted integrator. The covering rows are judged in the whole sign-off run, whose figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - high
+     - IOUT_COS lagged IOUT_SIN by 89.4 degrees (startup, tt, range 1), because the second integrator integrates +I1. The quadrature figure took the absolute phase, so it read 0.6 degrees.
+     - The first integrator, which integrates -I2 and leads, now drives IOUT_COS, and the second drives IOUT_SIN. The quadrature figure is abs(phase(IOUT_COS) - phase(IOUT_SIN) - 90), so a lagging cosine reads near 180 degrees.
+     - quadrature and quadrature_mismatch rows; measurement tests with a leading cosine (0 degrees) and lagging ones at 90 and 87 degrees (180 and 177 degrees)
+   * - A2
+     - high
+     - With EN following the supply ramp, the fixed release delay freed the capacitors at 4.7 us while the gate nodes were still near VDD. Both states started from zero and the envelope overshot by 97% (tt, range 0, IO2 = 5 uA).
+     - The release waits for a replica of the slower preset (6 pF pulled at a sixteenth of its preset current) to come within 20% of its final current, then runs the usual ramp. With EN strapped high the release comes 30 to 37 us after the supply ramp.
+     - power_up bench with EN strapped to VDD, rows power_up_overshoot (at most 10%) and power_up_startup (at most 40 cycles) in both ranges at every corner
+   * - A3
+     - medium
+     - About twenty devices exceeded the model's 10 um per finger (bias copies at 12 and 15 um, the integrator's gate mirror at 14 um and its range switch at 20 um).
+     - Every device is split into fingers of at most 10 um, with the same finger width in a mirror's diode and its copies where the bias and integrator draw them.
+     - the drawn integrator draws one-finger units; the netlists hold no finger wider than 10 um
+   * - A4
+     - medium
+     - The range_switch deck capped the step at the low range's value for the whole run, 29 points a cycle at 156 kHz. Gear's own damping then read the high-range frequency 1.4% below tuning3.
+     - The whole run takes the high range's step (150 points a cycle at 150 kHz). The low stretch is judged up to a microsecond before the edge back, because the bank switch kicks the gate nodes during the edge. At tt the high range reads 158.13 kHz, as tuning3 does at the same IO2.
+     - range_switch_amplitude and range_switch_recovery rows
+   * - A5
+     - medium
+     - A supply step from 3.0 to 3.6 V moved the frequency by +6.1% and the amplitude by -2.3% (tt, IO2 = 3 uA, range 1), while a trimmed part keeps its code.
+     - Raising one block's supply at a time put 4.9% of the shift in the two multiplier/dividers and 1.3% in the bias. Cascodes now hold the multiplier/divider's injection copies at one drain voltage, and the bias copies are longer.
+     - supply_step bench with the stretch row supply_sensitivity (1%) at every corner's process and temperature
+   * - A6
+     - low
+     - With EN low the IP drew 135 uA and the outputs sat at 13 and 11 uA, while the README said that EN low powers down.
+     - EN low stops the loop and holds the presets, with the bias and detector cut to what the presets need. The README gives the EN-low figures from the en_low bench.
+     - en_low bench, printed rows en_low_supply, en_low_output_sin and en_low_output_cos
+   * - B5
+     - high
+     - At slow process, 85 C and 3.0 V the 150 kHz trim point read 145.95 kHz at code 31 (-2.7%), so the trim row failed there. At fast, -20 C, 3.0 V the oscillator ran 36 to 48% fast.
+     - The trim is Io2 (28 + code)/40, 0.70 to 1.475 times IO2, with code 12 nominal, centred on the measured spread with more margin on the slow side for the drawn integrator.
+     - trim_slow_hot and trim_fast_cold rows; the block benches, trim and startup at four crossings (make crossings, record in doc/records/crossings.txt)

@@ -91,16 +91,16 @@ C {lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 2020 330 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 300 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {Vref diode at 2 IREF, W/L 1/3 for the overdrive of the first cut, near its zero-TC point} 1940 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=172u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=R1 w=0.5e-6 l=110u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l53 sig_type=std_logic lab=CTRLN}
 C {lab_pin.sym} 0 630 0 0 {name=l54 sig_type=std_logic lab=VREF}
-T {Rp, 4 times the first cut for the squarers at 0.4 of its output current: kp 0.15 with the 1/gm of M7} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M10 l=4u w=56u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {Rp for the squarers at 0.4 of the first cut: kp 0.1 with the 1/gm of M7} -60 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=M10 l=4u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l55 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 380 600 0 0 {name=l56 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 420 630 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {Io2/4 input diode, 140 times M11, so ki stays at 2.3e-3 with the longer R1} 340 650 0 0 0.2 0.2 {}
+T {Io2/4 input diode, 90 times M11 in W/L, for ki 2.2e-3 with R1} 340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=M11 l=8u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l59 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 780 600 0 0 {name=l60 sig_type=std_logic lab=IO2}

@@ -40,38 +40,42 @@ set sizes(sqrt_cell) {
 }
 
 set sizes(muldiv) {
-    XMF    n 0.69    6.7  1  IZ    IZ    VSS
-    XMZC   n 0.69    6.7  1  NZ    IZ    VSS
-    XMPZ   p 8.4     3    1  NZ    NZ    VDD
-    XMIP   n 40      4    4  INP   INP   VSS
-    XMIN   n 40      4    4  INN   INN   VSS
-    XMIO   n 40      4    4  IO2   IO2   VSS
-    XMCA   n 0.6     6.7  1  VCA   VCA   VSS
-    XMDA   n 0.6     6.7  1  NDA   IZ    XA
-    XMEA   n 0.6     6.7  1  NEA   VCA   XA
-    XMTA   n 1.1     2    1  XA    NEA   VSS
-    XMPDA  p 4       4    1  NDA   NDA   VDD
-    XMPCA  p 4       4    1  VCA   NDA   VDD
-    XMPEA  p 3       10   1  NEA   NZ    VDD
-    XMDOA  n 2.002   6.7  1  OUTP  IZ    XA
-    XMCOA  n 2.002   6.7  1  OUTP  VCA   VSS
-    XMPSA  p 17.6    3    2  OUTP  NZ    VDD
-    XMJAP  n 17.396  4    2  NDA   INP   VSS
-    XMJAO  n 18      4    2  NDA   IO2   VSS
-    XMJAN  n 18      4    2  VCA   INN   VSS
-    XMCB   n 0.6     6.7  1  VCB   VCB   VSS
-    XMDB   n 0.6     6.7  1  NDB   IZ    XB
-    XMEB   n 0.6     6.7  1  NEB   VCB   XB
-    XMTB   n 1.1     2    1  XB    NEB   VSS
-    XMPDB  p 4       4    1  NDB   NDB   VDD
-    XMPCB  p 4       4    1  VCB   NDB   VDD
-    XMPEB  p 3       10   1  NEB   NZ    VDD
-    XMDOB  n 2.002   6.7  1  OUTN  IZ    XB
-    XMCOB  n 2.002   6.7  1  OUTN  VCB   VSS
-    XMPSB  p 17.6    3    2  OUTN  NZ    VDD
-    XMJBP  n 17.396  4    2  NDB   INN   VSS
-    XMJBO  n 18      4    2  NDB   IO2   VSS
-    XMJBN  n 18      4    2  VCB   INP   VSS
+    XMF    n 0.5    8    1   IZ    IZ    VSS
+    XMZC   n 0.3    8    1   NZ    IZ    VSS
+    XMPZ   p 5      10   5   NZ    NZ    VDD
+    XMIP   n 40     4    4   INP   INP   VSS
+    XMIN   n 40     4    4   INN   INN   VSS
+    XMIO   n 40     4    4   IO2   IO2   VSS
+    XMCA   n 0.32   8    1   VCA   VCA   VSS
+    XMDA   n 0.32   8    1   NDA   IZ    XA
+    XMEA   n 2.25   2.5  1   NEA   VCA   XA
+    XMTA   n 0.6    4    1   XA    NEA   VSS
+    XMPDA  p 6      6    1   NDA   NDA   VDD
+    XMPCA  p 6      6    1   VCA   NDA   VDD
+    XMPEA  p 1      10   1   NEA   NZ    VDD
+    XMDOA  n 1.89   8    1   OUTP  IZ    XA
+    XMCOA  n 1.8    8    1   OUTP  VCA   VSS
+    XMPSA  p 10     10   10  OUTP  NZ    VDD
+    XMJAP  n 10     4    1   JA    INP   VSS
+    XMJAO  n 10     4    1   JA    IO2   VSS
+    XMJAN  n 10     4    1   KA    INN   VSS
+    XMKAP  n 10     2    1   NDA   IZ    JA
+    XMKAN  n 10     2    1   VCA   IZ    KA
+    XMCB   n 0.32   8    1   VCB   VCB   VSS
+    XMDB   n 0.32   8    1   NDB   IZ    XB
+    XMEB   n 2.25   2.5  1   NEB   VCB   XB
+    XMTB   n 0.6    4    1   XB    NEB   VSS
+    XMPDB  p 6      6    1   NDB   NDB   VDD
+    XMPCB  p 6      6    1   VCB   NDB   VDD
+    XMPEB  p 1      10   1   NEB   NZ    VDD
+    XMDOB  n 1.89   8    1   OUTN  IZ    XB
+    XMCOB  n 1.8    8    1   OUTN  VCB   VSS
+    XMPSB  p 10     10   10  OUTN  NZ    VDD
+    XMJBP  n 10     4    1   JB    INN   VSS
+    XMJBO  n 10     4    1   JB    IO2   VSS
+    XMJBN  n 10     4    1   KB    INP   VSS
+    XMKBP  n 10     2    1   NDB   IZ    JB
+    XMKBN  n 10     2    1   VCB   IZ    KB
 }
 
 # subcircuit instances and their port nets in the integrator
@@ -92,14 +96,15 @@ array set unit_count {
 set capacitors {
     XCH0 vch  VDD 73
     XCH1 vch  VDD 73
-    XCB0 bank VDD 74.6
-    XCB1 bank VDD 74.6
-    XCB2 bank VDD 74.6
-    XCB3 bank VDD 74.6
-    XCB4 bank VDD 74.6
-    XCB5 bank VDD 74.6
-    XCB6 bank VDD 74.6
-    XCB7 bank VDD 74.6
+    XCB0 bank VDD 71.6
+    XCB1 bank VDD 71.6
+    XCB2 bank VDD 71.6
+    XCB3 bank VDD 71.6
+    XCB4 bank VDD 71.6
+    XCB5 bank VDD 71.6
+    XCB6 bank VDD 71.6
+    XCB7 bank VDD 71.6
+    XCB8 bank VDD 71.6
 }
 
 # resistor: name  ends  w  l
@@ -112,23 +117,28 @@ set resistors {
 # either side of the spine field: p rows on the left, n rows on the right. A
 # name takes the next unit of that device and "dummy" a shorted unit sized like
 # its neighbour. Units left out of every row get rows of their own at the
-# bottom. The multiplier's loads, tails and INN copies sit in the squaring row
+# bottom. The multiplier's loads, tails and cascodes sit in the squaring row
 # beside the devices they serve, because wire on its diode and tail nodes (VCA,
-# NDA, NEA and their twins) adds excess phase to the integrator.
+# NDA, NEA and their twins) adds excess phase to the integrator. The injection
+# copies feed the cascode sources, which are low impedance, so they stay with
+# their input diodes, each A copy above or below its B partner.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
     p {dummy XMMD XMMC XMMC XMMD dummy}
     p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
-    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPZ x2/XMPZ x2/XMPZ
+       x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB dummy}
+    p {dummy x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPZ
+       x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA dummy}
     n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
-    n {dummy x2/XMCOA x2/XMDOA x2/XMPCA x2/XMJAN x2/XMCA x2/XMJAN x2/XMDA x2/XMPDA x2/XMTA x2/XMEA x2/XMPEA x2/XMF
-       x2/XMZC x2/XMPEB x2/XMEB x2/XMTB x2/XMPDB x2/XMDB x2/XMJBN x2/XMCB x2/XMJBN x2/XMPCB x2/XMDOB x2/XMCOB dummy}
-    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBP x2/XMJBO x2/XMIO x2/XMIN x2/XMIP dummy}
-    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBO x2/XMJBP x2/XMJAO x2/XMJAP x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {dummy x2/XMCOA x2/XMDOA x2/XMPCA x2/XMKAN x2/XMCA x2/XMDA x2/XMKAP x2/XMPDA x2/XMTA x2/XMEA x2/XMPEA x2/XMF
+       x2/XMZC x2/XMPEB x2/XMEB x2/XMTB x2/XMPDB x2/XMKBP x2/XMDB x2/XMCB x2/XMKBN x2/XMPCB x2/XMDOB x2/XMCOB dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBN x2/XMIO x2/XMIN x2/XMIP dummy}
+    n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBP x2/XMJBO x2/XMJAN x2/XMIO x2/XMIN x2/XMIP dummy}
     n {XMIN XMIN2 XMSI XMPI XMPC XRZ}
 }
 
@@ -139,8 +149,8 @@ set labelled {VG mdn isq iz vch bank vpre rngn reln}
 # opposite sides of every channel and of the spine field, with the other nets
 # between them: 13 fF between the high-impedance nodes NEA and NEB alone added
 # 1.9 degrees of excess phase at IO2 = 1 uA.
-set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA}
-set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB}
+set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA}
+set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
@@ -513,12 +523,13 @@ foreach row $sized_rows {
             # pads fall under the minimum Metal1 and Metal2 areas, so pad
             # them away from the gate.
             set stripe [expr {$w - 0.06}]
+            set pad [expr {$w < 0.5 ? 0.55 : 0.3}]
             if {$w < 1.0} {
                 foreach {tx ty outward} [list $xd $yd -1 $xs $ys 1] {
                     set sx [expr {$x0 + $tx}]
                     set sy [expr {$y0 + $ty}]
-                    rect metal2 [expr {$sx - 0.1 + min(0, $outward) * 0.3}] [expr {$sy - $stripe / 2}] \
-                        [expr {$sx + 0.1 + max(0, $outward) * 0.3}] [expr {$sy + $stripe / 2}]
+                    rect metal2 [expr {$sx - 0.1 + min(0, $outward) * $pad}] [expr {$sy - $stripe / 2}] \
+                        [expr {$sx + 0.1 + max(0, $outward) * $pad}] [expr {$sy + $stripe / 2}]
                 }
             }
             if {$w < 0.5} {
@@ -600,6 +611,7 @@ foreach {name top bottom w} $capacitors {
 }
 set x_cap 0.0
 set cap_extent [dict create]
+set sheet {}
 foreach top [lsort [dict keys $groups]] {
     set members [dict get $groups $top]
     set count [llength $members]
@@ -620,12 +632,26 @@ foreach top [lsort [dict keys $groups]] {
     }
     set lines [expr {int(ceil($count / double($columns)))}]
     set x_end [expr {$x_cap + $columns * $pitch}]
-    rect metal6 [expr {$x_cap + 0.8}] [expr {$y_cap_top - $lines * $pitch + 0.8}] [expr {$x_end - 0.8}] [expr {$y_cap_top - 0.8}]
+    for {set line 0} {$line < $lines} {incr line} {
+        set filled [expr {min($columns, $count - $line * $columns)}]
+        set y1 [expr {$y_cap_top - ($line + 1) * $pitch}]
+        set y2 [expr {$y_cap_top - $line * $pitch}]
+        lappend sheet [list $x_cap [expr {$x_cap + $filled * $pitch}] $y1 $y2]
+        set y_join [expr {$line == 0 ? $y2 - 0.8 : $y2 + 0.8}]
+        rect metal6 [expr {$x_cap + 0.8}] [expr {$y1 + 0.8}] [expr {$x_cap + $filled * $pitch - 0.8}] $y_join
+    }
     dict set cap_extent $top [list $x_cap $x_end [expr {$y_cap_top - $lines * $pitch}]]
     set x_cap [expr {$x_end + 3.0}]
 }
-set y_cap_bottom [tcl::mathfunc::min {*}[lmap {k v} $cap_extent {lindex $v 2}]]
-rect metal5 0 $y_cap_bottom [expr {$x_cap - 3.0}] $y_cap_top
+
+# The Metal5 sheet and the TopMetal1 covers stop at the last plate of a short
+# line, because an empty slot would need slits (Slt.c).
+set x_sheet_end [expr {$x_cap - 3.0}]
+foreach part $sheet {
+    lassign $part x1 x2 y1 y2
+    if {$y2 == $y_cap_top} {set x2 $x_sheet_end}
+    rect metal5 $x1 $y1 $x2 $y2
+}
 
 # Via stack from a Metal3 spine end up to Metal5 or TopMetal1
 proc stack {x y top} {

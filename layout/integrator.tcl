@@ -286,13 +286,22 @@ foreach row $row_units {
 
 # KIT CELLS
 # One kit cell per distinct size, with the terminal points read from its labels.
+# Gate contacts cover about 1.6 um of each head. Full-length heads put 5.8 fF
+# on the gate of a 0.32 um by 8 um unit, against 2.8 fF this way, and the
+# multiplier's diode nodes carry several such gates. The generator's botc 0
+# breaks the implant rules (pSD.i, pSD.j), so both heads stay.
+proc gate_head {l} {
+    set cover [expr {min(100, int(round(160.0 / $l)))}]
+    return [list polycov $cover viagate $cover]
+}
+
 proc kit_cell {type w l} {
     global kit
     set key $type/$w/$l
     if {[info exists kit($key)]} {return $kit($key)}
     switch $type {
-        n {set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf 1 guard 1]}
-        p {set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 guard 1]}
+        n {set cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf 1 guard 1 {*}[gate_head $l]]}
+        p {set cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf 1 guard 1 {*}[gate_head $l]]}
         r {set cell [magic::gencell_makecell sg13g2::rppd w $w l $l bar 0]}
     }
     load $cell

@@ -128,10 +128,11 @@ set rows {
     p {dummy XMMD XMMC XMMC XMMD dummy}
     p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
-    p {dummy x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPZ x2/XMPZ x2/XMPZ
-       x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB dummy}
-    p {dummy x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPZ
-       x2/XMPSA x2/XMPSB x2/XMPSA x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}

@@ -86,8 +86,8 @@ set instances {
 
 # Units per device where they differ from ng. Each unit is one kit device, so
 # the halves of a matched pair draw their own mismatch.
-# The 2 um partners of the squaring sets stay whole: two 1 um halves model
-# about 5% less drive than one 2 um device, which would move K.
+# The 1.8 and 1.89 um partners of the squaring sets stay whole: halves near
+# 1 um model about 5% less drive than one whole device, which would move K.
 array set unit_count {
     XMSQ 2  XMNX 2  XMFB 2  XMDT 2  XMPN 4
 }

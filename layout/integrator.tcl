@@ -40,7 +40,7 @@ set sizes(sqrt_cell) {
 }
 
 set sizes(muldiv) {
-    XMF    n 0.5    8    1   IZ    IZ    VSS
+    XMF    n 0.59   8    1   IZ    IZ    VSS
     XMZC   n 0.3    8    1   NZ    IZ    VSS
     XMPZ   p 5      10   5   NZ    NZ    VDD
     XMIP   n 40     4    4   INP   INP   VSS
@@ -49,12 +49,12 @@ set sizes(muldiv) {
     XMCA   n 0.32   8    1   VCA   VCA   VSS
     XMDA   n 0.32   8    1   NDA   IZ    XA
     XMEA   n 2.25   2.5  1   NEA   VCA   XA
-    XMTA   n 0.6    4    1   XA    NEA   VSS
+    XMTA   n 0.3    4    1   XA    NEA   VSS
     XMPDA  p 6      6    1   NDA   NDA   VDD
     XMPCA  p 6      6    1   VCA   NDA   VDD
     XMPEA  p 1      10   1   NEA   NZ    VDD
-    XMDOA  n 1.89   8    1   OUTP  IZ    XA
-    XMCOA  n 1.8    8    1   OUTP  VCA   VSS
+    XMDOA  n 1.63   8    1   OUTP  IZ    XA
+    XMCOA  n 1.55   8    1   OUTP  VCA   VSS
     XMPSA  p 10     10   10  OUTP  NZ    VDD
     XMJAP  n 10     4    1   JA    INP   VSS
     XMJAO  n 10     4    1   JA    IO2   VSS
@@ -64,12 +64,12 @@ set sizes(muldiv) {
     XMCB   n 0.32   8    1   VCB   VCB   VSS
     XMDB   n 0.32   8    1   NDB   IZ    XB
     XMEB   n 2.25   2.5  1   NEB   VCB   XB
-    XMTB   n 0.6    4    1   XB    NEB   VSS
+    XMTB   n 0.3    4    1   XB    NEB   VSS
     XMPDB  p 6      6    1   NDB   NDB   VDD
     XMPCB  p 6      6    1   VCB   NDB   VDD
     XMPEB  p 1      10   1   NEB   NZ    VDD
-    XMDOB  n 1.89   8    1   OUTN  IZ    XB
-    XMCOB  n 1.8    8    1   OUTN  VCB   VSS
+    XMDOB  n 1.63   8    1   OUTN  IZ    XB
+    XMCOB  n 1.55   8    1   OUTN  VCB   VSS
     XMPSB  p 10     10   10  OUTN  NZ    VDD
     XMJBP  n 10     4    1   JB    INN   VSS
     XMJBO  n 10     4    1   JB    IO2   VSS

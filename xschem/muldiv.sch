@@ -12,18 +12,18 @@ C {opin.sym} 200 160 0 0 {name=p5 lab=OUTP}
 C {opin.sym} 200 200 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=8u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l1 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 370 0 1 {name=l2 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Iz input, bias half of both loops; 1.56 times MD so the sum of roots squared is 0.8 Iz} 560 340 0 0 0.2 0.2 {}
+T {Iz input, bias half of both loops; 1.8 times MD so the sum of roots squared is 0.7 Iz} 560 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 400 0 0 {name=MZC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 400 0 0 {name=l5 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 370 0 1 {name=l6 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 940 430 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Iz copy at 0.66 for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
+T {Iz copy at 0.51 for the E bias and the common-part return} 980 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 400 0 0 {name=MPZ l=10u w=5u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 400 0 0 {name=l9 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 370 0 1 {name=l10 sig_type=std_logic lab=NZ}
@@ -65,13 +65,13 @@ C {lab_pin.sym} 480 1000 0 0 {name=l33 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 520 970 0 1 {name=l34 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1030 0 1 {name=l35 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 1000 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {bias device at X, E = 0.13 Iz; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow and long so ME stays saturated, triode at large D is harmless} 980 940 0 0 0.2 0.2 {}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 980 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1000 0 0 {name=l41 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=NDA}
@@ -90,13 +90,13 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=8u w=1.89u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 5.9 times MD} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=8u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 5.1 times MD} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=VSS}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1780 1330 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 1300 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {returns 1.3 Iz of the common part of the output} 1820 1240 0 0 0.2 0.2 {}
+T {returns Iz of the common part of the output} 1820 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 1600 0 0 {name=MJAP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1600 0 0 {name=l65 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 520 1570 0 1 {name=l66 sig_type=std_logic lab=JA}
@@ -155,13 +155,13 @@ C {lab_pin.sym} 1740 1900 0 0 {name=l93 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 1870 0 1 {name=l94 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 1930 0 1 {name=l95 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1780 1900 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {bias device at X, E = 0.13 Iz; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=4u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow and long so ME stays saturated, triode at large D is harmless} 560 2140 0 0 0.2 0.2 {}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 560 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPDB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=NDB}
@@ -180,13 +180,13 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=8u w=1.89u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 5.9 times MD} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=8u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 5.1 times MD} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=VSS}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1360 2530 0 1 {name=l123 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 2500 0 1 {name=l124 sig_type=std_logic lab=VDD}
-T {returns 1.3 Iz of the common part of the output} 1400 2440 0 0 0.2 0.2 {}
+T {returns Iz of the common part of the output} 1400 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 2500 0 0 {name=MJBP l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 2500 0 0 {name=l125 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 1780 2470 0 1 {name=l126 sig_type=std_logic lab=JB}

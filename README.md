@@ -13,7 +13,7 @@ ARASO is a quadrature sine current source for a wearable bioimpedance chip on IH
    +----->| integrator 1 |----->| integrator 2 |----->| invmirror |--+
    |      +--------------+      +--------------+      +-----------+  |
    |        ^     |     |         ^     |     |                      |
-   |        |     |     IOUT_SIN  |     |     IOUT_COS               |
+   |        |     |     IOUT_COS  |     |     IOUT_SIN               |
    |     fbmul 1  | I1         fbmul 2  | I2                         |
    |        ^     v               ^     v                            |
    |      +--------------------------------------+                   |
@@ -23,16 +23,16 @@ ARASO is a quadrature sine current source for a wearable bioimpedance chip on IH
    +--------------------------- 2 IB - I2 ---------------------------+
 ```
 
-Each integrator holds its state as the drain current of a PMOS whose gate sits on a capacitor returned to VDD. A square-root cell gives Iz = sqrt(Io1 I), and a multiplier/divider charges the capacitor with Io2 (INP - INN) / Iz, so the state follows dI/dt = sqrt(2 beta / Io1) (Io2 / C) Iin (The square-root-domain principle and a companding current-controlled oscillator, section III). The core runs at half the output scale (IB = Io1 = IREF) and the pin copies are 2:1.
+Each integrator holds its state as the drain current of a PMOS whose gate sits on a capacitor returned to VDD. A square-root cell gives Iz = sqrt(Io1 I), and a multiplier/divider charges the capacitor with Io2 (INP - INN) / Iz, so the state follows dI/dt = sqrt(2 beta / Io1) (Io2 / C) Iin (The square-root-domain principle and a companding current-controlled oscillator, section III). The core runs at half the output scale (IB = Io1 = IREF) and the pin copies are 2:1. The first integrator integrates -I2, so its state leads the second one by 90 degrees and drives IOUT_COS, while the second drives IOUT_SIN.
 
 ## Pins
 
 | pin | kind | value |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| EN | CMOS in | 1 runs the loop, 0 powers down and presets the states |
+| EN | CMOS in | 1 runs the loop, 0 stops it and presets the states (see below) |
 | RANGE | CMOS in | 0 selects 10 to 50 kHz, 1 selects 50 to 250 kHz |
-| TRIM0..TRIM4 | CMOS in | binary code, 16 nominal, Io2 (32 + code) / 48 |
+| TRIM0..TRIM4 | CMOS in | binary code, 12 nominal, Io2 (28 + code) / 40, 0.70 to 1.475 times IO2 |
 | IO2 | current in | 1 to 5 uA sunk |
 | IREF | current in | 5 uA sunk, sets the peak output |
 | IOUT_SIN, IOUT_COS | current out | 10 uA DC plus 5 uA peak into the electrode driver's NMOS mirror |

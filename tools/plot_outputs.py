@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main(record, picture, title="ARASO outputs, schematic, tt"):
+def main(record, picture, title="ARASO outputs, tt, extracted integrator"):
     with open(record) as handle:
         names = handle.readline().split()
     data = numpy.loadtxt(record, skiprows=1, ndmin=2)

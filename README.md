@@ -85,25 +85,34 @@ The total misses the 350 uA limit, and the row is pending. The multiplier/divide
 
 ## Set-up
 
-The project needs ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`, `tclsh` with tcltest, Python 3, and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (`signoff/pending`).
+The project needs ngspice 45, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`, `tclsh`, Python 3, and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (`signoff/pending`). Both commands below first run `make setup` (tools/setup.sh), which installs what is missing on a fresh machine (Tcl, Python, NumPy and matplotlib) and stops if a kit tool is missing.
 
-Run the oscillator at the typical corner in the high range and plot both output currents to `doc/oscillator_tt.png` (needs matplotlib):
+Run the oscillator at the typical corner in the high range and plot both output currents to `doc/oscillator_tt.png`:
 
     make oscillator
 
-Run the project's tests and then the whole sign-off:
+Run the project's tests and then the whole sign-off of both configurations (signoff/araso.toml for the oscillator, signoff/integrator.toml for the drawn integrator):
 
     make check
 
-`make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`.
+CI (`.ci/run`) runs both commands. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt.
 
-Planted fault F2 (tests/faults/pi_resistor_short.patch) shorts the AGC's proportional resistor in a copy of the project. The sign-off runs the startup row on that copy at every corner and requires it to fail. In a direct ngspice run of the startup deck with the fault at tt, the start-up took 62 cycles in range 0 and 45 in range 1. Faults F1 (output device at half length, with the model) and F3 (a mirror miswired in the drawn integrator) wait for the parts they test.
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| F2, the AGC's proportional resistor shorted | tests/faults/pi_resistor_short.patch | startup row, which needs more than 40 cycles at every corner |
+| F3, one unit of the state copy XMNX on the mirror node mdn instead of VG | tests/faults/mirror_gate_swap.patch | LVS of the drawn integrator |
+
+F1 (the state device at half length, which must move the model's K) waits for the Verilog-A model.
 
 The design has no clocked logic. EN, RANGE and TRIM are static CMOS pins that drive switches through inverters, so no logic bench, standard-cell flow or logic fault applies.
 
 ![Output currents at tt](doc/oscillator_tt.png)
 
-The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt, range 1, schematic): power-up with EN low, the EN edge at 40 us, EN low after 60 cycles and high again.
+The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt, range 1, with the extracted integrator): power-up with EN low, the EN edge at 40 us, EN low after 60 cycles and high again.
+
+![Integrator layout](doc/integrator_layout.png)
 
 ## Files
 
@@ -112,10 +121,11 @@ The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt,
 | xschem/ | leaf schematics and symbols: sqrt_cell, muldiv, integrator, invmirror, fbmul, squarer, ampdet, bias |
 | spice/ | the hand-written top level `araso` and its block level `araso_blocks` |
 | tb/ | ngspice decks for the oscillator benches and the block benches, and the shared fixture |
-| tools/ | Tcl measurement scripts read by the benches, and the plot script |
+| tools/ | Tcl measurement scripts read by the benches, the plot scripts, set-up and the crossings run |
 | trim/ | the Python trim procedure and its bench |
-| signoff/ | the locked limits, the configuration and the pending list |
+| layout/ | the Magic script that draws the integrator, and its EXTBlock step |
+| signoff/ | the locked limits, both configurations and the pending list |
 | tests/ | tests of the measurement scripts and of the trim procedure, with own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes and plots |
+| doc/ | design review table, design notes, records of runs outside CI and plots |
 
-The Verilog-A model, the drawn integrator and the datasheet are not built yet. They stand in the pending list with the planted faults F1 and F3 and the crossings.
+The Verilog-A model and the datasheet are not built yet. They stand in the pending list with the planted fault F1.

@@ -15,3 +15,7 @@ The injection copies of the multiplier/divider now drain into cascodes, which re
 The tuning3 bench at ss_cold, range 1 gives a THD of -32.0 dB at IO2 = 1 uA, -48.5 dB at 3 uA and -40.3 dB at 5 uA, so `span_thd_db` is -32.0 dB against -30.4 dB before and the specification's -34 dB. With a smaller sum of roots (0.7 Iz, which failed the AGC overshoot at tt) it was -37.0 dB at 1 uA and -36.8 dB at 5 uA, so the low-Io2 THD follows the Iz spread of the output shares.
 
 Figures are from `signoff sim` of tuning3 (ss_cold, range 1, samples 0, schematic), with the per-point THD taken from its records by the project's oscillation measurement.
+
+## Sum of roots at 0.7 Iz
+
+The smaller sum of roots had failed only on the envelope overshoot, and that overshoot came from the integrators' own lag at ff_hot (see the note on the zero resistor at ff_hot). With the zero resistor at about 2 kohm the 0.7 Iz sizes (MF 0.59 um, MT 0.3 um, MDO 1.63 um, MCO 1.55 um) hold the overshoot at 1.3% at tt and 4.8% at ff_hot, and the tuning3 bench at ss_cold, range 1, gives a worse-output THD of -36.7 dB at IO2 = 1 uA. Figures are from `signoff sim` of startup and tuning3 on the schematic, with kp back at 0.1. The row thd_span is judged with the extracted integrator in the sign-off run.

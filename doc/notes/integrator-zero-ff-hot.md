@@ -1,0 +1,15 @@
+# Envelope overshoot at ff_hot after the multiplier/divider rework
+
+With the reworked multiplier/divider and the new detector, the startup bench at ff_hot, range 1, overshot by 11.9% (schematic), against the 10% limit of agc_stability. The envelope rose to its peak within two cycles and then fell slowly over about 30 cycles. That shape is not integral windup. It is the loop's own undamping: the integrators lag at the top of the high range (-1.6 degrees at ff_hot in integrator_k, schematic), the proportional path has to cancel it, and it can do so only with a standing amplitude error of about undamping/kp until the integral term takes over.
+
+A first preset of 100% of the set amplitude moved the overshoot into the preset itself (9.2%), so it was not the cause. The fix is at the cause: the rppd in series with C_hi went from 620 ohm (l = 2.1 um) to about 2 kohm (l = 7 um), which moves its zero from about 16 MHz to about 5 MHz. The excess phase at the top of the high range in integrator_k became:
+
+| rppd length | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| 2.1 um | -1.60 deg | | |
+| 5 um | -0.85 deg | | |
+| 7 um | -0.33 deg | +0.20 deg | +0.83 deg |
+
+With 7 um the startup bench gave 1.95% overshoot at ff_hot and 0.01% at ss_cold (range 1), and kp could return from 0.15 to 0.1, which lowers the second harmonic at low Io2. The first state's preset is now 75% of the set amplitude (1.375 IB).
+
+Figures are from `signoff sim` of integrator_k and startup on the schematic. With the drawn integrator the excess phase reads -0.13, +0.48 and -0.63 degrees at tt, ss_cold and ff_hot (integrator_k through signoff/integrator.toml, extracted).

@@ -96,15 +96,15 @@ array set unit_count {
 set capacitors {
     XCH0 vch  VDD 73
     XCH1 vch  VDD 73
-    XCB0 bank VDD 71.06
-    XCB1 bank VDD 71.06
-    XCB2 bank VDD 71.06
-    XCB3 bank VDD 71.06
-    XCB4 bank VDD 71.06
-    XCB5 bank VDD 71.06
-    XCB6 bank VDD 71.06
-    XCB7 bank VDD 71.06
-    XCB8 bank VDD 71.06
+    XCB0 bank VDD 70.9
+    XCB1 bank VDD 70.9
+    XCB2 bank VDD 70.9
+    XCB3 bank VDD 70.9
+    XCB4 bank VDD 70.9
+    XCB5 bank VDD 70.9
+    XCB6 bank VDD 70.9
+    XCB7 bank VDD 70.9
+    XCB8 bank VDD 70.9
 }
 
 # resistor: name  ends  w  l

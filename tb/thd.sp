@@ -4,7 +4,7 @@ ARASO THD at 150 kHz, tuning set by one short frequency measurement
 .param io2=3u iref=5u code=12
 .param ten=40u toff=1 ton2=2
 .param fexp=150e3
-.csparam tshort={ten + 30/fexp}
+.csparam tshort={ten + 45/fexp}
 .csparam tlong={ten + 60/fexp}
 .csparam tmax={1/(150*fexp)}
 .param tr1=1 tr2=2

@@ -88,35 +88,35 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CH1 model=cap_cmim w=73u l=73u m=1 sp
 C {lab_pin.sym} 0 570 0 0 {name=l48 sig_type=std_logic lab=vch}
 C {lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=VDD}
 T {C_hi, two 8 pF plates with the gates near 16.8 pF} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB0 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CB0 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l50 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 400 630 0 0 {name=l51 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CB1 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CB1 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l52 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 800 630 0 0 {name=l53 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB2 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CB2 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l54 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 1200 630 0 0 {name=l55 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 1140 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CB3 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CB3 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 0 {name=l56 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 1600 630 0 0 {name=l57 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 1540 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CB4 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CB4 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 570 0 0 {name=l58 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 2000 630 0 0 {name=l59 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 1940 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB5 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CB5 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l60 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 0 930 0 0 {name=l61 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CB6 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CB6 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l62 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 400 930 0 0 {name=l63 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CB7 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CB7 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 870 0 0 {name=l64 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 800 930 0 0 {name=l65 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 740 950 0 0 0.2 0.2 {}
@@ -188,7 +188,7 @@ C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RZ w=1u l=7u model=rppd body=VSS spice
 C {lab_pin.sym} 400 2370 0 0 {name=l110 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 400 2430 0 0 {name=l111 sig_type=std_logic lab=vch}
 T {about 2 kohm in series with C_hi: the zero near 5 MHz leads by about 1.2 degrees at 250 kHz and cancels the lag of the multiplier/divider and invmirror poles at ff_hot} 460 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CB8 model=cap_cmim w=71.06u l=71.06u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CB8 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l150 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 2400 630 0 0 {name=l151 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 2340 650 0 0 0.2 0.2 {}

@@ -136,12 +136,12 @@ A review of the first landing read the netlists and benches and ran the oscillat
    * - A5
      - medium
      - A supply step from 3.0 to 3.6 V moved the frequency by +6.1% and the amplitude by -2.3% (tt, IO2 = 3 uA, range 1), while a trimmed part keeps its code.
-     - Raising one block's supply at a time put 4.9% of the shift in the two multiplier/dividers and 1.3% in the bias. Cascodes now hold the multiplier/divider's injection copies at one drain voltage, and the bias copies are longer.
+     - Raising one block's supply at a time put 4.9% of the shift in the two multiplier/dividers and 1.3% in the bias. Cascodes now hold the multiplier/divider's injection copies at one drain voltage, and the bias copies are longer. The shift is now about 1.1% at tt (supply_step, sign-off run), still slightly over the stretch aim of 1% at tt and ss_cold.
      - supply_step bench with the stretch row supply_sensitivity (1%) at every corner's process and temperature
    * - A6
      - low
      - With EN low the IP drew 135 uA and the outputs sat at 13 and 11 uA, while the README said that EN low powers down.
-     - EN low stops the loop and holds the presets, with the bias and detector cut to what the presets need. The README gives the EN-low figures from the en_low bench.
+     - EN low stops the loop and holds the presets, with the bias and detector cut to what the presets need. The IP then draws about 90 uA, and the outputs carry the preset state currents. The README says so with the figures of the en_low bench. Turning the state copies off would need a preset that starts after the EN edge, which is not built.
      - en_low bench, printed rows en_low_supply, en_low_output_sin and en_low_output_cos
    * - B5
      - high

@@ -39,49 +39,64 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 
 ## Results
 
-All figures below come from the schematic, with the kit's junction areas and estimated wire loads, in the whole sign-off run that CI makes (`signoff run signoff/araso.toml`, verdict SIGNOFF OPEN). Separate `signoff sim` runs of each bench at each corner gave the same values. Every loop figure is from a transient started by the EN edge, with no initial conditions. Rows marked pending are in `signoff/pending` with their reasons.
+The figures below come from the whole sign-off run that CI makes (`signoff run signoff/araso.toml`, verdict SIGNOFF OPEN, with the model still pending). Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. Rows marked pending are in `signoff/pending` with their reasons.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
-| startup (cycles, worse range) | startup | 40 | 5.2 | 5.0 | 10.4 | met |
-| thd (dB, worse output, 150 kHz) | thd | -34 | -51.1 | -41.0 | -47.0 | met on the schematic |
-| trim (error after trim, %) | trim | 2 | 1.06 (code 13) | 0.90 (code 14) | 0.59 (code 14) | met |
-| linearity_typ (%, five points) | tuning5 | 5 | 1.66 | | | met |
-| linearity (%, three points) | tuning3 | 5 | 1.12 | 1.71 | 0.46 | met |
-| amplitude (%) | tuning3 | 10 | 3.96 | 6.61 | 3.03 | met |
-| supply (uA, 250 kHz) | supply | 350 | 438 | | | pending |
-| model (%) | model | 4 | | | | pending, not built |
-| function_typ (period two, %) | tuning5 | 1 | 0.021 | | | met |
-| function (period two, %) | tuning3 | 1 | 0.021 | 0.024 | 0.022 | met |
-| agc_stability (overshoot, %) | startup | 10 | 4.2 | 1.7 | 7.1 | met |
-| amplitude_mismatch (%, 8 samples) | startup | 10 | 24.8 (2 of 8 samples over) | | | pending |
-| thd_typ (dB, stretch) | thd | -42 | -51.1 | | | met |
-| quadrature (deg, stretch) | startup | 2 | 0.55 | 0.53 | 0.62 | met |
-| quadrature_mismatch (deg, stretch, 8 samples) | startup | 2 | 2.45 (2 of 8 samples over) | | | missed (stretch, gates nothing) |
-| trim_before (%, printed) | trim | | 5.41 | 5.25 | 3.63 | |
-| thd_span (dB, IO2 = 1, 3, 5 uA, both ranges) | tuning3 | -34 | -35.5 | -30.4 | -40.6 | pending |
-| range_switch_amplitude (%) | range_switch | 10 | 3.9 | 6.6 | 2.9 | met |
-| range_switch_recovery (cycles) | range_switch | 40 | 5.9 | 1.9 | 3.0 | met |
+| startup (cycles, worse range) | startup | 40 | 4.6 | 4.7 | 9.6 | met |
+| thd (dB, worse output, 150 kHz) | thd | -34 | -46.5 | -53.7 | -41.4 | met |
+| trim (error after trim, %) | trim | 2 | 0.79 | 1.80 | 0.68 | met |
+| trim_slow_hot (%, ss at 85 C) | trim | 2 |  | 1.47 |  | met |
+| trim_fast_cold (%, ff at -20 C, 3.0 V) | trim | 2 |  |  | 0.39 | met |
+| linearity_typ (%, five points) | tuning5 | 5 | 2.19 |  |  | met |
+| linearity (%, three points) | tuning3 | 5 | 1.55 | 2.23 | 0.96 | met |
+| amplitude (%) | tuning3 | 10 | 0.72 | 2.68 | 1.17 | met |
+| supply (uA, 250 kHz) | supply | 350 | 317.9 |  |  | met |
+| model (%) | model | 4 |  |  |  | pending, not built |
+| function_typ (period two, %) | tuning5 | 1 | 0.021 |  |  | met |
+| function (period two, %) | tuning3 | 1 | 0.013 | 0.022 | 0.018 | met |
+| agc_stability (overshoot, %) | startup | 10 | 2.6 | 0.0 | 6.7 | met |
+| amplitude_mismatch (%, 8 samples) | startup | 10 | 6.57 |  |  | met |
+| thd_typ (dB, stretch) | thd | -42 | -46.5 |  |  | met |
+| quadrature (deg, stretch) | startup | 2 | 0.58 | 0.57 | 0.61 | met |
+| quadrature_mismatch (deg, stretch, 8 samples) | startup | 2 | 1.52 |  |  | met |
+| trim_before (%, printed) | trim |  | 0.70 | 3.89 | 7.66 |  |
+| thd_span (dB, IO2 = 1, 3, 5 uA, both ranges) | tuning3 | -34 | -37.5 | -36.4 | -36.5 | met |
+| range_switch_amplitude (%) | range_switch | 10 | 0.42 | 2.47 | 0.94 | met |
+| range_switch_recovery (cycles) | range_switch | 40 | 1.0 | 1.9 | 2.7 | met |
+| power_up_overshoot (%, EN strapped high) | power_up | 10 | 2.91 | 0.23 | 7.01 | met |
+| power_up_startup (cycles, EN strapped high) | power_up | 40 | 9.2 | 11.2 | 13.8 | met |
+| supply_sensitivity (%, 3.0 to 3.6 V, stretch) | supply_step | 1 | 1.08 | 1.19 | 0.98 | missed (stretch) |
+| supply_amplitude (%, 3.0 to 3.6 V, printed) | supply_step |  | 1.18 | 1.75 | 0.55 |  |
+| en_low_supply (uA, printed) | en_low |  | 89.7 | 88.9 | 90.7 |  |
+| en_low_output_sin (uA, printed) | en_low |  | 10.59 | 10.49 | 10.70 |  |
+| en_low_output_cos (uA, printed) | en_low |  | 14.51 | 14.38 | 14.65 |  |
 
-The integrator's block bench (`signoff sim` of integrator_k at tt, schematic) gives K of 49.0 kHz/uA in the high range and 10.0 kHz/uA in the low range at IO2 = 5 uA, 6.9% higher per uA at IO2 = 1 uA, and an excess phase of -0.4 degrees at 245 kHz (lag) and +0.7 degrees at 50 kHz (lead), with the series zero in place.
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The last rows are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets.
 
-The startup bench also prints the cycles to settle after a re-enable while oscillating (no row, from the startup bench in the same sign-off run, schematic): 4.2 and 3.4 cycles at tt (range 0 and 1), 3.2 and 3.1 at ss_cold, 6.0 and 10.4 at ff_hot. The last three rows are the project's own. thd_span judges the ends of both ranges, and the range_switch rows judge a flip of RANGE while enabled.
+The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`, SIGNOFF PASS): DRC clean in the kit's KLayout deck, LVS matched, and the excess phase at the top of either range at most 3 degrees at every corner (integrator_k on the extracted cell). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
+
+## EN low and the supply
+
+With EN low the loop stops, the bias and detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages, so the state copies stay on. The IP then draws about 90 uA at every corner (en_low_supply), and the output pins carry the preset state currents, about 10.6 uA on IOUT_SIN and 14.5 uA on IOUT_COS. Turning the state copies off would need a preset that starts only after the EN edge, which is not built.
+
+The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row that reads slightly over its 1% at tt and ss_cold), and the amplitude by up to 1.8%. K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
 
 ## Supply budget
 
-The supply bench runs the block level with an ammeter on each block's supply at 257 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is from the supply bench at tt in the sign-off run above (schematic). The plan's budget is the branch count that the design review accepted.
+The supply bench runs the block level with an ammeter on each block's supply at 250 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is from the supply bench at tt in the sign-off run above (extracted integrators). The plan's budget is the branch count that the design review accepted.
 
 | block | planned (uA) | measured (uA) |
 |---|---|---|
-| bias: input mirrors, IB and Io1 references, presets | 55 | 94.9 |
-| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 251.5 |
-| invmirror | 15 | 15.5 |
+| bias: input mirrors, IB and Io1 references, presets | 55 | 71.9 |
+| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 197.5 |
+| invmirror | 15 | 15.4 |
 | two fbmul | 20 | 4.1 |
-| ampdet: two squarers and the PI control | 25 | 72.3 |
+| ampdet: two squarers and the PI control | 25 | 29.0 |
 | reserve | 65 | |
-| total | 350 | 438.3 |
+| total | 350 | 317.9 |
 
-The total misses the 350 uA limit, and the row is pending. The multiplier/dividers (55 uA each in `signoff sim` of muldiv_transfer at tt, schematic) and the detector are the largest overruns.
+The total meets the 350 uA limit. The bias is still over its share, mostly through the presets, which stay on while running because the idle bank is held at the preset replica's voltage in range 1.
 
 ## Set-up
 

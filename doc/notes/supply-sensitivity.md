@@ -21,4 +21,4 @@ The multiplier/dividers carry most of the shift and the bias most of the rest, t
 
 ## Fix
 
-The multiplier/divider's output copies and the bias copies of Io2 and Io1 are mended in those cells (see their notes). The stretch row supply_sensitivity holds the shift to 1% at each corner's process and temperature.
+Cascodes now hold the multiplier/divider's injection copies at one drain voltage (its gain moves by 0.9% over the step at ss_cold in muldiv_transfer), and the bias copies are longer (see the bias note on supply sensitivity). The oscillator's shift fell from 6.16% to 1.08% at tt, 1.19% at ss_cold and 0.98% at ff_hot, and the amplitude's from 2.39% to 1.2% at tt (supply_step in the CI sign-off run, extracted integrators). The stretch row supply_sensitivity asks for 1%, so tt and ss_cold still read slightly over. The rest is shared by the bias and the integrators, and a cascode on every bias copy would cost about 0.3 V of headroom at ss_cold.

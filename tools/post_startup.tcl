@@ -11,10 +11,12 @@ if {[catch {
     }
     lassign $rises first again
 
-    # A late start-up prints its cycles alone, so the startup row fails on
-    # that value and the rows of the settled window find no figure.
+    # A late start-up, or one that leaves too short a settled window before
+    # the disable, prints its cycles alone, so the startup row judges that
+    # value and the rows of the settled window find no figure.
     if {[catch {oscillation::stretch $times $sin $cos $reference $first [lindex $falls 0]} figures]} {
-        if {![string match "settles after cycle*" $figures]} {
+        if {![string match "settles after cycle*" $figures]
+            && ![string match "fewer than * cycles after the start-up point" $figures]} {
             error $figures
         }
         puts stderr "startup: $figures"

@@ -121,17 +121,17 @@ A review of the first landing read the netlists and benches and ran the oscillat
    * - A2
      - high
      - With EN following the supply ramp, the fixed release delay freed the capacitors at 4.7 us while the gate nodes were still near VDD. Both states started from zero and the envelope overshot by 97% (tt, range 0, IO2 = 5 uA).
-     - The release waits for a replica of the slower preset (6 pF pulled at a sixteenth of its preset current) to come within 20% of its final current, then runs the usual ramp. With EN strapped high the release comes 30 to 37 us after the supply ramp.
+     - The release waits for a replica of the slower preset (6 pF pulled at a sixteenth of its preset current) to come within 20% of its final current, then runs the usual ramp. With EN strapped high the release comes 30 to 37 us after the supply ramp (power_up bench, `signoff sim` at the three corners, schematic, before the integrator was drawn).
      - power_up bench with EN strapped to VDD, rows power_up_overshoot (at most 10%) and power_up_startup (at most 40 cycles) in both ranges at every corner
    * - A3
      - medium
      - About twenty devices exceeded the model's 10 um per finger (bias copies at 12 and 15 um, the integrator's gate mirror at 14 um and its range switch at 20 um).
-     - Every device is split into fingers of at most 10 um, with the same finger width in a mirror's diode and its copies where the bias and integrator draw them.
+     - Every device is split into fingers of at most 10 um. The bias mirrors have equal fingers in diode and copies. Some square-root cell copies (MP3, MP4, MO1, MOI) keep other widths than their diodes, because they set ratios.
      - the drawn integrator draws one-finger units; the netlists hold no finger wider than 10 um
    * - A4
      - medium
      - The range_switch deck capped the step at the low range's value for the whole run, 29 points a cycle at 156 kHz. Gear's own damping then read the high-range frequency 1.4% below tuning3.
-     - The whole run takes the high range's step (150 points a cycle at 150 kHz). The low stretch is judged up to a microsecond before the edge back, because the bank switch kicks the gate nodes during the edge. At tt the high range reads 158.13 kHz, as tuning3 does at the same IO2.
+     - The whole run takes the high range's step (150 points a cycle at 150 kHz). The low stretch is judged up to a microsecond before the edge back, because the bank switch kicks the gate nodes during the edge. At tt the high range read 158.13 kHz, as tuning3 did at the same IO2 (``signoff sim`` of both benches at tt on the first-cut schematic, code 16).
      - range_switch_amplitude and range_switch_recovery rows
    * - A5
      - medium

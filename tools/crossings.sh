@@ -13,45 +13,18 @@ mkdir -p build/crossings
 
 # CROSSING CORNERS
 # These corners exist only in this run; the locked corners stay as they are.
-cat > "$config" <<TOML
-include = "signoff/araso.toml"
-
-[[corner]]
-name = "ss_hot"
-process = "ss"
-vdd = 3.0
-temp = 85
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-
-[[corner]]
-name = "ff_cold"
-process = "ff"
-vdd = 3.0
-temp = -20
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-[[corner]]
-name = "ss_bcs"
-process = "ss"
-vdd = 3.0
-temp = -20
-res = "bcs"
-cap = "bcs"
-hbt = "bcs"
-
-[[corner]]
-name = "ff_wcs"
-process = "ff"
-vdd = 3.6
-temp = 85
-res = "wcs"
-cap = "wcs"
-hbt = "wcs"
-TOML
+{
+    echo 'include = "signoff/araso.toml"'
+    while read -r name process vdd temp passives; do
+        printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\n' "$name" "$process" "$vdd" "$temp"
+        printf 'res = "%s"\ncap = "%s"\nhbt = "%s"\n' "$passives" "$passives" "$passives"
+    done <<CORNERS
+ss_hot ss 3.0 85 wcs
+ff_cold ff 3.0 -20 bcs
+ss_bcs ss 3.0 -20 bcs
+ff_wcs ff 3.6 85 wcs
+CORNERS
+} > "$config"
 signoff validate "$config" || exit 1
 
 # ONE RUN A BENCH AND CROSSING

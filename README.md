@@ -39,7 +39,7 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 
 ## Results
 
-The figures below come from the whole sign-off run that CI makes (`signoff run signoff/araso.toml`, verdict SIGNOFF OPEN, with the model still pending). Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. Rows marked pending are in `signoff/pending` with their reasons.
+The figures below come from the whole sign-off run of the last full CI run (`signoff run signoff/araso.toml` in `.ci/run` on a fresh clone of the design before the start-up measurement fix). Its spec check was OPEN with the model pending, but its verdict was SIGNOFF FAIL because one start-up run under the planted fault F2 printed no value. The start-up measurement now prints the late cycle count in that case, and a faults-only rerun of the patched copy gave a value in all six runs. The whole CI has not been rerun since. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. Rows marked pending are in `signoff/pending` with their reasons.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|

@@ -12,4 +12,4 @@ A first preset of 100% of the set amplitude moved the overshoot into the preset 
 
 With 7 um the startup bench gave 1.95% overshoot at ff_hot and 0.01% at ss_cold (range 1), and kp could return from 0.15 to 0.1, which lowers the second harmonic at low Io2. The first state's preset is now 75% of the set amplitude (1.375 IB).
 
-Figures are from `signoff sim` of integrator_k and startup on the schematic. With the drawn integrator the excess phase reads -0.13, +0.48 and -0.63 degrees at tt, ss_cold and ff_hot (integrator_k through signoff/integrator.toml, extracted).
+Figures are from `signoff sim` of integrator_k and startup on the schematic. With the drawn integrator the excess phase read -0.13, +0.48 and -0.63 degrees at tt, ss_cold and ff_hot (integrator_k through signoff/integrator.toml, extracted, `signoff sim` before the sum of roots went to 0.7 Iz and the bank to 70.9 um). After those changes it read -0.38 degrees at tt in the same bench.

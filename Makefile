@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := sqrt_cell_transfer muldiv_transfer squarer_transfer ampdet_gain fbmul_transfer invmirror_transfer integrator_k bias_check
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist test signoff check oscillator blocks crossings $(BLOCK_BENCHES) clean
+.PHONY: all setup netlist test signoff check oscillator blocks crossings model records trim-codes tuning-line startup-codes $(BLOCK_BENCHES) clean
 
 all: netlist
 
@@ -50,6 +50,22 @@ blocks: $(BLOCK_BENCHES)
 $(BLOCK_BENCHES): netlist
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
+# VERILOG-A MODEL AGAINST THE TRANSISTORS, ONE CORNER (make model CORNER=ff_hot)
+model: netlist
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model_$(CORNER)
+
+# LONG RECORDS ON THE MODEL, OUTSIDE CI (CSV in doc/records, plots in doc)
+records: trim-codes tuning-line startup-codes
+
+trim-codes: netlist
+	python3 model/records.py trim
+
+tuning-line: netlist
+	python3 model/records.py tuning
+
+startup-codes: netlist
+	python3 model/records.py startup
+
 # CROSSINGS OF THE CORNERS, OUTSIDE CI (record in doc/records/crossings.txt)
 crossings: netlist
 	bash tools/crossings.sh
@@ -83,4 +99,4 @@ layout-png: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-python3} tools/plot_layout.py $(LAYOUT_GDS) doc/integrator_layout.png
 
 # Every configuration that simulates the integrator reads its extracted layout.
-signoff check oscillator $(BLOCK_BENCHES): layout
+signoff check oscillator model trim-codes tuning-line startup-codes $(BLOCK_BENCHES): layout

@@ -86,7 +86,9 @@ meas dc vminus find vp when a = -2.5e-6
 let mean25 = (vplus + vminus) / 2
 let aeq2 = 6.25e-12 - (mean25 - vref) * asetv * asetv / kp_v
 let amp_error_pct = 100 * abs(sqrt(aeq2) / asetv - 1)
+let amp_ratio = sqrt(aeq2) / asetv
 echo "amp_error_pct = $&amp_error_pct"
+echo "amp_ratio = $&amp_ratio"
 
 * INTEGRAL PATH
 * REL is high at the operating point (so the DC sweeps see the squarers), low from 2 ns and high again at 20 us; the slope of CTRLP is taken from 40 to 140 us at two amplitudes.

@@ -117,6 +117,27 @@ echo "iref_det_error_pct = $&iref_det_error_pct"
 echo "io1_error_pct = $&io1_error_pct"
 echo "ib_sq_error_pct = $&ib_sq_error_pct"
 
+* PIN TO CORE TRANSFER
+* Each copy over the current that reaches its pin, the 50 Mohm source
+* resistor included, at both ends of the IO2 span. The model takes these.
+let io1_gain = io11 / abs(pins)
+let ib_gain = ib1 / abs(pins)
+echo "io1_gain = $&io1_gain"
+echo "ib_gain = $&ib_gain"
+alter iio2 dc = 1u
+tran 20n 40u
+meas tran copy find i(v.xl11.vs) at=39u
+meas tran pin avg i(vio2) from=38u to=40u
+let io2_gain_1u = copy / abs(pin)
+echo "io2_gain_1u = $&io2_gain_1u"
+alter iio2 dc = 5u
+tran 20n 40u
+meas tran copy find i(v.xl11.vs) at=39u
+meas tran pin avg i(vio2) from=38u to=40u
+let io2_gain_5u = copy / abs(pin)
+echo "io2_gain_5u = $&io2_gain_5u"
+alter iio2 dc = 3u
+
 * SUPPLY STEP
 * Each output at VDD = 3.0 and 3.6 V, the pins left at the corner's level.
 * Results are carried in shell variables, since each run opens a new plot.

@@ -10,9 +10,11 @@ Vcell vdd vddc 0
 Iio1 vdd io1 5u
 Rio1 vdd io1 50meg
 Cio1 vdd io1 2p
+Vmio1 io1 io1m 0
 Iio2 vdd io2 {io2}
 Rio2 vdd io2 50meg
 Cio2 vdd io2 2p
+Vmio2 io2 io2m 0
 Ipre vdd pre 6.25u
 Rpre vdd pre 50meg
 Cpre vdd pre 2p
@@ -34,7 +36,7 @@ Bsense sensed 0 V = i(vpin)
 Rservo sensed filtered 1k
 Cservo filtered 0 160u
 
-Xdut inp inn io1 io2 pre rel rng next fb det pin vddc vss integrator
+Xdut inp inn io1m io2m pre rel rng next fb det pin vddc vss integrator
 
 * The extracted cell, one device a finger, can latch at the operating point
 * with the state off. The servo sinks no current and the gate nodes start
@@ -57,6 +59,8 @@ set num_threads=1
 
 * K AND EXCESS PHASE AT THE TOP OF EACH RANGE, IO2 DEPENDENCE IN THE LOW RANGE
 * H = i(pin)/i(inp) = 2 K / (j w) well above the servo, with the 2:1 pin copy.
+* K is per uA of the current that reaches the IO2 port, which the 50 Mohm
+* source resistor raises by up to 5% over the source's own value.
 * Each point starts from the one before (alter, no reset). The extracted
 * cell finds no operating point in the high range at IO2 = 1 uA (it latches
 * with the state off), so the Io2 dependence of K is taken in the low range,
@@ -70,12 +74,17 @@ foreach range 1 0
   end
   foreach current $currents
     alter iio2 dc = $current
+    op
+    let io2_actual = abs(i(vmio2))
+    let io1_actual = abs(i(vmio1))
+    set io2a = "$&io2_actual"
+    set io1a = "$&io1_actual"
     ac dec 20 1k 10meg
     let magnitude = mag(i(vpin))
     let phase = cph(i(vpin))
     meas ac h10k find magnitude at=10k
     let k = h10k * 2 * pi * 10e3 / 2
-    let kpu = k / (2 * pi) / $current * 1e-9
+    let kpu = k / (2 * pi) / $io2a * 1e-9
     let top = k / (2 * pi)
     meas ac ph_top find phase at=$&top
     let excess = ph_top * 180 / pi + 90
@@ -98,13 +107,17 @@ end
 let khi5 = $khi5
 let klo1 = $klo1
 let klo5 = $klo5
+let io1_ua = $io1a * 1e6
 let k_io2_error_pct = 100 * abs(klo1 / klo5 - 1)
+let k_io2_rise_pct = 100 * (klo1 / klo5 - 1)
 let range_ratio = khi5 / klo5
 let excess_hi_deg = $exhi
 let excess_lo_deg = $exlo
 echo "k_hi_khz_per_ua = $&khi5"
 echo "k_lo_khz_per_ua = $&klo5"
+echo "io1_ua = $&io1_ua"
 echo "k_io2_error_pct = $&k_io2_error_pct"
+echo "k_io2_rise_pct = $&k_io2_rise_pct"
 echo "range_ratio = $&range_ratio"
 echo "excess_hi_deg = $&excess_hi_deg"
 echo "excess_lo_deg = $&excess_lo_deg"

@@ -1,0 +1,117 @@
+// Behavioural model of the ARASO quadrature oscillator for OpenVAF.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS);
+    inout VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
+    electrical VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
+    electrical cosine, sine, integral, released;  // i1/IB, i2/IB, PI integral, release of the loop
+
+    // INTEGRATOR CONSTANT
+    parameter real k_hi = 48.3e9 from (0:inf);      // Hz/A at io2_ref, high range
+    parameter real k_lo = 9.7e9 from (0:inf);       // Hz/A at io2_ref, low range
+    parameter real k_io2 = 0.0 from (-0.5:0.5);     // relative rise of K from io2_ref down to io2_low
+    parameter real io2_ref = 5e-6 from (0:inf);
+    parameter real io2_low = 1e-6 from (0:inf);
+    parameter real io1_ref = 5e-6 from (0:inf);     // Io1 of the integrator bench
+
+    // BIAS: TRIM AND PIN TO CORE COPIES
+    parameter real trim_offset = 28;
+    parameter real trim_units = 40 from (0:inf);
+    parameter real io2_gain_low = 1 from (0:inf);  // core Io2 over the IO2 pin current at code 12, io2_low
+    parameter real io2_gain_ref = 1 from (0:inf);  // the same at io2_ref
+    parameter real io1_gain = 1 from (0:inf);      // Io1 over the IREF pin current
+    parameter real ib_gain = 1 from (0:inf);       // IB over the IREF pin current
+
+    // DETECTOR AND FEEDBACK MULTIPLIER
+    parameter real kp = 0.1 from [0:inf);
+    parameter real ki_hi = 2.2e-3 from [0:inf);     // per nominal w0 (50 kHz/uA)
+    parameter real ki_lo = 2.2e-3 from [0:inf);     // per nominal w0 (10 kHz/uA)
+    parameter real gmax = 0.2 from (0:1);
+    parameter real amplitude = 0.5 from (0:1);      // settled peak of i over IB
+    parameter real integral_max = 0.8 from (0:inf); // CTRLP swing times the fbmul gain
+
+    // EN LOW, PRESETS AND RELEASE
+    parameter real preset_cos = 0.45;
+    parameter real preset_sin = 0.06;
+    parameter real preset_time = 1e-6 from (0:inf);
+    parameter real release_time = 1e-6 from (0:inf);
+
+    // PINS
+    parameter real out_gain = 2 from (0:inf);       // pin copy over the core state
+    parameter real idd_run = 298e-6 from [0:inf);   // less the output currents
+    parameter real idd_off = 65e-6 from [0:inf);
+    parameter real vt_in = 0.7;                     // input diodes of IO2 and IREF
+    parameter real beta_in = 40e-6 from (0:inf);
+    parameter real vlogic = 0.05 from (0:inf);      // width of the CMOS input threshold
+
+    real vdd, up, en, rng, code, ratio, io2_pin, iref_pin, io2, io1, ib;
+    real k, w0, wn, ki, x1, x2, z, rel, e, graw, g, excess, wpre;
+
+    analog function real switched;
+        input v, width;
+        real v, width;
+        switched = 0.5 * (1 + tanh(v / width));
+    endfunction
+
+    analog function real softplus;
+        input x, width;
+        real x, width;
+        softplus = x > 30 * width ? x : width * ln(1 + exp(x / width));
+    endfunction
+
+    analog begin
+        // SUPPLY AND CMOS INPUTS
+        vdd = V(VDD, VSS);
+        up = switched(vdd - 1.5, 0.1);
+        en = up * switched(V(EN, VSS) - vdd / 2, vlogic);
+        rng = switched(V(RANGE, VSS) - vdd / 2, vlogic);
+        code = switched(V(TRIM0, VSS) - vdd / 2, vlogic)
+             + 2 * switched(V(TRIM1, VSS) - vdd / 2, vlogic)
+             + 4 * switched(V(TRIM2, VSS) - vdd / 2, vlogic)
+             + 8 * switched(V(TRIM3, VSS) - vdd / 2, vlogic)
+             + 16 * switched(V(TRIM4, VSS) - vdd / 2, vlogic);
+
+        // CURRENT INPUTS
+        io2_pin = 0.5 * beta_in * pow(softplus(V(IO2, VSS) - vt_in, 0.02), 2);
+        iref_pin = 0.5 * beta_in * pow(softplus(V(IREF, VSS) - vt_in, 0.02), 2);
+        I(IO2, VSS) <+ io2_pin + 1e-12 * V(IO2, VSS);
+        I(IREF, VSS) <+ iref_pin + 1e-12 * V(IREF, VSS);
+
+        // TUNING: Io2 (offset + code) / units, IB = Io1 = IREF
+        ratio = (trim_offset + code) / trim_units;
+        io2 = ratio * io2_pin * (io2_gain_low + (io2_gain_ref - io2_gain_low) * (io2_pin - io2_low) / (io2_ref - io2_low));
+        io1 = max(io1_gain * iref_pin, 1e-9);
+        ib = ib_gain * iref_pin;
+
+        // w0 = sqrt(2 beta / Io1) Io2 / C, as K Io2 with K from the integrator bench
+        k = (rng * k_hi + (1 - rng) * k_lo) * (1 + k_io2 * (io2_ref - io2) / (io2_ref - io2_low))
+          * sqrt(io1_ref / io1);
+        w0 = `M_TWO_PI * k * io2;
+        wn = `M_TWO_PI * (rng * 50e9 + (1 - rng) * 10e9) * io2;
+        ki = rng * ki_hi + (1 - rng) * ki_lo;
+        wpre = 1 / preset_time;
+
+        // AMPLITUDE LOOP: e = (A^2 - Aset^2) / Aset^2, g = -kp e - ki w0 integral(e)
+        x1 = V(cosine);
+        x2 = V(sine);
+        z = V(integral);
+        rel = V(released);
+        e = (x1 * x1 + x2 * x2) / (amplitude * amplitude) - 1;
+        graw = -kp * e - z;
+        g = gmax * tanh(graw / gmax);
+        excess = softplus(z - integral_max, 0.01) - softplus(-z - integral_max, 0.01);
+
+        // STATE EQUATIONS, SCALED TO 1 PF ON THE INTERNAL NODES
+        I(released) <+ 1e-12 * (ddt(V(released)) - (en - rel) / release_time);
+        I(integral) <+ 1e-12 * (ddt(V(integral)) - rel * wn * (ki * e - 10 * excess) + (1 - rel) * wpre * z);
+        I(cosine) <+ 1e-12 * (ddt(V(cosine)) - rel * w0 * (-x2 + g * x1) - (1 - rel) * wpre * (preset_cos - x1));
+        I(sine) <+ 1e-12 * (ddt(V(sine)) - rel * w0 * (x1 + g * x2) - (1 - rel) * wpre * (preset_sin - x2));
+
+        // OUTPUTS: out_gain (IB + i), sourced from VDD
+        I(VDD, IOUT_SIN) <+ up * out_gain * ib * max(1 + x2, 0) * switched(V(VDD, IOUT_SIN) - 0.2, 0.05);
+        I(VDD, IOUT_COS) <+ up * out_gain * ib * max(1 + x1, 0) * switched(V(VDD, IOUT_COS) - 0.2, 0.05);
+        I(VDD, VSS) <+ up * (idd_off + en * (idd_run - idd_off));
+    end
+endmodule

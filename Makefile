@@ -84,3 +84,49 @@ layout-png: $(LAYOUT_GDS)
 
 # Every configuration that simulates the integrator reads its extracted layout.
 signoff check oscillator $(BLOCK_BENCHES): layout
+
+# DATASHEET AND ITS PLOTS
+# Each plot bench runs alone on one core, in its own folder under build/ds.
+DS := build/ds
+PLOT_RECORD := python3 tools/plot_record.py doc/records/plots.csv
+OSCILLATOR_RUN := signoff sim $(CONFIG) startup --corner tt --samples 0 --at range=1 -j 1 --out $(DS)/oscillator
+THD_RUN := signoff sim $(CONFIG) thd --corner tt --samples 0 -j 1 --out $(DS)/thd
+TUNING_RUN := signoff sim $(CONFIG) tuning5 --corner tt --samples 0 -j 1 --out $(DS)/t5
+SUPPLY_RUN := signoff sim $(CONFIG) supply --corner tt --samples 0 -j 1 --out $(DS)/supply
+
+.PHONY: datasheet plots plot-oscillator plot-spectrum plot-thd plot-supply plot-layout
+
+datasheet:
+	python3 tools/datasheet.py
+
+plots: plot-oscillator plot-spectrum plot-thd plot-supply plot-layout
+
+plot-oscillator: setup netlist layout
+	$(OSCILLATOR_RUN)
+	python3 tools/plot_outputs.py $(DS)/oscillator/spec/startup/tt_range_1*/startup.dat doc/oscillator_tt.png
+	$(PLOT_RECORD) oscillator_tt.png "$(OSCILLATOR_RUN)"
+
+plot-spectrum: setup netlist layout
+	$(THD_RUN)
+	python3 tools/plot_spectrum.py $(DS)/thd/spec/thd/tt*/thd.dat doc/spectrum_150k.png
+	$(PLOT_RECORD) spectrum_150k.png "$(THD_RUN)"
+
+plot-thd: setup netlist layout
+	$(TUNING_RUN)
+	python3 tools/plot_thd_io2.py $(DS)/t5/spec/tuning5/tt_range_0/post.log $(DS)/t5/spec/tuning5/tt_range_1/post.log doc/thd_io2.png
+	$(PLOT_RECORD) thd_io2.png "$(TUNING_RUN)"
+
+# The bars come from the supply rows of the sign-off values where they exist,
+# and from a supply run of their own otherwise (plot_supply.py exits 3).
+plot-supply: setup netlist layout
+	python3 tools/plot_supply.py doc/records/araso_values.csv - doc/supply_blocks.png; status=$$?; \
+	if [ $$status -eq 0 ]; then \
+	  $(PLOT_RECORD) supply_blocks.png "sign-off values"; \
+	elif [ $$status -eq 3 ]; then \
+	  $(SUPPLY_RUN) && \
+	  python3 tools/plot_supply.py doc/records/araso_values.csv $(DS)/supply/spec/supply/tt/run.log doc/supply_blocks.png && \
+	  $(PLOT_RECORD) supply_blocks.png "$(SUPPLY_RUN)"; \
+	else exit 1; fi
+
+plot-layout: layout-png
+	$(PLOT_RECORD) integrator_layout.png "make layout-png"

@@ -28,6 +28,7 @@ if {[catch {
         oscillation::say io2_ua_$index [expr {$io2 * 1e6}]
         oscillation::say freq_khz_$index [expr {[dict get $figures freq_hz] / 1e3}]
         oscillation::say cycles_$index [dict get $figures cycles]
+        oscillation::say thd_db_$index [dict get $figures thd_db]
     }
     oscillation::say lin_error_pct [expr {100.0 * [measure::linearity_error $currents $frequencies]}]
     lassign [measure::line $currents $frequencies] slope intercept

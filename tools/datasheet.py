@@ -1,0 +1,446 @@
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+SOURCES = {
+    "oscillator": "oscillator",
+    "integrator": "integrator",
+    "model": "model",
+}
+
+# CURATED ROWS
+# name: (group, parameter, conditions, worst side). The worst side is
+# "high" or "low", or None where neither end is worse (printed parameters).
+KNOWN = {
+    "araso": {
+        "trim_before": ("frequency", "Frequency error before trim", "code {mid}, IO2 = {io2_ua} uA, {high_khz} kHz target", "high"),
+        "trim": ("frequency", "Frequency error after trim", "one code, {high_khz} kHz (range 1) and {low_khz} kHz (range 0)", "high"),
+        "trim_slow_hot": ("frequency", "Frequency error after trim, slow and hot", "ss, 85 C, 3.0 V, wcs passives", "high"),
+        "trim_fast_cold": ("frequency", "Frequency error after trim, fast and cold", "ff, -20 C, 3.0 V, bcs passives", "high"),
+        "linearity_typ": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1 to 5 uA, five points a range", "high"),
+        "linearity": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1, 3, 5 uA, three points a range", "high"),
+        "supply_sensitivity": ("frequency", "Frequency shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
+        "model": ("model", "Model frequency against the transistors", "same corner, 150 kHz", "high"),
+        "model_amplitude": ("model", "Model amplitude against the transistors", "same corner", "high"),
+        "model_k_hi": ("model", "Model tuning constant K, range 1", "from the integrator benches", None),
+        "model_k_lo": ("model", "Model tuning constant K, range 0", "from the integrator benches", None),
+        "model_kp": ("model", "Model AGC proportional gain kp", "from the block benches", None),
+        "model_ki": ("model", "Model AGC integral gain ki", "from the block benches", None),
+        "k_trim_code": ("model", "Trim code on the model", "printed by the model bench", None),
+        "amplitude": ("amplitude", "Peak amplitude error against IREF", "untrimmed, IO2 = 1, 3, 5 uA, either output", "high"),
+        "amplitude_mismatch": ("amplitude", "Peak amplitude error with mismatch", "range 1 top, fixed-seed samples", "high"),
+        "supply_amplitude": ("amplitude", "Amplitude shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
+        "range_switch_amplitude": ("amplitude", "Amplitude error after a RANGE flip", "RANGE low and back while enabled", "high"),
+        "thd": ("amplitude", "THD at 150 kHz", "worse output, harmonics 2 to 10", "high"),
+        "thd_typ": ("amplitude", "THD at 150 kHz (stretch)", "worse output", "high"),
+        "thd_span": ("amplitude", "THD at the ends of both ranges", "IO2 = 1, 3, 5 uA, worse output", "high"),
+        "quadrature": ("amplitude", "Quadrature error", "IOUT_COS leads IOUT_SIN by 90 deg", "high"),
+        "quadrature_mismatch": ("amplitude", "Quadrature error with mismatch", "range 1 top, fixed-seed samples", "high"),
+        "startup": ("startup", "Start-up from the EN edge to 5% of final amplitude", "top of each range, no initial conditions", "high"),
+        "agc_stability": ("startup", "Envelope overshoot after the EN edge", "top of each range", "high"),
+        "power_up_startup": ("startup", "Start-up from the supply ramp, EN tied high", "supply ramp of 1 us", "high"),
+        "power_up_overshoot": ("startup", "Envelope overshoot, EN tied high", "supply ramp of 1 us", "high"),
+        "range_switch_recovery": ("startup", "Settling after a RANGE flip", "to within 5%, while enabled", "high"),
+        "function_typ": ("startup", "Period-two error (one limit cycle)", "IO2 = 1 to 5 uA, five points a range", "high"),
+        "function": ("startup", "Period-two error (one limit cycle)", "IO2 = 1, 3, 5 uA, three points a range", "high"),
+        "supply": ("supply", "Supply current, running", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "supply_bias": ("supply", "Supply current, bias", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "supply_integrators": ("supply", "Supply current, both integrators", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "supply_invmirror": ("supply", "Supply current, invmirror", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "supply_fbmul": ("supply", "Supply current, both fbmul", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "supply_ampdet": ("supply", "Supply current, ampdet", "250 kHz, IO2 = IREF = 5 uA", "high"),
+        "en_low_supply": ("supply", "Supply current, EN low", "IO2 and IREF applied", "high"),
+        "en_low_output_sin": ("supply", "IOUT_SIN current, EN low", "preset state", None),
+        "en_low_output_cos": ("supply", "IOUT_COS current, EN low", "preset state", None),
+    },
+    "integrator": {
+        "excess_phase": ("integrator", "Excess phase of the integrator", "top of either range, IO2 = 5 uA", "high"),
+    },
+}
+
+GROUPS = {
+    "frequency": "Frequency and tuning",
+    "amplitude": "Amplitude, distortion and quadrature",
+    "startup": "Start-up and loop stability",
+    "supply": "Supply current and enable",
+    "model": "Verilog-A model",
+    "integrator": "Drawn integrator",
+}
+
+FIGURES = {
+    "oscillator": ("oscillator_tt.png", "Output currents from the EN edge",
+                   "Both output currents at tt in range 1, with the EN edge at 40 us, EN low after 60 cycles and "
+                   "high again (startup bench, transistors with both integrators extracted).", "plot-oscillator"),
+    "spectrum": ("spectrum_150k.png", "Spectrum of IOUT_SIN at 150 kHz",
+                 "FFT of IOUT_SIN over the last 10 settled cycles of the thd bench at tt, in dBc of the "
+                 "fundamental (transistors with both integrators extracted). The THD in the plot is that of "
+                 "IOUT_SIN alone, while the thd row takes the worse of both outputs.", "plot-spectrum"),
+    "thd_io2": ("thd_io2.png", "THD over IO2",
+                "THD of the worse output at the five tuning points of each range at tt, against IO2 as measured "
+                "at the pin, from the tuning5 bench (transistors with both integrators extracted).", "plot-thd"),
+    "supply": ("supply_blocks.png", "Supply current by block",
+               "Mean supply current of each block at tt, 250 kHz, IO2 = IREF = 5 uA, from the supply bench "
+               "(transistors with both integrators extracted).", "plot-supply"),
+    "tuning_line": ("tuning_line.png", "Tuning line of both ranges",
+                    "Frequency over IO2 in both ranges, from the Verilog-A model.", None),
+    "trim_codes": ("trim_codes.png", "Frequency over the trim codes",
+                   "Frequency at every trim code, from the Verilog-A model.", None),
+    "layout": ("integrator_layout.png", "Integrator layout",
+               "The drawn integrator with its capacitor bank, rendered from the GDS that layout/integrator.tcl "
+               "draws.", "plot-layout"),
+}
+
+PLACEHOLDER = re.compile(r"\{\{\s*([a-z0-9_]+)\.([a-z0-9_]+)(?::([^}]*))?\s*\}\}")
+
+
+class Failure(Exception):
+    pass
+
+
+# INPUTS
+def read_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as problem:
+        raise Failure(f"{path}: {problem.strerror}") from None
+
+
+def load_config(path):
+    config = tomllib.loads(read_text(path))
+    merged = {"corner": [], "spec": []}
+    include = config.get("include")
+    if include:
+        inner = load_config(ROOT / include)
+        merged["corner"] += inner["corner"]
+        merged["spec"] += inner["spec"]
+    merged["corner"] += config.get("corner", [])
+    merged["spec"] += config.get("spec", [])
+    return merged
+
+
+def parse_where(text, corners, origin):
+    tokens = text.split()
+    if not tokens or tokens[0] not in corners:
+        raise Failure(f"{origin}: corner of '{text}' is not one of {', '.join(corners)}")
+    place = {"corner": tokens[0], "at": {}, "sample": None}
+    rest = tokens[1:]
+    while rest:
+        token = rest.pop(0)
+        if token == "sample" and rest and rest[0].isdigit():
+            place["sample"] = int(rest.pop(0))
+        elif re.fullmatch(r"[a-z_]+=[-+0-9.eE]+", token):
+            key, value = token.split("=")
+            place["at"][key] = value
+        else:
+            raise Failure(f"{origin}: cannot read '{token}' in '{text}'")
+    return place
+
+
+def read_values(path, config, name):
+    corners = [corner["name"] for corner in config["corner"]]
+    units = {spec["name"]: spec.get("unit") for spec in config["spec"]}
+    rows = {}
+    text = read_text(path)
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != HEADER:
+        raise Failure(f"{path}: header {header}, expected {','.join(HEADER)}")
+    for number, fields in enumerate(reader, start=2):
+        origin = f"{path}:{number}"
+        if len(fields) != len(HEADER):
+            raise Failure(f"{origin}: {len(fields)} fields, expected {len(HEADER)}")
+        row, where, value, unit, _ = (field.strip() for field in fields)
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", row):
+            raise Failure(f"{origin}: row name '{row}'")
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise Failure(f"{origin}: value '{value}' is not a number") from None
+        if not math.isfinite(number_value):
+            raise Failure(f"{origin}: value '{value}'")
+        if units.get(row) and units[row] != unit:
+            raise Failure(f"{origin}: {row} in {unit}, the configuration gives {units[row]}")
+        for other, known in KNOWN.items():
+            if other != name and row in known:
+                raise Failure(f"{origin}: {row} belongs to the {other} configuration")
+        entries = rows.setdefault(row, [])
+        if entries and entries[0]["unit"] != unit:
+            raise Failure(f"{origin}: {row} in {unit} and in {entries[0]['unit']}")
+        if any(entry["where"] == where for entry in entries):
+            raise Failure(f"{origin}: {row} at '{where}' twice")
+        entries.append({"where": where, "value": number_value, "unit": unit,
+                        **parse_where(where, corners, origin)})
+    if not rows:
+        raise Failure(f"{path}: no rows")
+    return rows
+
+
+def read_plot_runs(path):
+    runs = {}
+    reader = csv.DictReader(read_text(path).splitlines())
+    if reader.fieldnames != ["plot", "command", "commit", "circuit"]:
+        raise Failure(f"{path}: header {reader.fieldnames}")
+    for entry in reader:
+        runs[entry["plot"]] = entry
+    return runs
+
+
+def trim_constants():
+    sys.path.insert(0, str(ROOT / "trim"))
+    import run_trim
+    import trim
+    ratios = [trim.ideal_ratio(code) for code in (0, trim.CODES - 1)]
+    step = trim.second_code(trim.MID, 1.0, 2.0) - trim.MID
+    return {
+        "mid": trim.MID, "codes": trim.CODES, "last": trim.CODES - 1, "offset": trim.OFFSET,
+        "units": round(1 / trim.STEP), "step": step,
+        "ratio_min": f"{ratios[0]:.3g}", "ratio_max": f"{ratios[1]:.4g}",
+        "lsb_pct": f"{100 * trim.STEP / trim.ideal_ratio(trim.MID):.2g}",
+        "high_khz": f"{run_trim.HIGH['target'] / 1e3:g}", "low_khz": f"{run_trim.LOW['target'] / 1e3:g}",
+        "io2_ua": f"{run_trim.HIGH['io2'] * 1e6:g}", "cycles": run_trim.CYCLES,
+    }
+
+
+# FIGURES OF ONE ROW
+def number(value, spec=""):
+    if value is None:
+        return ""
+    return format(value, spec) if spec else f"{value:.4g}"
+
+
+def place_text(entry):
+    parts = [entry["corner"]]
+    for key, value in entry["at"].items():
+        if key == "range":
+            parts.append(f"range {value}")
+        elif key == "temp":
+            parts.append(f"{value} C")
+        elif key == "vdd":
+            parts.append(f"{value} V")
+        else:
+            parts.append(f"{key} = {value}")
+    if entry["sample"] is not None:
+        parts.append(f"sample {entry['sample']}")
+    return ", ".join(parts)
+
+
+def limit_of(spec):
+    if spec is None:
+        return None, None
+    if "max" in spec:
+        return "max", spec["max"]
+    if "min" in spec:
+        return "min", spec["min"]
+    return None, None
+
+
+def summarise(name, entries, spec, side):
+    kind, bound = limit_of(spec)
+    if kind == "max":
+        side = "high"
+    elif kind == "min":
+        side = "low"
+    values = [entry["value"] for entry in entries]
+    typical = [entry for entry in entries if entry["corner"] == "tt" and entry["sample"] is None]
+    pick = min if side == "low" else max
+    summary = {
+        "min": min(values), "max": max(values), "unit": entries[0]["unit"],
+        "typ": pick(entry["value"] for entry in typical) if typical else None,
+        "worst": None, "worst_at": "", "limit": "", "status": "printed", "verdict": "printed without a limit",
+        "stretch": bool(spec and spec.get("stretch")), "count": len(entries),
+    }
+    if side:
+        worst = pick(entries, key=lambda entry: entry["value"])
+        summary["worst"] = worst["value"]
+        summary["worst_at"] = place_text(worst)
+    if kind:
+        summary["limit"] = f"{'at most' if kind == 'max' else 'at least'} {bound:g}"
+        misses = [entry for entry in entries
+                  if (entry["value"] > bound if kind == "max" else entry["value"] < bound)]
+        summary["status"] = "missed" if misses else "met"
+        summary["verdict"] = ("missed at " + " and ".join(place_text(entry) for entry in misses)
+                              if misses else "met at every corner")
+    if summary["stretch"] and kind:
+        summary["status"] += " (stretch)"
+    return summary
+
+
+# TABLES
+def table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    out += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(out)
+
+
+CHARACTERISTICS = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Worst at", "Limit", "Status", "Source"]
+
+
+def source_of(configuration, name):
+    if configuration == "integrator":
+        return SOURCES["integrator"]
+    if name.startswith("model") or name == "k_trim_code":
+        return SOURCES["model"]
+    return SOURCES["oscillator"]
+
+
+def group_tables(data, constants):
+    tables = {}
+    for group in GROUPS:
+        lines = []
+        absent = []
+        for configuration, known in KNOWN.items():
+            for name, (where, parameter, conditions, _) in known.items():
+                if where != group:
+                    continue
+                if name not in data[configuration]["summary"]:
+                    binding = name in data[configuration]["specs"]
+                    absent.append(f"{name} (a row of the sign-off configuration)" if binding else name)
+                    continue
+                summary = data[configuration]["summary"][name]
+                lines.append([parameter, conditions.format(**constants), number(summary["min"]),
+                              number(summary["typ"]), number(summary["max"]), summary["unit"],
+                              summary["worst_at"], summary["limit"], summary["status"],
+                              source_of(configuration, name)])
+        text = table(CHARACTERISTICS, lines) if lines else ""
+        if absent:
+            note = f"Not in this run: {', '.join(absent)}."
+            text = f"{text}\n\n{note}" if text else note
+        tables[group] = text
+    return tables
+
+
+def other_table(data):
+    lines = []
+    for configuration, known in KNOWN.items():
+        for name, summary in data[configuration]["summary"].items():
+            if name in known:
+                continue
+            spec = data[configuration]["specs"].get(name)
+            about = spec.get("about", "") if spec else "not a row of the configuration"
+            lines.append([name, about, number(summary["min"]), number(summary["typ"]), number(summary["max"]),
+                          summary["unit"], summary["worst_at"], summary["limit"], summary["status"],
+                          source_of(configuration, name)])
+    if not lines:
+        return "Every row of this run has its place in the tables above."
+    return table(["Row", "Meaning"] + CHARACTERISTICS[2:], lines)
+
+
+def corners_table(config):
+    lines = []
+    for corner in config["corner"]:
+        passives = corner.get("cap", "typical")
+        lines.append([corner["name"], corner["process"], f"{corner['vdd']:.1f}", f"{corner['temp']:g}", passives])
+    return table(["Corner", "MOS", "VDD (V)", "Temperature (C)", "Resistors and capacitors"], lines)
+
+
+def figure(key, runs):
+    path, title, text, target = FIGURES[key]
+    if not (ROOT / "doc" / path).exists():
+        print(f"datasheet: doc/{path} is missing, noted in the text", file=sys.stderr)
+        return f"**{title}.** The figure {path} is not made yet, so it is missing here. {text}"
+    run = runs.get(path)
+    if run and run["command"] == "sign-off values":
+        made = f"Made by `make {target}` from the rows of the sign-off run named at the top."
+    elif run:
+        circuit = ("with the circuit, benches and measurement scripts as committed" if run["circuit"] == "as committed"
+                   else "with " + run["circuit"].removeprefix("changed ") + " changed from it")
+        made = f"Made by `make {target}` (`{run['command']}`) on commit {run['commit']}, {circuit}."
+    else:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", f"doc/{path}"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip()
+        made = (f"The picture was last committed in {commit}." if commit
+                else "No run of this picture is recorded.")
+    return f"![{title}]({path})\n\n*{title}.* {text} {made}"
+
+
+# TEMPLATE
+def fill(template, data, constants, tables, extra):
+    summaries = {}
+    for configuration in data.values():
+        summaries.update(configuration["summary"])
+
+    def replace(match):
+        scope, field, spec = match.group(1), match.group(2), match.group(3) or ""
+        if scope == "table":
+            if field not in tables:
+                raise Failure(f"template: no table {field}")
+            return tables[field]
+        if scope == "text":
+            if field not in extra:
+                raise Failure(f"template: no text {field}")
+            return extra[field]
+        if scope == "procedure":
+            if field not in constants:
+                raise Failure(f"template: no trim constant {field}")
+            return str(constants[field])
+        if scope not in summaries:
+            raise Failure(f"template: row {scope} is not in the run")
+        summary = summaries[scope]
+        if field not in summary:
+            raise Failure(f"template: no field {field} of {scope}")
+        value = summary[field]
+        if value is None:
+            raise Failure(f"template: {scope} has no {field} value")
+        return number(value, spec) if isinstance(value, float) else str(value)
+
+    return PLACEHOLDER.sub(replace, template)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Writes the ARASO datasheet from sign-off values.")
+    parser.add_argument("--araso", default="doc/records/araso_values.csv")
+    parser.add_argument("--integrator", default="doc/records/integrator_values.csv")
+    parser.add_argument("--run", default="doc/records/signoff_run.md")
+    parser.add_argument("--plots", default="doc/records/plots.csv")
+    parser.add_argument("--template", default="doc/datasheet.template.md")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    arguments = parser.parse_args()
+
+    configs = {"araso": ROOT / "signoff/araso.toml", "integrator": ROOT / "signoff/integrator.toml"}
+    files = {"araso": arguments.araso, "integrator": arguments.integrator}
+    data = {}
+    for name, path in configs.items():
+        config = load_config(path)
+        specs = {spec["name"]: spec for spec in config["spec"]}
+        rows = read_values(files[name], config, name)
+        summary = {row: summarise(row, entries, specs.get(row), KNOWN[name].get(row, (None,) * 4)[3])
+                   for row, entries in rows.items()}
+        data[name] = {"config": config, "specs": specs, "summary": summary}
+
+    constants = trim_constants()
+    signoff_run = " ".join(read_text(arguments.run).split())
+    if not signoff_run:
+        raise Failure(f"{arguments.run}: empty")
+    runs = read_plot_runs(arguments.plots)
+
+    tables = group_tables(data, constants)
+    tables["other"] = other_table(data)
+    tables["corners"] = corners_table(data["araso"]["config"])
+    extra = {key: figure(key, runs) for key in FIGURES}
+    extra["run"] = signoff_run
+    extra["values"] = f"{arguments.araso} and {arguments.integrator}"
+    command = "make datasheet" if arguments.out == "doc/datasheet.md" else "python3 tools/datasheet.py"
+    extra["command"] = command
+
+    text = fill(read_text(arguments.template), data, constants, tables, extra)
+    Path(arguments.out).write_text(text)
+    print(f"datasheet: {arguments.out} from {arguments.araso} and {arguments.integrator}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Failure as problem:
+        print(f"datasheet: {problem}", file=sys.stderr)
+        sys.exit(1)
+    except (tomllib.TOMLDecodeError, ImportError, AttributeError) as problem:
+        print(f"datasheet: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -59,9 +59,11 @@ records: trim-codes tuning-line startup-codes
 
 trim-codes: netlist
 	python3 model/records.py trim
+	$(PLOT_RECORD) trim_codes.png "python3 model/records.py trim"
 
 tuning-line: netlist
 	python3 model/records.py tuning
+	$(PLOT_RECORD) tuning_line.png "python3 model/records.py tuning"
 
 startup-codes: netlist
 	python3 model/records.py startup

@@ -11,8 +11,10 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     // INTEGRATOR CONSTANT
     parameter real k_hi = 48.3e9 from (0:inf);      // Hz/A at io2_ref, high range
     parameter real k_lo = 9.7e9 from (0:inf);       // Hz/A at io2_ref, low range
-    parameter real k_io2 = 0.0 from (-0.5:0.5);     // relative rise of K from io2_ref down to io2_low
+    parameter real k_io2 = 0.0 from (-0.5:0.5);     // K at io2_low over K at io2_ref, less one
+    parameter real k_io2_mid = 0.0 from (-0.5:0.5); // K at io2_mid over K at io2_ref, less one
     parameter real io2_ref = 5e-6 from (0:inf);
+    parameter real io2_mid = 3e-6 from (0:inf);
     parameter real io2_low = 1e-6 from (0:inf);
     parameter real io1_ref = 5e-6 from (0:inf);     // Io1 of the integrator bench
 
@@ -47,7 +49,7 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real vlogic = 0.05 from (0:inf);      // width of the CMOS input threshold
 
     real vdd, up, en, rng, code, ratio, io2_pin, iref_pin, io2, io1, ib;
-    real k, w0, wn, ki, x1, x2, z, rel, e, graw, g, excess, wpre;
+    real shape, k, w0, wn, ki, x1, x2, z, rel, e, graw, g, excess, wpre;
 
     analog function real switched;
         input v, width;
@@ -85,9 +87,12 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         io1 = max(io1_gain * iref_pin, 1e-9);
         ib = ib_gain * iref_pin;
 
-        // w0 = sqrt(2 beta / Io1) Io2 / C, as K Io2 with K from the integrator bench
-        k = (rng * k_hi + (1 - rng) * k_lo) * (1 + k_io2 * (io2_ref - io2) / (io2_ref - io2_low))
-          * sqrt(io1_ref / io1);
+        // w0 = sqrt(2 beta / Io1) Io2 / C, as K Io2 with K from the integrator bench,
+        // its Io2 dependence a parabola through the bench's three points
+        shape = (1 + k_io2) * (io2 - io2_mid) * (io2 - io2_ref) / ((io2_low - io2_mid) * (io2_low - io2_ref))
+              + (1 + k_io2_mid) * (io2 - io2_low) * (io2 - io2_ref) / ((io2_mid - io2_low) * (io2_mid - io2_ref))
+              + (io2 - io2_low) * (io2 - io2_mid) / ((io2_ref - io2_low) * (io2_ref - io2_mid));
+        k = (rng * k_hi + (1 - rng) * k_lo) * shape * sqrt(io1_ref / io1);
         w0 = `M_TWO_PI * k * io2;
         wn = `M_TWO_PI * (rng * 50e9 + (1 - rng) * 10e9) * io2;
         ki = rng * ki_hi + (1 - rng) * ki_lo;

@@ -14,7 +14,7 @@ import oscillator  # noqa: E402
 import trim  # noqa: E402
 
 BLOCK_BENCHES = ("integrator_k", "ampdet_gain", "fbmul_transfer", "bias_check")
-POINTS = ((1, 1e-6), (1, 5e-6), (0, 1e-6), (0, 5e-6))  # (range, IO2)
+POINTS = ((1, 1e-6), (1, 3e-6), (1, 5e-6), (0, 1e-6), (0, 3e-6), (0, 5e-6))  # (range, IO2)
 NOMINAL_K = {1: 50e9, 0: 10e9}                          # Hz/A
 CYCLES = 32
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -57,6 +57,7 @@ def parameters(folder, header, netlist):
         "k_hi": need(integrator, "integrator_k", "k_hi_khz_per_ua") * 1e9,
         "k_lo": need(integrator, "integrator_k", "k_lo_khz_per_ua") * 1e9,
         "k_io2": need(integrator, "integrator_k", "k_io2_rise_pct") / 100,
+        "k_io2_mid": need(integrator, "integrator_k", "k_io2_mid_pct") / 100,
         "io1_ref": need(integrator, "integrator_k", "io1_ua") * 1e-6,
         "kp": need(detector, "ampdet_gain", "kp_v") * kg,
         "ki_hi": need(detector, "ampdet_gain", "ki_est_hi") * kg,
@@ -131,7 +132,7 @@ def main():
 
     # Code that puts the trim point (150 kHz at IO2 = 3 uA) on target from K and the bias copies
     gain = (values["io2_gain_low"] + values["io2_gain_ref"]) / 2 / math.sqrt(values["io1_gain"])
-    k_trim = values["k_hi"] * (1 + values["k_io2"] * 0.5) * gain
+    k_trim = values["k_hi"] * (1 + values["k_io2_mid"]) * gain
     print(f"trim_code = {150e3 / (k_trim * 3e-6) / trim.STEP - trim.OFFSET:.4g}")
     if not only:
         compare(folder, header, netlist, params, osdi)

@@ -70,7 +70,7 @@ foreach range 1 0
     set currents = ( 5e-6 )
   else
     alter vrng dc = 0
-    set currents = ( 5e-6 1e-6 )
+    set currents = ( 5e-6 3e-6 1e-6 )
   end
   foreach current $currents
     alter iio2 dc = $current
@@ -95,7 +95,11 @@ foreach range 1 0
     else
       if $current = 1e-6
         set klo1 = "$&kpu"
-      else
+      end
+      if $current = 3e-6
+        set klo3 = "$&kpu"
+      end
+      if $current = 5e-6
         set klo5 = "$&kpu"
         set exlo = "$&excess"
       end
@@ -106,10 +110,12 @@ end
 * Plain variables carry the figures across the analyses.
 let khi5 = $khi5
 let klo1 = $klo1
+let klo3 = $klo3
 let klo5 = $klo5
 let io1_ua = $io1a * 1e6
 let k_io2_error_pct = 100 * abs(klo1 / klo5 - 1)
 let k_io2_rise_pct = 100 * (klo1 / klo5 - 1)
+let k_io2_mid_pct = 100 * (klo3 / klo5 - 1)
 let range_ratio = khi5 / klo5
 let excess_hi_deg = $exhi
 let excess_lo_deg = $exlo
@@ -118,6 +124,7 @@ echo "k_lo_khz_per_ua = $&klo5"
 echo "io1_ua = $&io1_ua"
 echo "k_io2_error_pct = $&k_io2_error_pct"
 echo "k_io2_rise_pct = $&k_io2_rise_pct"
+echo "k_io2_mid_pct = $&k_io2_mid_pct"
 echo "range_ratio = $&range_ratio"
 echo "excess_hi_deg = $&excess_hi_deg"
 echo "excess_lo_deg = $&excess_lo_deg"

@@ -28,13 +28,14 @@ KNOWN = {
         "linearity_typ": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1 to 5 uA, five points a range", "high"),
         "linearity": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1, 3, 5 uA, three points a range", "high"),
         "supply_sensitivity": ("frequency", "Frequency shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
-        "model": ("model", "Model frequency against the transistors", "same corner, 150 kHz", "high"),
-        "model_amplitude": ("model", "Model amplitude against the transistors", "same corner", "high"),
+        "model": ("model", "Model frequency against the transistors", "both ranges, IO2 = 1 and 5 uA, code 12", "high"),
+        "model_amplitude": ("model", "Model amplitude against the transistors", "same points, either output", "high"),
         "model_k_hi": ("model", "Model tuning constant K, range 1", "from the integrator benches", None),
         "model_k_lo": ("model", "Model tuning constant K, range 0", "from the integrator benches", None),
         "model_kp": ("model", "Model AGC proportional gain kp", "from the block benches", None),
-        "model_ki": ("model", "Model AGC integral gain ki", "from the block benches", None),
-        "k_trim_code": ("model", "Trim code on the model", "printed by the model bench", None),
+        "model_ki_hi": ("model", "Model AGC integral gain ki, range 1", "per nominal w0, from the block benches", None),
+        "model_ki_lo": ("model", "Model AGC integral gain ki, range 0", "per nominal w0, from the block benches", None),
+        "model_k_reach": ("model", "Trim code needed by the model's K", "150 kHz at IO2 = 3 uA, range 1", None),
         "amplitude": ("amplitude", "Peak amplitude error against IREF", "untrimmed, IO2 = 1, 3, 5 uA, either output", "high"),
         "amplitude_mismatch": ("amplitude", "Peak amplitude error with mismatch", "range 1 top, fixed-seed samples", "high"),
         "supply_amplitude": ("amplitude", "Amplitude shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
@@ -90,9 +91,12 @@ FIGURES = {
                "Mean supply current of each block at tt, 250 kHz, IO2 = IREF = 5 uA, from the supply bench "
                "(transistors with both integrators extracted).", "plot-supply"),
     "tuning_line": ("tuning_line.png", "Tuning line of both ranges",
-                    "Frequency over IO2 in both ranges, from the Verilog-A model.", None),
+                    "Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model "
+                    "with its parameters from the block benches of that corner (doc/records/tuning_line.csv).",
+                    "tuning-line"),
     "trim_codes": ("trim_codes.png", "Frequency over the trim codes",
-                   "Frequency at every trim code, from the Verilog-A model.", None),
+                   "Frequency at every trim code in both ranges at IO2 = 3 uA, at each corner, from the Verilog-A "
+                   "model (doc/records/trim_codes.csv). The dashed lines are the trim targets.", "trim-codes"),
     "layout": ("integrator_layout.png", "Integrator layout",
                "The drawn integrator with its capacitor bank, rendered from the GDS that layout/integrator.tcl "
                "draws.", "plot-layout"),
@@ -286,7 +290,7 @@ CHARACTERISTICS = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Wors
 def source_of(configuration, name):
     if configuration == "integrator":
         return SOURCES["integrator"]
-    if name.startswith("model") or name == "k_trim_code":
+    if name.startswith("model"):
         return SOURCES["model"]
     return SOURCES["oscillator"]
 
@@ -361,6 +365,97 @@ def figure(key, runs):
     return f"![{title}]({path})\n\n*{title}.* {text} {made}"
 
 
+# TRIM SWEEP ON THE MODEL
+def trim_sweep(path):
+    """Per corner: the K offsets that the trim reaches and the worst error after trim among them."""
+    reader = csv.DictReader(read_text(path).splitlines())
+    fields = ["corner", "k_offset_pct", "error_before_pct", "code", "error_after_high_pct", "error_after_low_pct",
+              "reachable", "verdict"]
+    if reader.fieldnames != fields:
+        raise Failure(f"{path}: header {reader.fieldnames}")
+    corners = {}
+    for entry in reader:
+        try:
+            offset = int(entry["k_offset_pct"])
+            after = max(float(entry["error_after_high_pct"]), float(entry["error_after_low_pct"]))
+        except (TypeError, ValueError):
+            raise Failure(f"{path}: cannot read {entry}") from None
+        if entry["reachable"] == "yes":
+            corners.setdefault(entry["corner"], []).append((offset, after, entry["verdict"]))
+    if not corners:
+        raise Failure(f"{path}: no reachable offset")
+    sentences = []
+    for corner, entries in corners.items():
+        offsets = [offset for offset, _, _ in entries]
+        worst = max(entries, key=lambda entry: entry[1])
+        misses = sum(verdict == "fail" for _, _, verdict in entries)
+        sentences.append(f"At {corner} the trim reaches K offsets of {min(offsets)} to +{max(offsets)}%, and the "
+                         f"worst error after trim is {worst[1]:.2f}% (offset {worst[0]:+d}%), with {misses} of "
+                         f"{len(entries)} offsets above the limit.")
+    return ("The trim procedure was run on the model for K offsets of -40 to +60% in steps of 1% "
+            f"(`make trim-codes`, {path}), with the frequency table of each corner scaled by the offset. "
+            + " ".join(sentences))
+
+
+# README RESULTS
+README_START = "<!-- {}: written by make datasheet (tools/datasheet.py) -->"
+README_END = "<!-- end of {} -->"
+BUDGET = [("bias", "bias: input mirrors, IB and Io1 references, presets", 55),
+          ("integrators", "two integrators: states and copies, square-root cells, multiplier/dividers", 170),
+          ("invmirror", "invmirror", 15), ("fbmul", "two fbmul", 20), ("ampdet", "ampdet: two squarers and the PI control", 25)]
+RESERVE = 65
+
+
+def readme_table(data):
+    """Worst value of every row at each corner, in the configuration's order."""
+    lines = []
+    for configuration in data.values():
+        corners = [corner["name"] for corner in configuration["config"]["corner"]]
+        for name, spec in configuration["specs"].items():
+            summary = configuration["summary"].get(name)
+            if summary is None:
+                continue
+            entries = configuration["rows"][name]
+            kind, _ = limit_of(spec)
+            pick = min if kind == "min" else max
+            cells = []
+            for corner in corners:
+                values = [entry["value"] for entry in entries if entry["corner"] == corner]
+                cells.append(number(pick(values)) if values else "")
+            unit = f" ({summary['unit']})" if summary["unit"] else ""
+            lines.append([f"{name}{unit}", spec["figure"].split(".")[0], summary["limit"], *cells,
+                          summary["status"]])
+    return table(["row", "bench", "limit", "tt", "ss_cold", "ff_hot", "status"], lines)
+
+
+def budget_table(data):
+    """The plan's supply budget beside the supply rows of the run, at tt."""
+    summary = data["araso"]["summary"]
+    lines = []
+    for block, text, planned in BUDGET:
+        row = f"supply_{block}"
+        if row not in summary or summary[row]["typ"] is None:
+            raise Failure(f"supply budget: {row} at tt is not in the run")
+        lines.append([text, planned, number(summary[row]["typ"], ".1f")])
+    if "supply" not in summary or summary["supply"]["typ"] is None:
+        raise Failure("supply budget: supply at tt is not in the run")
+    lines.append(["reserve", RESERVE, ""])
+    lines.append(["total", sum(planned for _, _, planned in BUDGET) + RESERVE, number(summary["supply"]["typ"], ".1f")])
+    return table(["block", "planned (uA)", "measured (uA)"], lines)
+
+
+def write_readme(path, data):
+    text = read_text(path)
+    for block, content in (("results table", readme_table(data)), ("supply table", budget_table(data))):
+        start, end = README_START.format(block), README_END.format(block)
+        if text.count(start) != 1 or text.count(end) != 1:
+            raise Failure(f"{path}: the markers of the {block} are missing")
+        head, rest = text.split(start)
+        _, tail = rest.split(end)
+        text = f"{head}{start}\n{content}\n{end}{tail}"
+    Path(path).write_text(text)
+
+
 # TEMPLATE
 def fill(template, data, constants, tables, extra):
     summaries = {}
@@ -401,7 +496,9 @@ def main():
     parser.add_argument("--run", default="doc/records/signoff_run.md")
     parser.add_argument("--plots", default="doc/records/plots.csv")
     parser.add_argument("--template", default="doc/datasheet.template.md")
+    parser.add_argument("--sweep", default="doc/records/trim_sweep.csv")
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md", help="file whose results table is rewritten")
     arguments = parser.parse_args()
 
     configs = {"araso": ROOT / "signoff/araso.toml", "integrator": ROOT / "signoff/integrator.toml"}
@@ -413,7 +510,7 @@ def main():
         rows = read_values(files[name], config, name)
         summary = {row: summarise(row, entries, specs.get(row), KNOWN[name].get(row, (None,) * 4)[3])
                    for row, entries in rows.items()}
-        data[name] = {"config": config, "specs": specs, "summary": summary}
+        data[name] = {"config": config, "specs": specs, "summary": summary, "rows": rows}
 
     constants = trim_constants()
     signoff_run = " ".join(read_text(arguments.run).split())
@@ -425,6 +522,7 @@ def main():
     tables["other"] = other_table(data)
     tables["corners"] = corners_table(data["araso"]["config"])
     extra = {key: figure(key, runs) for key in FIGURES}
+    extra["trim_sweep"] = trim_sweep(arguments.sweep)
     extra["run"] = signoff_run
     extra["values"] = f"{arguments.araso} and {arguments.integrator}"
     command = "make datasheet" if arguments.out == "doc/datasheet.md" else "python3 tools/datasheet.py"
@@ -432,6 +530,7 @@ def main():
 
     text = fill(read_text(arguments.template), data, constants, tables, extra)
     Path(arguments.out).write_text(text)
+    write_readme(arguments.readme, data)
     print(f"datasheet: {arguments.out} from {arguments.araso} and {arguments.integrator}")
 
 

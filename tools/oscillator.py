@@ -9,10 +9,10 @@ FAILED = re.compile(r"^\s*(error|fatal)\b|aborted|interrupted due to error|times
 DECK = """ARASO point {name}: range {range}, IO2 {io2:g} A, code {code}
 {preamble}.include {header}
 {top}
-.param range={range} io2={io2:g} iref={iref:g} code={code}
-.param ten={ten:g} toff=1 ton2=2 tr1=1 tr2=2
-.csparam tstop={tstop:g}
-.csparam tmax={tmax:g}
+.param range={range} io2={io2} iref={iref} code={code}
+.param ten={ten} toff=1 ton2=2 tr1=1 tr2=2
+.csparam tstop={tstop}
+.csparam tmax={tmax}
 .include {root}/tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso
 .options method=gear reltol=1e-4

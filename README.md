@@ -39,68 +39,55 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 
 ## Results
 
-The figures below come from the whole sign-off run of the last full CI run (`signoff run signoff/araso.toml` in `.ci/run` on a fresh clone of the design before the start-up measurement fix). Its spec check was OPEN with the model pending, but its verdict was SIGNOFF FAIL because one start-up run under the planted fault F2 printed no value. The start-up measurement now prints the late cycle count in that case, and a faults-only rerun of the patched copy gave a value in all six runs. The whole CI has not been rerun since. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. Rows marked pending are in `signoff/pending` with their reasons.
+The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv, named in doc/records/signoff_run.md). The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. Rows that stand unmet are in `signoff/pending` with their reasons.
 
-| row | bench | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| startup (cycles, worse range) | startup | 40 | 4.6 | 4.7 | 9.6 | met |
-| thd (dB, worse output, 150 kHz) | thd | -34 | -46.5 | -53.7 | -41.4 | met |
-| trim (error after trim, %) | trim | 2 | 0.79 | 1.80 | 0.68 | met |
-| trim_slow_hot (%, ss at 85 C) | trim | 2 |  | 1.47 |  | met |
-| trim_fast_cold (%, ff at -20 C, 3.0 V) | trim | 2 |  |  | 0.39 | met |
-| linearity_typ (%, five points) | tuning5 | 5 | 2.19 |  |  | met |
-| linearity (%, three points) | tuning3 | 5 | 1.55 | 2.23 | 0.96 | met |
-| amplitude (%) | tuning3 | 10 | 0.72 | 2.68 | 1.17 | met |
-| supply (uA, 250 kHz) | supply | 350 | 317.9 |  |  | met |
-| model (%) | model | 4 |  |  |  | pending, not built |
-| function_typ (period two, %) | tuning5 | 1 | 0.021 |  |  | met |
-| function (period two, %) | tuning3 | 1 | 0.013 | 0.022 | 0.018 | met |
-| agc_stability (overshoot, %) | startup | 10 | 2.6 | 0.0 | 6.7 | met |
-| amplitude_mismatch (%, 8 samples) | startup | 10 | 6.57 |  |  | met |
-| thd_typ (dB, stretch) | thd | -42 | -46.5 |  |  | met |
-| quadrature (deg, stretch) | startup | 2 | 0.58 | 0.57 | 0.61 | met |
-| quadrature_mismatch (deg, stretch, 8 samples) | startup | 2 | 1.52 |  |  | met |
-| trim_before (%, printed) | trim |  | 0.70 | 3.89 | 7.66 |  |
-| thd_span (dB, IO2 = 1, 3, 5 uA, both ranges) | tuning3 | -34 | -37.5 | -36.4 | -36.5 | met |
-| range_switch_amplitude (%) | range_switch | 10 | 0.42 | 2.47 | 0.94 | met |
-| range_switch_recovery (cycles) | range_switch | 40 | 1.0 | 1.9 | 2.7 | met |
-| power_up_overshoot (%, EN strapped high) | power_up | 10 | 2.91 | 0.23 | 7.01 | met |
-| power_up_startup (cycles, EN strapped high) | power_up | 40 | 9.2 | 11.2 | 13.8 | met |
-| supply_sensitivity (%, 3.0 to 3.6 V, stretch) | supply_step | 1 | 1.08 | 1.19 | 0.98 | missed (stretch) |
-| supply_amplitude (%, 3.0 to 3.6 V, printed) | supply_step |  | 1.18 | 1.75 | 0.55 |  |
-| en_low_supply (uA, printed) | en_low |  | 89.7 | 88.9 | 90.7 |  |
-| en_low_output_sin (uA, printed) | en_low |  | 10.59 | 10.49 | 10.70 |  |
-| en_low_output_cos (uA, printed) | en_low |  | 14.51 | 14.38 | 14.65 |  |
+<!-- results table: written by make datasheet (tools/datasheet.py) -->
+<!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The last rows are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets.
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes.
 
-The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`, SIGNOFF PASS): DRC clean in the kit's KLayout deck, LVS matched, and the excess phase at the top of either range at most 3 degrees at every corner (integrator_k on the extracted cell). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
+The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): DRC clean in the kit's KLayout deck, LVS matched, and the excess phase at the top of either range at most 3 degrees at every corner (integrator_k on the extracted cell). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
+
+## Verilog-A model
+
+model/araso.va models the IP as event-free state equations for OpenVAF, with the pins of the transistor-level top, so the oscillator benches run it in place of the transistors through model/araso_pins.spice. It holds the two states and the integral of the amplitude error:
+
+    di1/dt = w0 (-i2 + g i1)    di2/dt = w0 (i1 + g i2)
+    e = (i1^2 + i2^2) / Aset^2 - 1,    g = gmax tanh((-kp e - ki wn integral(e) dt) / gmax)
+    w0 = 2 pi K(Io2) Io2 sqrt(Io1ref / Io1),    Io2 = IO2 gain(IO2) (28 + code) / 40
+
+EN, RANGE and the trim bits are smooth switches at VDD/2. With EN low the states relax to the presets and the integral to zero, and the release follows EN with a first-order lag. The outputs are 2 IB (1 + i).
+
+The model bench (`model`, model/bench.py) runs integrator_k, ampdet_gain, fbmul_transfer and bias_check at the corner through the sign-off header and netlist (the extracted integrator), writes the model card, compiles the model, and runs the model and the transistors at both ranges and IO2 = 1 and 5 uA. It prints model.freq_error_pct, the amplitude error and the parameters it took. K is per uA of the current that reaches the IO2 port, and the bias copies (Io2, Io1 and IB over their pin currents) come from bias_check. The cuts that led there are in doc/notes/model-frequency.md. `model_params` runs the block benches alone.
+
+Records too long for CI run on the model (`make records`, outside CI). Each writes a CSV to doc/records/ and keeps its failures:
+
+| target | record | plot |
+|---|---|---|
+| trim-codes | frequency at all 32 codes in both ranges at IO2 = 3 uA at each corner (trim_codes.csv), and the trim procedure's code and error after trim for K offsets of -40 to +60% (trim_sweep.csv) | doc/trim_codes.png |
+| tuning-line | 21 points a range, IO2 = 1 to 5 uA, code 12, at each corner (tuning_line.csv) | doc/tuning_line.png |
+| startup-codes | start-up cycles and overshoot at every code in both ranges, IO2 = 5 uA, at each corner (startup_codes.csv) | |
+
+The trim sweep scales the model's frequency table by the offset, since the model's frequency is proportional to its K.
 
 ## EN low and the supply
 
-With EN low the loop stops, the bias and detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages, so the state copies stay on. The IP then draws about 90 uA at every corner (en_low_supply), and the output pins carry the preset state currents, about 10.6 uA on IOUT_SIN and 14.5 uA on IOUT_COS. Turning the state copies off would need a preset that starts only after the EN edge, which is not built.
+With EN low the loop stops, the bias and detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages, so the state copies stay on. The IP then draws the en_low_supply current above at every corner, and the output pins carry the preset state currents. Turning the state copies off would need a preset that starts only after the EN edge, which is not built.
 
-The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row that reads slightly over its 1% at tt and ss_cold), and the amplitude by up to 1.8%. K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
+The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row). K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
 
 ## Supply budget
 
-The supply bench runs the block level with an ammeter on each block's supply at 250 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is from the supply bench at tt in the sign-off run above (extracted integrators). The plan's budget is the branch count that the design review accepted.
+The supply bench runs the block level with an ammeter on each block's supply at 250 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is the supply rows of the sign-off run above (tt, extracted integrators). The plan's budget is the branch count that the design review accepted.
 
-| block | planned (uA) | measured (uA) |
-|---|---|---|
-| bias: input mirrors, IB and Io1 references, presets | 55 | 71.9 |
-| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 197.5 |
-| invmirror | 15 | 15.4 |
-| two fbmul | 20 | 4.1 |
-| ampdet: two squarers and the PI control | 25 | 29.0 |
-| reserve | 65 | |
-| total | 350 | 317.9 |
+<!-- supply table: written by make datasheet (tools/datasheet.py) -->
+<!-- end of supply table -->
 
-The total meets the 350 uA limit. The bias is still over its share, mostly through the presets, which stay on while running because the idle bank is held at the preset replica's voltage in range 1.
+The bias is over its share, mostly through the presets, which stay on while running because the idle bank is held at the preset replica's voltage in range 1.
 
 ## Set-up
 
-The project needs ngspice 45, xschem, Magic, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`, `tclsh`, Python 3, and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (`signoff/pending`). Both commands below first run `make setup` (tools/setup.sh), which installs what is missing on a fresh machine (Tcl, Python, NumPy and matplotlib) and stops if a kit tool is missing.
+The project needs ngspice 45, xschem, Magic, OpenVAF, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`, `tclsh`, Python 3, and the sign-off command `signoff`, which is installed on the machine and is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list (`signoff/pending`). Both commands below first run `make setup` (tools/setup.sh), which installs what is missing on a fresh machine (Tcl, Python, NumPy and matplotlib) and stops if a kit tool is missing.
 
 Run the oscillator at the typical corner in the high range and plot both output currents to `doc/oscillator_tt.png`:
 
@@ -110,16 +97,17 @@ Run the project's tests and then the whole sign-off of both configurations (sign
 
     make check
 
-CI (`.ci/run`) runs both commands. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt.
+CI (`.ci/run`) runs both commands. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
 
 ## Planted faults
 
 | fault | patch | caught by |
 |---|---|---|
+| F1, the state device MSQ and its copies drawn 2 um long instead of 4 um, in the schematic and the layout | tests/faults/state_device_half_length.patch | model_k_reach, from the model's K (model_params bench) |
 | F2, the AGC's proportional resistor shorted | tests/faults/pi_resistor_short.patch | startup row, which needs more than 40 cycles at every corner |
 | F3, one unit of the state copy XMNX on the mirror node mdn instead of VG | tests/faults/mirror_gate_swap.patch | LVS of the drawn integrator |
 
-F1 (the state device at half length, which must move the model's K) waits for the Verilog-A model.
+F1 raises the model's K by about 1.43 in both ranges (doc/notes/fault-f1.md).
 
 The design has no clocked logic. EN, RANGE and TRIM are static CMOS pins that drive switches through inverters, so no logic bench, standard-cell flow or logic fault applies.
 
@@ -138,9 +126,9 @@ The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt,
 | tb/ | ngspice decks for the oscillator benches and the block benches, and the shared fixture |
 | tools/ | Tcl measurement scripts read by the benches, the plot scripts, set-up and the crossings run |
 | trim/ | the Python trim procedure and its bench |
+| model/ | the Verilog-A model, its pin wrapper, the model bench and the records on the model |
 | layout/ | the Magic script that draws the integrator, and its EXTBlock step |
 | signoff/ | the locked limits, both configurations and the pending list |
-| tests/ | tests of the measurement scripts and of the trim procedure, with own inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review table, design notes, records of runs outside CI and plots |
+| tests/ | tests of the measurement scripts, the trim procedure, the model and its records, with own inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet (generated from its template), design review table, design notes, records of runs outside CI and plots |
 
-The Verilog-A model and the datasheet are not built yet. They stand in the pending list with the planted fault F1.

@@ -19,7 +19,7 @@ ARASO is a quadrature sine current source for a wearable bioimpedance chip. Two 
 
 Multiplier feedback around each integrator damps or undamps the loop. An amplitude detector squares both states, compares the sum with the square of the set amplitude (Pythagoras' law) and drives the feedback through a proportional and integral control, so the peak of each output current settles at IREF. Because the outputs are in quadrature, the detector's error carries no ripple at the oscillation frequency.
 
-The core runs at half the output scale (IB = Io1 = IREF), and each output pin is a 2:1 copy of a state current. RANGE switches a capacitor bank in each integrator by 5:1 together with the gain of the amplitude loop, so start-up and settling take the same number of cycles in both ranges.
+The core runs at half the output scale (IB = Io1 = IREF), and each output pin is a 2:1 copy of a state current. RANGE switches a capacitor bank in each integrator by 5:1 together with the integral gain of the amplitude loop, so the loop settles in a similar number of cycles in both ranges.
 
 ## Block diagram
 
@@ -100,6 +100,8 @@ Typ is the value at tt, taken from the worse range where a row runs in both, and
 
 {{table.model}}
 
+The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner. The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within {{model.worst:.2f}}% of the transistors ({{model.worst_at}}, limit {{model.limit}}%), and its amplitude within {{model_amplitude.worst:.1f}}%.
+
 ### Drawn integrator
 
 {{table.integrator}}
@@ -121,6 +123,8 @@ Typ is the value at tt, taken from the worse range where a row runs in both, and
 {{text.tuning_line}}
 
 {{text.trim_codes}}
+
+{{text.trim_sweep}}
 
 ## Supply and reference dependence
 

@@ -1,0 +1,25 @@
+# Planted fault F1: state device at half length
+
+F1 draws the state device MSQ and its copies MNX, MFB, MDT and MPN 2 um long instead of 4 um, in the schematic and in the layout's size table (tests/faults/state_device_half_length.patch). W/L doubles, so beta of the state device doubles and K = sqrt(2 beta / Io1) Io2 / C rises by about sqrt(2). The smaller gate area of the five devices lowers C a little more.
+
+## What the benches read
+integrator_k on the extracted cell, clean against patched (K per uA of the source current, before the bench measured the port current):
+
+| corner | K high range (kHz/uA) | ratio | K low range (kHz/uA) | ratio |
+|---|---|---|---|---|
+| tt | 48.34 to 68.98 | 1.427 | 9.71 to 13.53 | 1.394 |
+| ss_cold | 50.46 to 72.04 | 1.428 | 10.08 to 14.09 | 1.398 |
+| ff_hot | 45.15 to 64.35 | 1.425 | 9.15 to 12.70 | 1.389 |
+
+The model_params bench on the patched copy prints the model's K and the code that the trim point needs:
+
+| corner | model K high range (kHz/uA) | trim code needed |
+|---|---|---|
+| tt | 68.25 | 1.15 |
+| ss_cold | 71.40 | -0.23 |
+| ff_hot | 63.58 | 3.50 |
+
+At ss_cold the code lies below the first code, so model_k_reach fails there and F1 is caught by a bench of about 15 s a corner. At tt and ff_hot the trim could still reach the part. The margin at ss_cold is small (a quarter of a code), because the trim span reaches 0.70 times the pin current and F1 asks for 0.69.
+
+## The transistors under F1
+The trim bench on the patched copy gave no value at ss_cold or tt. At ss_cold both outputs collapse after the EN edge and stay off. At tt the outputs swing between 5 and 15 uA with a period of about 88 us, about 11 kHz against 150 kHz, too few cycles for the frequency measurement. So the trim row fails under F1 as well, but its bench takes minutes a corner, and the model's K is the figure the fault is aimed at. We did not look further into why the shorter state device stops the loop.

@@ -11,15 +11,15 @@ integrator_k on the extracted cell, clean against patched (K per uA of the sourc
 | ss_cold | 50.46 to 72.04 | 1.428 | 10.08 to 14.09 | 1.398 |
 | ff_hot | 45.15 to 64.35 | 1.425 | 9.15 to 12.70 | 1.389 |
 
-The model_params bench on the patched copy prints the model's K and the code that the trim point needs:
+The model_params bench (`signoff sim signoff/araso.toml model_params --corner C` on a copy with the patch applied and the layout redrawn) prints the model's K (per uA at the port) and the code that the trim point needs. The clean figures are from the model bench at the same commit:
 
-| corner | model K high range (kHz/uA) | trim code needed |
-|---|---|---|
-| tt | 68.25 | 1.15 |
-| ss_cold | 71.40 | -0.23 |
-| ff_hot | 63.58 | 3.50 |
+| corner | model K high range, clean (kHz/uA) | patched | trim code needed, clean | patched |
+|---|---|---|---|---|
+| tt | 47.84 | 68.25 | 12.68 | 0.51 |
+| ss_cold | 50.01 | 71.40 | 10.65 | -0.93 |
+| ff_hot | 44.61 | 63.58 | 15.90 | 2.80 |
 
-At ss_cold the code lies below the first code, so model_k_reach fails there and F1 is caught by a bench of about 15 s a corner. At tt and ff_hot the trim could still reach the part. The margin at ss_cold is small (a quarter of a code), because the trim span reaches 0.70 times the pin current and F1 asks for 0.69.
+At ss_cold the code lies below the first code, so model_k_reach fails there and F1 is caught by a bench of about 15 s a corner. At tt and ff_hot the trim could still reach the part, because the trim span reaches 0.70 times the pin current and F1 asks for 0.70 to 0.73 there.
 
 ## The transistors under F1
 The trim bench on the patched copy gave no value at ss_cold or tt. At ss_cold both outputs collapse after the EN edge and stay off. At tt the outputs swing between 5 and 15 uA with a period of about 88 us, about 11 kHz against 150 kHz, too few cycles for the frequency measurement. So the trim row fails under F1 as well, but its bench takes minutes a corner, and the model's K is the figure the fault is aimed at. We did not look further into why the shorter state device stops the loop.

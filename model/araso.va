@@ -35,6 +35,7 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real integral_max = 0.8 from (0:inf); // CTRLP swing times the fbmul gain
 
     // EN LOW, PRESETS AND RELEASE
+    // The presets and supply currents are the en_low and supply benches' at tt.
     parameter real preset_cos = 0.45;
     parameter real preset_sin = 0.06;
     parameter real preset_time = 1e-6 from (0:inf);

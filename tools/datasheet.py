@@ -28,7 +28,7 @@ KNOWN = {
         "linearity_typ": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1 to 5 uA, five points a range", "high"),
         "linearity": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1, 3, 5 uA, three points a range", "high"),
         "supply_sensitivity": ("frequency", "Frequency shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
-        "model": ("model", "Model frequency against the transistors", "both ranges, IO2 = 1 and 5 uA, code 12", "high"),
+        "model": ("model", "Model frequency against the transistors", "both ranges, IO2 = 1, 3 and 5 uA, code 12", "high"),
         "model_amplitude": ("model", "Model amplitude against the transistors", "same points, either output", "high"),
         "model_k_hi": ("model", "Model tuning constant K, range 1", "from the integrator benches", None),
         "model_k_lo": ("model", "Model tuning constant K, range 0", "from the integrator benches", None),
@@ -239,11 +239,25 @@ def place_text(entry):
 def limit_of(spec):
     if spec is None:
         return None, None
+    if "max" in spec and "min" in spec:
+        return "both", (spec["min"], spec["max"])
     if "max" in spec:
         return "max", spec["max"]
     if "min" in spec:
         return "min", spec["min"]
     return None, None
+
+
+def outside(value, kind, bound):
+    if kind == "both":
+        return not bound[0] <= value <= bound[1]
+    return value > bound if kind == "max" else value < bound
+
+
+def limit_text(kind, bound):
+    if kind == "both":
+        return f"{bound[0]:g} to {bound[1]:g}"
+    return f"{'at most' if kind == 'max' else 'at least'} {bound:g}"
 
 
 def summarise(name, entries, spec, side):
@@ -266,9 +280,8 @@ def summarise(name, entries, spec, side):
         summary["worst"] = worst["value"]
         summary["worst_at"] = place_text(worst)
     if kind:
-        summary["limit"] = f"{'at most' if kind == 'max' else 'at least'} {bound:g}"
-        misses = [entry for entry in entries
-                  if (entry["value"] > bound if kind == "max" else entry["value"] < bound)]
+        summary["limit"] = limit_text(kind, bound)
+        misses = [entry for entry in entries if outside(entry["value"], kind, bound)]
         summary["status"] = "missed" if misses else "met"
         summary["verdict"] = ("missed at " + " and ".join(place_text(entry) for entry in misses)
                               if misses else "met at every corner")

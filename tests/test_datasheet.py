@@ -1,0 +1,51 @@
+import shutil
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RECORDS = ROOT / "doc" / "records"
+
+
+class Datasheet(unittest.TestCase):
+    def generate(self, araso=RECORDS / "araso_values.csv"):
+        folder = Path(tempfile.mkdtemp(prefix="araso_datasheet_"))
+        readme = folder / "README.md"
+        shutil.copy(ROOT / "README.md", readme)
+        done = subprocess.run([sys.executable, str(ROOT / "tools/datasheet.py"), "--araso", str(araso),
+                               "--out", str(folder / "datasheet.md"), "--readme", str(readme)],
+                              cwd=ROOT, capture_output=True, text=True)
+        return done, folder
+
+    def test_every_row_is_placed(self):
+        done, folder = self.generate()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        readme = (folder / "README.md").read_text()
+        rows = {line.split(",")[0] for line in (RECORDS / "araso_values.csv").read_text().splitlines()[1:]}
+        for row in rows:
+            self.assertIn(f"| {row}", readme)
+
+    def test_garbled_value_fails(self):
+        folder = Path(tempfile.mkdtemp(prefix="araso_values_"))
+        lines = (RECORDS / "araso_values.csv").read_text().splitlines()
+        lines[1] = lines[1].replace(lines[1].split(",")[2], "4.5x")
+        garbled = folder / "values.csv"
+        garbled.write_text("\n".join(lines) + "\n")
+        done, _ = self.generate(garbled)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("is not a number", done.stderr)
+
+    def test_unknown_corner_fails(self):
+        folder = Path(tempfile.mkdtemp(prefix="araso_values_"))
+        lines = (RECORDS / "araso_values.csv").read_text().splitlines()
+        lines[1] = lines[1].replace(",tt", ",nocorner", 1)
+        odd = folder / "values.csv"
+        odd.write_text("\n".join(lines) + "\n")
+        done, _ = self.generate(odd)
+        self.assertNotEqual(done.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -59,8 +59,10 @@ set num_threads=1
 
 * K AND EXCESS PHASE AT THE TOP OF EACH RANGE, IO2 DEPENDENCE IN THE LOW RANGE
 * H = i(pin)/i(inp) = 2 K / (j w) well above the servo, with the 2:1 pin copy.
-* K is per uA of the current that reaches the IO2 port, which the 50 Mohm
-* source resistor raises by up to 5% over the source's own value.
+* K is taken from H at the point's own oscillation frequency, where the
+* cell's parasitic poles act as in the loop, and is per uA of the current
+* that reaches the IO2 port, which the 50 Mohm source resistor raises by up
+* to 5% over the source's own value.
 * Each point starts from the one before (alter, no reset). The extracted
 * cell finds no operating point in the high range at IO2 = 1 uA (it latches
 * with the state off), so the Io2 dependence of K is taken in the low range,
@@ -84,11 +86,13 @@ foreach range 1 0
     let phase = cph(i(vpin))
     meas ac h10k find magnitude at=10k
     let k = h10k * 2 * pi * 10e3 / 2
-    let kpu = k / (2 * pi) / $io2a * 1e-9
     let top = k / (2 * pi)
     meas ac ph_top find phase at=$&top
     let excess = ph_top * 180 / pi + 90
-    echo "range $range io2 $current: K $&k 1/s, $&kpu kHz/uA, excess phase at $&top Hz $&excess deg"
+    meas ac htop find magnitude at=$&top
+    let k = htop * 2 * pi * top / 2
+    let kpu = k / (2 * pi) / $io2a * 1e-9
+    echo "range $range io2 $current: K $&k 1/s at $&top Hz, $&kpu kHz/uA, excess phase there $&excess deg"
     if $range = 1
       set khi5 = "$&kpu"
       set exhi = "$&excess"

@@ -3,7 +3,7 @@
 F1 draws the state device MSQ and its copies MNX, MFB, MDT and MPN 2 um long instead of 4 um, in the schematic and in the layout's size table (tests/faults/state_device_half_length.patch). W/L doubles, so beta of the state device doubles and K = sqrt(2 beta / Io1) Io2 / C rises by about sqrt(2). The smaller gate area of the five devices lowers C a little more.
 
 ## What the benches read
-integrator_k on the extracted cell, clean against patched (K per uA of the source current, before the bench measured the port current):
+integrator_k on the extracted cell, clean against patched, as first run (K from H at 10 kHz per uA of the source current, before the bench measured the port current at the operating frequency):
 
 | corner | K high range (kHz/uA) | ratio | K low range (kHz/uA) | ratio |
 |---|---|---|---|---|
@@ -15,9 +15,9 @@ The model_params bench (`signoff sim signoff/araso.toml model_params --corner C`
 
 | corner | model K high range, clean (kHz/uA) | patched | trim code needed, clean | patched |
 |---|---|---|---|---|
-| tt | 47.84 | 68.25 | 12.68 | 0.51 |
-| ss_cold | 50.01 | 71.40 | 10.65 | -0.93 |
-| ff_hot | 44.61 | 63.58 | 15.90 | 2.80 |
+| tt | 48.15 | 68.47 | 12.38 | 0.42 |
+| ss_cold | 50.19 | 71.56 | 10.44 | -1.06 |
+| ff_hot | 44.94 | 63.92 | 15.56 | 2.55 |
 
 At ss_cold the code lies below the first code, so model_k_reach fails there and F1 is caught by a bench of about 15 s a corner. At tt and ff_hot the trim could still reach the part, because the trim span reaches 0.70 times the pin current and F1 asks for 0.70 to 0.73 there.
 

@@ -13,6 +13,16 @@ integrator_k now measures the current that reaches the IO2 and IO1 ports and pri
 Cause: the bias copies the pin currents into the core with a gain of its own. bias_check gives Io2 at 1.029 and 1.028 of the IO2 pin current at 1 and 5 uA (tt), and Io1 at 1.015 of the IREF pin current, so the core tunes about 2% faster than its pins say.
 
 ## Third cut: the bias copies
-bias_check now prints io2_gain_1u, io2_gain_5u, io1_gain and ib_gain, each over the current that reaches the pin, and the model applies them. The worst errors are now 1.51% at tt and 1.79% at ff_hot, both at IO2 = 5 uA in the low range. ss_cold: SS_COLD_FIGURE.
+bias_check now prints io2_gain_1u, io2_gain_5u, io1_gain and ib_gain, each over the current that reaches the pin, and the model applies them. The worst errors fell to 1.51% at tt, 1.72% at ss_cold and 1.79% at ff_hot, all at IO2 = 5 uA in the low range.
 
-The largest remaining error is at the top of the range. The AC constant of integrator_k falls a little less with Io2 than the oscillator's frequency does, and the model's amplitude reads 1 to 3.5% below the transistors', because the pin copies' gain is not modelled.
+Cause of what was left: K was linear in Io2 between 1 and 5 uA, but the oscillator's K per port current peaks near 3 uA at tt (47.3, 48.8 and 48.2 kHz/uA at 1, 3 and 5 uA). The model read 1.6% slow at 3 uA, the trim point, which the bench's four points did not see.
+
+## Fourth cut: three points of Io2
+integrator_k takes K in the low range at 1, 3 and 5 uA, and the model's K is the parabola through them. The model bench runs six points, adding IO2 = 3 uA in each range. The worst errors were 1.09% at tt and 1.31% at ss_cold and ff_hot. This was the model of one whole CI run.
+
+Cause of what was left: integrator_k read K from H at 10 kHz. In the high range the loop runs at up to 250 kHz, where the cell's parasitic poles lift H by 0.4 to 0.8%, so the model's range ratio was 4.936 at ff_hot against the transistors' 4.976. The error was therefore larger in the low range than in the high range, and the trim record on the model, which checks one code in both ranges, overstated the low range's misses.
+
+## Fifth cut: K at the operating frequency
+integrator_k now reads H at each point's own oscillation frequency (the excess phase is taken at the same frequency, as before). The model reads 1.2 to 1.5% fast at every point and corner, so its range ratio now follows the transistors'. The worst errors are 1.31% at tt and 1.47% at ss_cold and ff_hot (`signoff sim signoff/araso.toml model --corner C`).
+
+The common 1.3% is not traced. The bias copies are taken with the bias_check loads, which stand in for the integrators' inputs, and the model's amplitude reads 1 to 3.5% below the transistors' because the pin copies' gain is not modelled.

@@ -101,7 +101,7 @@ model/araso.va models the IP as event-free state equations for OpenVAF, with the
 
 EN, RANGE and the trim bits are smooth switches at VDD/2. With EN low the states relax to the presets and the integral to zero, and the release follows EN with a first-order lag. The outputs are 2 IB (1 + i).
 
-The model bench (`model`, model/bench.py) runs integrator_k, ampdet_gain, fbmul_transfer and bias_check at the corner through the sign-off header and netlist (the extracted integrator), writes the model card, compiles the model, and runs the model and the transistors at both ranges and IO2 = 1 and 5 uA. It prints model.freq_error_pct, the amplitude error and the parameters it took. K is per uA of the current that reaches the IO2 port, and the bias copies (Io2, Io1 and IB over their pin currents) come from bias_check. The cuts that led there are in doc/notes/model-frequency.md. `model_params` runs the block benches alone.
+The model bench (`model`, model/bench.py) runs integrator_k, ampdet_gain, fbmul_transfer and bias_check at the corner through the sign-off header and netlist (the extracted integrator), writes the model card, compiles the model, and runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. It prints model.freq_error_pct, the amplitude error and the parameters it took. K is per uA of the current that reaches the IO2 port, taken at each point's own oscillation frequency, and the bias copies (Io2, Io1 and IB over their pin currents) come from bias_check. The cuts that led there are in doc/notes/model-frequency.md. `model_params` runs the block benches alone.
 
 Records too long for CI run on the model (`make records`, outside CI). Each writes a CSV to doc/records/ and keeps its failures:
 

@@ -150,7 +150,7 @@ Typ is the value at tt, taken from the worse range where a row runs in both, and
 | Model AGC integral gain ki, range 0 | per nominal w0, from the block benches | 0.001628 | 0.002554 | 0.003269 |  |  |  | printed | model |
 | Trim code needed by the model's K | 150 kHz at IO2 = 3 uA, range 1 | 10.65 | 12.68 | 15.9 |  |  | 0 to 31 | met | model |
 
-The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner. The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within 1.31% of the transistors (ff_hot, limit at most 4%), and its amplitude within 3.5%.
+The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner (K at each point's own oscillation frequency). The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within 1.31% of the transistors (ff_hot, limit at most 4%), and its amplitude within 3.5%.
 
 ### Drawn integrator
 
@@ -182,13 +182,13 @@ Every row of this run has its place in the tables above.
 
 ![Tuning line of both ranges](tuning_line.png)
 
-*Tuning line of both ranges.* Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model with its parameters from the block benches of that corner (doc/records/tuning_line.csv). Made by `make tuning-line` (`python3 model/records.py tuning`) on commit ad70df6, with the circuit, benches and measurement scripts as committed.
+*Tuning line of both ranges.* Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model with its parameters from the block benches of that corner (doc/records/tuning_line.csv). Made by `make tuning-line` (`python3 model/records.py tuning`) on commit 89e24ec, with tb/integrator_k.sp changed from it.
 
 ![Frequency over the trim codes](trim_codes.png)
 
-*Frequency over the trim codes.* Frequency at every trim code in both ranges at IO2 = 3 uA, at each corner, from the Verilog-A model (doc/records/trim_codes.csv). The dashed lines are the trim targets. Made by `make trim-codes` (`python3 model/records.py trim`) on commit ad70df6, with the circuit, benches and measurement scripts as committed.
+*Frequency over the trim codes.* Frequency at every trim code in both ranges at IO2 = 3 uA, at each corner, from the Verilog-A model (doc/records/trim_codes.csv). The dashed lines are the trim targets. Made by `make trim-codes` (`python3 model/records.py trim`) on commit 89e24ec, with tb/integrator_k.sp changed from it.
 
-The trim procedure was run on the model for K offsets of -40 to +60% in steps of 1% (`make trim-codes`, doc/records/trim_sweep.csv), with the frequency table of each corner scaled by the offset. At tt the trim reaches K offsets of -33 to +47%, and the worst error after trim is 2.08% (offset +47%), with 2 of 81 offsets above the limit. At ss_cold the trim reaches K offsets of -36 to +40%, and the worst error after trim is 2.08% (offset -36%), with 1 of 77 offsets above the limit. At ff_hot the trim reaches K offsets of -28 to +59%, and the worst error after trim is 3.12% (offset +59%), with 17 of 88 offsets above the limit.
+The trim procedure was run on the model for K offsets of -40 to +60% in steps of 1% (`make trim-codes`, doc/records/trim_sweep.csv), with the frequency table of each corner scaled by the offset. At tt the trim reaches K offsets of -33 to +46%, and the worst error after trim is 1.83% (offset +41%), with 0 of 80 offsets above the limit. At ss_cold the trim reaches K offsets of -36 to +39%, and the worst error after trim is 2.06% (offset -35%), with 2 of 76 offsets above the limit. At ff_hot the trim reaches K offsets of -29 to +58%, and the worst error after trim is 2.67% (offset +58%), with 5 of 88 offsets above the limit.
 
 ## Supply and reference dependence
 

@@ -101,7 +101,7 @@ Typ is the value at tt, taken from the worse range where a row runs in both, and
 
 {{table.model}}
 
-The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner. The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within {{model.worst:.2f}}% of the transistors ({{model.worst_at}}, limit {{model.limit}}%), and its amplitude within {{model_amplitude.worst:.1f}}%.
+The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner (K at each point's own oscillation frequency). The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within {{model.worst:.2f}}% of the transistors ({{model.worst_at}}, limit {{model.limit}}%), and its amplitude within {{model_amplitude.worst:.1f}}%.
 
 ### Drawn integrator
 

@@ -51,7 +51,7 @@ The table below is written by `make datasheet` from the values of the last whole
 | linearity (%) | tuning3 | at most 5 | 1.549 | 2.226 | 0.9647 | met |
 | amplitude (%) | tuning3 | at most 10 | 0.72 | 2.682 | 1.167 | met |
 | supply (uA) | supply | at most 350 | 317.9 |  |  | met |
-| model (%) | model | at most 4 | 1.093 | 1.305 | 1.307 | met |
+| model (%) | model | at most 4 | 1.314 | 1.465 | 1.473 | met |
 | function_typ (%) | tuning5 | at most 1 | 0.02092 |  |  | met |
 | function (%) | tuning3 | at most 1 | 0.01338 | 0.0221 | 0.01815 | met |
 | agc_stability (%) | startup | at most 10 | 2.641 | 0.007731 | 6.713 | met |
@@ -72,10 +72,10 @@ The table below is written by `make datasheet` from the values of the last whole
 | power_up_startup (cycles) | power_up | at most 40 | 9.184 | 11.21 | 13.82 | met |
 | trim_slow_hot (%) | trim | at most 2 |  | 1.473 |  | met |
 | trim_fast_cold (%) | trim | at most 2 |  |  | 0.3903 | met |
-| model_k_reach | model_params | 0 to 31 | 12.68 | 10.65 | 15.9 | met |
-| model_amplitude (%) | model |  | 1.894 | 1.136 | 3.467 | printed |
-| model_k_hi (kHz/uA) | model |  | 47.84 | 50.01 | 44.6 | printed |
-| model_k_lo (kHz/uA) | model |  | 9.606 | 9.987 | 9.037 | printed |
+| model_k_reach | model_params | 0 to 31 | 12.38 | 10.44 | 15.56 | met |
+| model_amplitude (%) | model |  | 1.886 | 1.133 | 3.46 | printed |
+| model_k_hi (kHz/uA) | model |  | 48.15 | 50.19 | 44.94 | printed |
+| model_k_lo (kHz/uA) | model |  | 9.626 | 9.987 | 9.052 | printed |
 | model_kp | model |  | 0.1033 | 0.1458 | 0.06671 | printed |
 | model_ki_hi | model |  | 0.00242 | 0.003238 | 0.001494 | printed |
 | model_ki_lo | model |  | 0.002554 | 0.003269 | 0.001628 | printed |

@@ -111,7 +111,7 @@ Records too long for CI run on the model (`make records`, outside CI). Each writ
 | tuning-line | 21 points a range, IO2 = 1 to 5 uA, code 12, at each corner (tuning_line.csv) | doc/tuning_line.png |
 | startup-codes | start-up cycles and overshoot at every code in both ranges, IO2 = 5 uA, at each corner (startup_codes.csv) | |
 
-The trim sweep scales the model's frequency table by the offset, since the model's frequency is proportional to its K.
+The trim sweep scales the model's frequency table by the offset, since the model's frequency is proportional to its K. On this machine `make trim-codes` took 2 min 22 s of wall time (one ngspice at a time, commit a01d48d), and `make tuning-line startup-codes` 4 min 45 s.
 
 ## EN low and the supply
 

@@ -182,11 +182,11 @@ Every row of this run has its place in the tables above.
 
 ![Tuning line of both ranges](tuning_line.png)
 
-*Tuning line of both ranges.* Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model with its parameters from the block benches of that corner (doc/records/tuning_line.csv). Made by `make tuning-line` (`python3 model/records.py tuning`) on commit 89e24ec, with tb/integrator_k.sp changed from it.
+*Tuning line of both ranges.* Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model with its parameters from the block benches of that corner (doc/records/tuning_line.csv). Made by `make tuning-line` (`python3 model/records.py tuning`) on commit a01d48d, with the circuit, benches and measurement scripts as committed.
 
 ![Frequency over the trim codes](trim_codes.png)
 
-*Frequency over the trim codes.* Frequency at every trim code in both ranges at IO2 = 3 uA, at each corner, from the Verilog-A model (doc/records/trim_codes.csv). The dashed lines are the trim targets. Made by `make trim-codes` (`python3 model/records.py trim`) on commit 89e24ec, with tb/integrator_k.sp changed from it.
+*Frequency over the trim codes.* Frequency at every trim code in both ranges at IO2 = 3 uA, at each corner, from the Verilog-A model (doc/records/trim_codes.csv). The dashed lines are the trim targets. Made by `make trim-codes` (`python3 model/records.py trim`) on commit a01d48d, with the circuit, benches and measurement scripts as committed.
 
 The trim procedure was run on the model for K offsets of -40 to +60% in steps of 1% (`make trim-codes`, doc/records/trim_sweep.csv), with the frequency table of each corner scaled by the offset. At tt the trim reaches K offsets of -33 to +46%, and the worst error after trim is 1.83% (offset +41%), with 0 of 80 offsets above the limit. At ss_cold the trim reaches K offsets of -36 to +39%, and the worst error after trim is 2.06% (offset -35%), with 2 of 76 offsets above the limit. At ff_hot the trim reaches K offsets of -29 to +58%, and the worst error after trim is 2.67% (offset +58%), with 5 of 88 offsets above the limit.
 

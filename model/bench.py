@@ -17,6 +17,7 @@ BLOCK_BENCHES = ("integrator_k", "ampdet_gain", "fbmul_transfer", "bias_check")
 POINTS = ((1, 1e-6), (1, 3e-6), (1, 5e-6), (0, 1e-6), (0, 3e-6), (0, 5e-6))  # (range, IO2)
 NOMINAL_K = {1: 50e9, 0: 10e9}                          # Hz/A
 CYCLES = 32
+TRIM_IREF = 5e-6                                         # A, IREF of the trim procedure
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -130,9 +131,11 @@ def main():
     print(f"ki_hi = {values['ki_hi']:.4g}")
     print(f"ki_lo = {values['ki_lo']:.4g}")
 
-    # Code that puts the trim point (150 kHz at IO2 = 3 uA) on target from K and the bias copies
-    gain = (values["io2_gain_low"] + values["io2_gain_ref"]) / 2 / math.sqrt(values["io1_gain"])
-    k_trim = values["k_hi"] * (1 + values["k_io2_mid"]) * gain
+    # Code that puts the trim point (150 kHz at IO2 = 3 uA, IREF = 5 uA) on target, as the model has it:
+    # K at 3 uA, the Io2 copy at 3 uA (midway between its 1 and 5 uA gains) and K's 1/sqrt(Io1) from io1_ref
+    io2_gain = (values["io2_gain_low"] + values["io2_gain_ref"]) / 2
+    io1_scale = math.sqrt(values["io1_ref"] / (values["io1_gain"] * TRIM_IREF))
+    k_trim = values["k_hi"] * (1 + values["k_io2_mid"]) * io2_gain * io1_scale
     print(f"trim_code = {150e3 / (k_trim * 3e-6) / trim.STEP - trim.OFFSET:.4g}")
     if not only:
         compare(folder, header, netlist, params, osdi)

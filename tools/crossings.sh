@@ -47,7 +47,8 @@ done | xargs -P "$jobs" -n 2 bash -c 'run "$0" "$1"'
 
 # RECORD
 {
-    echo "Crossings of the corners, schematic, written by tools/crossings.sh (make crossings)."
+    echo "Crossings of the corners, written by tools/crossings.sh (make crossings) on commit $(git rev-parse --short HEAD)$(git diff --quiet HEAD -- . ':!doc' || echo ', with changes outside doc/')."
+    echo "The integrator is extracted from its layout (capacitance only), every other cell is its schematic."
     echo "ss_hot: ss, 3.0 V, 85 C, wcs passives. ff_cold: ff, 3.0 V, -20 C, bcs passives."
     echo "ss_bcs: ss, 3.0 V, -20 C, bcs passives. ff_wcs: ff, 3.6 V, 85 C, wcs passives."
     for corner in $crossings; do

@@ -11,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
 SOURCES = {
-    "oscillator": "oscillator",
-    "integrator": "integrator",
+    "oscillator": "extracted integrators, schematic blocks",
+    "integrator": "extracted",
     "model": "model",
 }
 
@@ -379,7 +379,7 @@ def figure(key, runs):
 
 
 # TRIM SWEEP ON THE MODEL
-def trim_sweep(path):
+def trim_sweep(path, runs):
     """Per corner: the K offsets that the trim reaches and the worst error after trim among them."""
     reader = csv.DictReader(read_text(path).splitlines())
     fields = ["corner", "k_offset_pct", "error_before_pct", "code", "error_after_high_pct", "error_after_low_pct",
@@ -405,8 +405,12 @@ def trim_sweep(path):
         sentences.append(f"At {corner} the trim reaches K offsets of {min(offsets)} to +{max(offsets)}%, and the "
                          f"worst error after trim is {worst[1]:.2f}% (offset {worst[0]:+d}%), with {misses} of "
                          f"{len(entries)} offsets above the limit.")
-    return ("The trim procedure was run on the model for K offsets of -40 to +60% in steps of 1% "
-            f"(`make trim-codes`, {path}), with the frequency table of each corner scaled by the offset. "
+    run = runs.get("trim_codes.png")
+    if not run:
+        raise Failure("the run of make trim-codes is not in the plot record")
+    return ("The trim procedure was run on the Verilog-A model for K offsets of -40 to +60% in steps of 1% "
+            f"(`make trim-codes` on commit {run['commit']}, {path}), with the frequency table of each corner "
+            "scaled by the offset. "
             + " ".join(sentences))
 
 
@@ -437,8 +441,8 @@ def readme_table(data):
                 cells.append(number(pick(values)) if values else "")
             unit = f" ({summary['unit']})" if summary["unit"] else ""
             lines.append([f"{name}{unit}", spec["figure"].split(".")[0], summary["limit"], *cells,
-                          summary["status"]])
-    return table(["row", "bench", "limit", "tt", "ss_cold", "ff_hot", "status"], lines)
+                          summary["status"], source_of(configuration["name"], name)])
+    return table(["row", "bench", "limit", "tt", "ss_cold", "ff_hot", "status", "source"], lines)
 
 
 def budget_table(data):
@@ -457,9 +461,10 @@ def budget_table(data):
     return table(["block", "planned (uA)", "measured (uA)"], lines)
 
 
-def write_readme(path, data):
+def write_readme(path, data, run):
     text = read_text(path)
-    for block, content in (("results table", readme_table(data)), ("supply table", budget_table(data))):
+    results = f"{run}\n\n{readme_table(data)}"
+    for block, content in (("results table", results), ("supply table", budget_table(data))):
         start, end = README_START.format(block), README_END.format(block)
         if text.count(start) != 1 or text.count(end) != 1:
             raise Failure(f"{path}: the markers of the {block} are missing")
@@ -523,7 +528,7 @@ def main():
         rows = read_values(files[name], config, name)
         summary = {row: summarise(row, entries, specs.get(row), KNOWN[name].get(row, (None,) * 4)[3])
                    for row, entries in rows.items()}
-        data[name] = {"config": config, "specs": specs, "summary": summary, "rows": rows}
+        data[name] = {"name": name, "config": config, "specs": specs, "summary": summary, "rows": rows}
 
     constants = trim_constants()
     signoff_run = " ".join(read_text(arguments.run).split())
@@ -535,7 +540,7 @@ def main():
     tables["other"] = other_table(data)
     tables["corners"] = corners_table(data["araso"]["config"])
     extra = {key: figure(key, runs) for key in FIGURES}
-    extra["trim_sweep"] = trim_sweep(arguments.sweep)
+    extra["trim_sweep"] = trim_sweep(arguments.sweep, runs)
     extra["run"] = signoff_run
     extra["values"] = f"{arguments.araso} and {arguments.integrator}"
     command = "make datasheet" if arguments.out == "doc/datasheet.md" else "python3 tools/datasheet.py"
@@ -543,7 +548,7 @@ def main():
 
     text = fill(read_text(arguments.template), data, constants, tables, extra)
     Path(arguments.out).write_text(text)
-    write_readme(arguments.readme, data)
+    write_readme(arguments.readme, data, signoff_run)
     print(f"datasheet: {arguments.out} from {arguments.araso} and {arguments.integrator}")
 
 

@@ -39,57 +39,59 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 
 ## Results
 
-The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv, named in doc/records/signoff_run.md). The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. Rows that stand unmet are in `signoff/pending` with their reasons.
+The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv), named in the paragraph that opens the table. The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. The source column says what each row simulates: the transistors with both integrators extracted and the other blocks as schematics, the drawn integrator extracted, or the model. Rows that stand unmet are in `signoff/pending` with their reasons.
 
 <!-- results table: written by make datasheet (tools/datasheet.py) -->
-| row | bench | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|---|
-| startup (cycles) | startup | at most 40 | 4.585 | 4.672 | 9.638 | met |
-| thd (dB) | thd | at most -34 | -46.45 | -53.71 | -41.42 | met |
-| trim (%) | trim | at most 2 | 0.785 | 1.796 | 0.6793 | met |
-| linearity_typ (%) | tuning5 | at most 5 | 2.191 |  |  | met |
-| linearity (%) | tuning3 | at most 5 | 1.549 | 2.226 | 0.9647 | met |
-| amplitude (%) | tuning3 | at most 10 | 0.72 | 2.682 | 1.167 | met |
-| supply (uA) | supply | at most 350 | 317.9 |  |  | met |
-| model (%) | model | at most 4 | 1.314 | 1.465 | 1.473 | met |
-| function_typ (%) | tuning5 | at most 1 | 0.02092 |  |  | met |
-| function (%) | tuning3 | at most 1 | 0.01338 | 0.0221 | 0.01815 | met |
-| agc_stability (%) | startup | at most 10 | 2.641 | 0.007731 | 6.713 | met |
-| amplitude_mismatch (%) | startup | at most 10 | 6.569 |  |  | met |
-| thd_typ (dB) | thd | at most -42 | -46.45 |  |  | met (stretch) |
-| quadrature (deg) | startup | at most 2 | 0.5837 | 0.573 | 0.6111 | met (stretch) |
-| quadrature_mismatch (deg) | startup | at most 2 | 1.517 |  |  | met (stretch) |
-| trim_before (%) | trim |  | 0.702 | 3.891 | 7.655 | printed |
-| thd_span (dB) | tuning3 | at most -34 | -37.52 | -36.43 | -36.45 | met |
-| range_switch_amplitude (%) | range_switch | at most 10 | 0.4179 | 2.469 | 0.9392 | met |
-| range_switch_recovery (cycles) | range_switch | at most 40 | 0.9728 | 1.928 | 2.711 | met |
-| supply_sensitivity (%) | supply_step | at most 1 | 1.076 | 1.187 | 0.9801 | missed (stretch) |
-| supply_amplitude (%) | supply_step |  | 1.183 | 1.754 | 0.5515 | printed |
-| en_low_supply (uA) | en_low |  | 89.74 | 88.93 | 90.67 | printed |
-| en_low_output_sin (uA) | en_low |  | 10.59 | 10.49 | 10.7 | printed |
-| en_low_output_cos (uA) | en_low |  | 14.51 | 14.38 | 14.65 | printed |
-| power_up_overshoot (%) | power_up | at most 10 | 2.912 | 0.2318 | 7.01 | met |
-| power_up_startup (cycles) | power_up | at most 40 | 9.184 | 11.21 | 13.82 | met |
-| trim_slow_hot (%) | trim | at most 2 |  | 1.473 |  | met |
-| trim_fast_cold (%) | trim | at most 2 |  |  | 0.3903 | met |
-| model_k_reach | model_params | 0 to 31 | 12.38 | 10.44 | 15.56 | met |
-| model_amplitude (%) | model |  | 1.886 | 1.133 | 3.46 | printed |
-| model_k_hi (kHz/uA) | model |  | 48.15 | 50.19 | 44.94 | printed |
-| model_k_lo (kHz/uA) | model |  | 9.626 | 9.987 | 9.052 | printed |
-| model_kp | model |  | 0.1033 | 0.1458 | 0.06671 | printed |
-| model_ki_hi | model |  | 0.00242 | 0.003238 | 0.001494 | printed |
-| model_ki_lo | model |  | 0.002554 | 0.003269 | 0.001628 | printed |
-| supply_bias (uA) | supply |  | 71.89 |  |  | printed |
-| supply_integrators (uA) | supply |  | 197.5 |  |  | printed |
-| supply_invmirror (uA) | supply |  | 15.39 |  |  | printed |
-| supply_fbmul (uA) | supply |  | 4.067 |  |  | printed |
-| supply_ampdet (uA) | supply |  | 29.05 |  |  | printed |
-| excess_phase (deg) | integrator_k | at most 3 | 0.3768 | 0.6357 | 0.8895 | met |
+These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 46a54ec, with a copy of shared/ beside it, CI=true and an empty HOME. Both configurations ended SIGNOFF PASS (araso: spec 20 of 20 items in 1930 s, faults 2 of 2 in 350 s, lock; integrator: DRC, LVS, pex, spec, faults, lock), and the tests read 78 passed, 0 failed. The run took 42 minutes of wall time and 261 minutes of CPU (15603 s user, 33 s system) on 8 cores.
+
+| row | bench | limit | tt | ss_cold | ff_hot | status | source |
+|---|---|---|---|---|---|---|---|
+| startup (cycles) | startup | at most 40 | 4.585 | 4.672 | 9.638 | met | extracted integrators, schematic blocks |
+| thd (dB) | thd | at most -34 | -46.45 | -53.71 | -41.42 | met | extracted integrators, schematic blocks |
+| trim (%) | trim | at most 2 | 0.785 | 1.796 | 0.6793 | met | extracted integrators, schematic blocks |
+| linearity_typ (%) | tuning5 | at most 5 | 2.191 |  |  | met | extracted integrators, schematic blocks |
+| linearity (%) | tuning3 | at most 5 | 1.549 | 2.226 | 0.9647 | met | extracted integrators, schematic blocks |
+| amplitude (%) | tuning3 | at most 10 | 0.72 | 2.682 | 1.167 | met | extracted integrators, schematic blocks |
+| supply (uA) | supply | at most 350 | 317.9 |  |  | met | extracted integrators, schematic blocks |
+| model (%) | model | at most 4 | 1.314 | 1.465 | 1.473 | met | model |
+| function_typ (%) | tuning5 | at most 1 | 0.02092 |  |  | met | extracted integrators, schematic blocks |
+| function (%) | tuning3 | at most 1 | 0.01338 | 0.0221 | 0.01815 | met | extracted integrators, schematic blocks |
+| agc_stability (%) | startup | at most 10 | 2.641 | 0.007731 | 6.713 | met | extracted integrators, schematic blocks |
+| amplitude_mismatch (%) | startup | at most 10 | 6.569 |  |  | met | extracted integrators, schematic blocks |
+| thd_typ (dB) | thd | at most -42 | -46.45 |  |  | met (stretch) | extracted integrators, schematic blocks |
+| quadrature (deg) | startup | at most 2 | 0.5837 | 0.573 | 0.6111 | met (stretch) | extracted integrators, schematic blocks |
+| quadrature_mismatch (deg) | startup | at most 2 | 1.517 |  |  | met (stretch) | extracted integrators, schematic blocks |
+| trim_before (%) | trim |  | 0.702 | 3.891 | 7.655 | printed | extracted integrators, schematic blocks |
+| thd_span (dB) | tuning3 | at most -34 | -37.52 | -36.43 | -36.45 | met | extracted integrators, schematic blocks |
+| range_switch_amplitude (%) | range_switch | at most 10 | 0.4179 | 2.469 | 0.9392 | met | extracted integrators, schematic blocks |
+| range_switch_recovery (cycles) | range_switch | at most 40 | 0.9728 | 1.928 | 2.711 | met | extracted integrators, schematic blocks |
+| supply_sensitivity (%) | supply_step | at most 1 | 1.076 | 1.187 | 0.9801 | missed (stretch) | extracted integrators, schematic blocks |
+| supply_amplitude (%) | supply_step |  | 1.183 | 1.754 | 0.5515 | printed | extracted integrators, schematic blocks |
+| en_low_supply (uA) | en_low |  | 89.74 | 88.93 | 90.67 | printed | extracted integrators, schematic blocks |
+| en_low_output_sin (uA) | en_low |  | 10.59 | 10.49 | 10.7 | printed | extracted integrators, schematic blocks |
+| en_low_output_cos (uA) | en_low |  | 14.51 | 14.38 | 14.65 | printed | extracted integrators, schematic blocks |
+| power_up_overshoot (%) | power_up | at most 10 | 2.912 | 0.2318 | 7.01 | met | extracted integrators, schematic blocks |
+| power_up_startup (cycles) | power_up | at most 40 | 9.184 | 11.21 | 13.82 | met | extracted integrators, schematic blocks |
+| trim_slow_hot (%) | trim | at most 2 |  | 1.473 |  | met | extracted integrators, schematic blocks |
+| trim_fast_cold (%) | trim | at most 2 |  |  | 0.3903 | met | extracted integrators, schematic blocks |
+| model_k_reach | model_params | 0 to 31 | 12.38 | 10.44 | 15.56 | met | model |
+| model_amplitude (%) | model |  | 1.886 | 1.133 | 3.46 | printed | model |
+| model_k_hi (kHz/uA) | model |  | 48.15 | 50.19 | 44.94 | printed | model |
+| model_k_lo (kHz/uA) | model |  | 9.626 | 9.987 | 9.052 | printed | model |
+| model_kp | model |  | 0.1033 | 0.1458 | 0.06671 | printed | model |
+| model_ki_hi | model |  | 0.00242 | 0.003238 | 0.001494 | printed | model |
+| model_ki_lo | model |  | 0.002554 | 0.003269 | 0.001628 | printed | model |
+| supply_bias (uA) | supply |  | 71.89 |  |  | printed | extracted integrators, schematic blocks |
+| supply_integrators (uA) | supply |  | 197.5 |  |  | printed | extracted integrators, schematic blocks |
+| supply_invmirror (uA) | supply |  | 15.39 |  |  | printed | extracted integrators, schematic blocks |
+| supply_fbmul (uA) | supply |  | 4.067 |  |  | printed | extracted integrators, schematic blocks |
+| supply_ampdet (uA) | supply |  | 29.05 |  |  | printed | extracted integrators, schematic blocks |
+| excess_phase (deg) | integrator_k | at most 3 | 0.3768 | 0.6357 | 0.8895 | met | extracted |
 <!-- end of results table -->
 
 The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes.
 
-The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): DRC clean in the kit's KLayout deck, LVS matched, and the excess phase at the top of either range at most 3 degrees at every corner (integrator_k on the extracted cell). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
+The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 
 ## Verilog-A model
 
@@ -117,11 +119,11 @@ The trim sweep scales the model's frequency table by the offset, since the model
 
 With EN low the loop stops, the bias and detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages, so the state copies stay on. The IP then draws the en_low_supply current above at every corner, and the output pins carry the preset state currents. Turning the state copies off would need a preset that starts only after the EN edge, which is not built.
 
-The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row). K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
+The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row, in the run above; transistors with the integrators extracted). K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
 
 ## Supply budget
 
-The supply bench runs the block level with an ammeter on each block's supply at 250 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is the supply rows of the sign-off run above (tt, extracted integrators). The plan's budget is the branch count that the design review accepted.
+The supply bench runs the block level with an ammeter on each block's supply at 250 kHz, IREF = 5 uA and IO2 = 5 uA. The measured column is the supply rows at tt of the sign-off run named above the results table (transistors, integrators extracted, other blocks schematic). The plan's budget is the branch count that the design review accepted.
 
 <!-- supply table: written by make datasheet (tools/datasheet.py) -->
 | block | planned (uA) | measured (uA) |
@@ -159,7 +161,7 @@ CI (`.ci/run`) runs both commands. `make test` runs the tests alone. The block b
 | F2, the AGC's proportional resistor shorted | tests/faults/pi_resistor_short.patch | startup row, which needs more than 40 cycles at every corner |
 | F3, one unit of the state copy XMNX on the mirror node mdn instead of VG | tests/faults/mirror_gate_swap.patch | LVS of the drawn integrator |
 
-F1 raises the model's K by about 1.4 times in both ranges (doc/notes/fault-f1.md).
+F1 raises the model's K by about 1.4 times in both ranges (model_params on a patched copy, integrator extracted from the redrawn layout; doc/notes/fault-f1.md names the runs).
 
 The design has no clocked logic. EN, RANGE and TRIM are static CMOS pins that drive switches through inverters, so no logic bench, standard-cell flow or logic fault applies.
 

@@ -9,7 +9,7 @@
 | ss_bcs | ss | 3.0 V | -20 C | bcs |
 | ff_wcs | ff | 3.6 V | 85 C | wcs |
 
-The run recorded there was made on commit 446a502 (`JOBS=6 make crossings`, 12 min 51 s of wall time and 97 min of CPU on this machine, nothing else running). Every bench gave its figures at every crossing:
+The run recorded there was made on commit 6fde908 (`JOBS=6 make crossings`, 14 min 18 s of wall time and 107 min of CPU on this machine, nothing else running), with the integrator extracted from its layout and every other cell as its schematic. Its figures equal those of the same run on commit 446a502. Every bench gave its figures at every crossing:
 
 - Start-up held everywhere: at most 9.1 cycles and 6.8% overshoot, at ff_cold in the high range.
 - The trim bench held within 2% after trim at every crossing and at each crossing's own slow-hot and fast-cold overrides: worst 1.80% at ss process, -20 C, 3.0 V with wcs passives (code 10), then 1.47% at ss_hot (code 29 of 31).

@@ -42,7 +42,7 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv), named in the paragraph that opens the table. The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. The source column says what each row simulates: the transistors with both integrators extracted and the other blocks as schematics, the drawn integrator extracted, or the model. Rows that stand unmet are in `signoff/pending` with their reasons.
 
 <!-- results table: written by make datasheet (tools/datasheet.py) -->
-These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 46a54ec, with a copy of shared/ beside it, CI=true and an empty HOME. Both configurations ended SIGNOFF PASS (araso: spec 20 of 20 items in 1930 s, faults 2 of 2 in 350 s, lock; integrator: DRC, LVS, pex, spec, faults, lock), and the tests read 78 passed, 0 failed. The run took 42 minutes of wall time and 261 minutes of CPU (15603 s user, 33 s system) on 8 cores.
+These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 529ff83, with a copy of shared/ beside it, CI=true and an empty HOME. Both configurations ended SIGNOFF PASS (araso: spec 20 of 20 items in 2097 s, faults 2 of 2 in 312 s, lock; integrator: DRC, LVS, pex, spec, faults, lock), and the tests read 78 passed, 0 failed. The run took 44 minutes of wall time and 284 minutes of CPU (17013 s user, 34 s system) on 8 cores.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status | source |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | power_up_startup (cycles) | power_up | at most 40 | 9.184 | 11.21 | 13.82 | met | extracted integrators, schematic blocks |
 | trim_slow_hot (%) | trim | at most 2 |  | 1.473 |  | met | extracted integrators, schematic blocks |
 | trim_fast_cold (%) | trim | at most 2 |  |  | 0.3903 | met | extracted integrators, schematic blocks |
-| model_k_reach | model_params | 0 to 31 | 12.38 | 10.44 | 15.56 | met | model |
+| model_k_reach | model_params | 0 to 31 | 12.21 | 10.3 | 15.34 | met | model |
 | model_amplitude (%) | model |  | 1.886 | 1.133 | 3.46 | printed | model |
 | model_k_hi (kHz/uA) | model |  | 48.15 | 50.19 | 44.94 | printed | model |
 | model_k_lo (kHz/uA) | model |  | 9.626 | 9.987 | 9.052 | printed | model |

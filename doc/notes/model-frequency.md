@@ -28,4 +28,4 @@ integrator_k now reads H at each point's own oscillation frequency (the excess p
 The common 1.3% is not traced. The bias copies are taken with the bias_check loads, which stand in for the integrators' inputs, and the model's amplitude reads 1 to 3.5% below the transistors' because the pin copies' gain is not modelled.
 
 ## The trim code figure
-model_params.trim_code, which the row model_k_reach holds within codes 0 to 31, scaled K by 1/sqrt(io1_gain) alone, while the model scales it by sqrt(io1_ref / Io1) with io1_ref the Io1 of the integrator bench (5.036 uA at tt against 5 uA times io1_gain in the oscillator). The figure therefore read about 0.15 code higher than the model itself needs. Cause: the formula in model/bench.py was written before integrator_k printed io1_ua. Fix: the bench now takes the same sqrt(io1_ref / (io1_gain IREF)) as the model, at IREF = 5 uA. At tt, ss_cold and ff_hot the clean figure moved from 12.38, 10.44 and 15.56 (CI run of commit 46a54ec) to 12.21, 10.30 and 15.34 (`signoff sim signoff/araso.toml model_params --corner C`, integrator extracted, on the commit of the fix).
+model_params.trim_code, which the row model_k_reach holds within codes 0 to 31, scaled K by 1/sqrt(io1_gain) alone, while the model scales it by sqrt(io1_ref / Io1) with io1_ref the Io1 of the integrator bench (5.036 uA at tt against 5 uA times io1_gain in the oscillator). The figure therefore read about 0.15 code higher than the model itself needs. Cause: the formula in model/bench.py was written before integrator_k printed io1_ua. Fix: the bench now takes the same sqrt(io1_ref / (io1_gain IREF)) as the model, at IREF = 5 uA. At tt, ss_cold and ff_hot the clean figure moved from 12.38, 10.44 and 15.56 (CI run of commit 46a54ec) to 12.21, 10.30 and 15.34 (`signoff sim signoff/araso.toml model_params --corner C`, integrator extracted, on the commit of the fix, and the same in the CI run of commit 529ff83).

@@ -8,14 +8,14 @@
 
 Xbias IREF IO2 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + in1n in2n ib_inv ib_fb1 ib_fb2 ib_sq1 ib_sq2 iref_det io1_1 io1_2 io2_1 io2_2 io2_det
-+ ipre1 ipre2 rel rng VDD_BIAS VSS bias
++ ipre1 ipre2 rel rng eni VDD_BIAS VSS bias
 
 * first integrator: cosine state
 * It integrates -I2, so its state leads the second one by 90 degrees.
-Xint1 in1p in1n io1_1 io2_1 ipre1 rel rng in2p s1_fb s1_det IOUT_COS VDD_INT1 VSS integrator
+Xint1 in1p in1n io1_1 io2_1 ipre1 rel rng eni in2p s1_fb s1_det IOUT_COS VDD_INT1 VSS integrator
 
 * second integrator: sine state
-Xint2 in2p in2n io1_2 io2_2 ipre2 rel rng s2_next s2_fb s2_det IOUT_SIN VDD_INT2 VSS integrator
+Xint2 in2p in2n io1_2 io2_2 ipre2 rel rng eni s2_next s2_fb s2_det IOUT_SIN VDD_INT2 VSS integrator
 
 * 2 IB - I2 closes the loop with a sign change
 Xinv s2_next ib_inv in1p VDD_INV VSS invmirror

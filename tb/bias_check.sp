@@ -26,7 +26,7 @@ Rt3 nt3 TRIM3 1k
 Rt4 nt4 TRIM4 1k
 
 * DUT WITH THE NEXT STAGES' INPUT DEVICES AS LOADS
-Xdut IREF IO2 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 io11 io12 io21 io22 io23 ipre1 ipre2 REL RNG VDD 0 bias
+Xdut IREF IO2 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 io11 io12 io21 io22 io23 ipre1 ipre2 REL RNG eni VDD 0 bias
 * integrator INN (the divider's input diode), invmirror and fbmul IB diodes
 .subckt load_div in
 Vs in d 0

@@ -1,11 +1,16 @@
-ARASO supply and output currents with EN held low
+ARASO shutdown: supply and output currents once EN is taken low while running
 .include spice/araso.spice
 .param range=1
 .param io2=5u iref=5u code=12
-.param ten=1 toff=2 ton2=3
-.param tr1=1 tr2=2
-.csparam t1=60u
-.csparam t2=100u
+.param fexp=250e3
+.param ten=5u
+.param toff={ten + 100u}
+.param ton2=1 tr1=1 tr2=2
+.csparam ten={ten}
+.csparam toff={toff}
+.csparam tavg={toff + 30u}
+.csparam tstop={toff + 40u}
+.csparam tmax={1/(150*fexp)}
 .include tb/fixture.spice
 
 * DEVICE UNDER TEST ON ITS OWN SUPPLY AMMETER
@@ -15,10 +20,17 @@ Xaraso vdd_ip 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_CO
 .options method=gear reltol=1e-4
 .control
 save v(en) vip#branch vsin#branch vcos#branch
-tran 50n $&t2 0 200n
-meas tran i_ip avg i(vip) from=$&t1 to=$&t2
-meas tran i_sin avg i(vsin) from=$&t1 to=$&t2
-meas tran i_cos avg i(vcos) from=$&t1 to=$&t2
+tran $&tmax $&tstop 0 $&tmax
+
+* the loop must have run ten cycles before EN falls
+meas tran t_run when i(vsin)=10u rise=10
+let run_ok = t_run < toff
+let cycles_before_off = 10 * run_ok
+echo "cycles_before_off = $&cycles_before_off"
+
+meas tran i_ip avg i(vip) from=$&tavg to=$&tstop
+meas tran i_sin avg i(vsin) from=$&tavg to=$&tstop
+meas tran i_cos avg i(vcos) from=$&tavg to=$&tstop
 let idd_ua = abs(i_ip) * 1e6
 let iout_sin_ua = abs(i_sin) * 1e6
 let iout_cos_ua = abs(i_cos) * 1e6

@@ -36,7 +36,7 @@ Bsense sensed 0 V = i(vpin)
 Rservo sensed filtered 1k
 Cservo filtered 0 160u
 
-Xdut inp inn io1m io2m pre rel rng next fb det pin vddc vss integrator
+Xdut inp inn io1m io2m pre rel rng vddc next fb det pin vddc vss integrator
 
 * The extracted cell, one device a finger, can latch at the operating point
 * with the state off. The servo sinks no current and the gate nodes start

@@ -30,6 +30,7 @@ C {opin.sym} -400 880 0 0 {name=p23 lab=IPRE1}
 C {opin.sym} -400 920 0 0 {name=p24 lab=IPRE2}
 C {opin.sym} -400 960 0 0 {name=p25 lab=REL}
 C {opin.sym} -400 1000 0 0 {name=p26 lab=RNG}
+C {opin.sym} -400 1120 0 0 {name=p29 lab=ENI}
 C {iopin.sym} -400 1040 0 0 {name=p27 lab=VDD}
 C {iopin.sym} -400 1080 0 0 {name=p28 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MRD l=10u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -127,11 +128,11 @@ C {lab_pin.sym} 1200 570 0 0 {name=l61 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 1200 630 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {IB line across the block} 1140 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 600 0 0 {name=MRP l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l63 sig_type=std_logic lab=PP}
+C {lab_pin.sym} 1620 570 0 1 {name=l63 sig_type=std_logic lab=NRP}
 C {lab_pin.sym} 1580 600 0 0 {name=l64 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1620 630 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 600 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {IREF/4 into the preset diode, stays on with EN low} 1540 650 0 0 0.2 0.2 {}
+T {IREF/4 into the preset diode} 1540 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 600 0 0 {name=MPP l=8u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 600 0 0 {name=l68 sig_type=std_logic lab=PP}
@@ -151,7 +152,7 @@ C {lab_pin.sym} 420 930 0 1 {name=l77 sig_type=std_logic lab=IPRE2}
 C {lab_pin.sym} 420 900 0 1 {name=l78 sig_type=std_logic lab=VDD}
 T {IB: second state preset at the centre} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 900 0 0 {name=MXC l=10u w=2.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 820 870 0 1 {name=l79 sig_type=std_logic lab=NXC}
 C {lab_pin.sym} 780 900 0 0 {name=l80 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 820 930 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 900 0 1 {name=l82 sig_type=std_logic lab=VSS}
@@ -505,3 +506,27 @@ C {sg13g2_pr/cap_cpara.sym} 1600 3900 0 0 {name=CPO model=cparasitic C=20f spice
 C {lab_pin.sym} 1600 3870 0 0 {name=l323 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 1600 3930 0 0 {name=l324 sig_type=std_logic lab=VSS}
 T {Io2 line across the block} 1540 3950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 4500 0 0 {name=MRE l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4470 0 1 {name=l900 sig_type=std_logic lab=PP}
+C {lab_pin.sym} -20 4500 0 0 {name=l901 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 20 4530 0 1 {name=l902 sig_type=std_logic lab=NRP}
+C {lab_pin.sym} 20 4500 0 1 {name=l903 sig_type=std_logic lab=VSS}
+T {shutdown switch in the preset copy's drain} -60 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4500 0 0 {name=MPUP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 4470 0 1 {name=l904 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 4500 0 0 {name=l905 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 4530 0 1 {name=l906 sig_type=std_logic lab=PP}
+C {lab_pin.sym} 420 4500 0 1 {name=l907 sig_type=std_logic lab=VDD}
+T {pulls the preset line to VDD while EN is low} 340 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 4500 0 0 {name=MXE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 4470 0 1 {name=l908 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 780 4500 0 0 {name=l909 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 820 4530 0 1 {name=l910 sig_type=std_logic lab=NXC}
+C {lab_pin.sym} 820 4500 0 1 {name=l911 sig_type=std_logic lab=VSS}
+T {shutdown switch in the replica's pull} 740 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 4500 0 0 {name=MXR l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 4470 0 1 {name=l912 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 4500 0 0 {name=l913 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1220 4530 0 1 {name=l914 sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1220 4500 0 1 {name=l915 sig_type=std_logic lab=VDD}
+T {resets the replica to VDD while EN is low, so it slews with the presets after every EN edge} 1140 4550 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 390 100 390 {}
-L 4 -100 -10 -100 390 {}
-L 4 100 -10 100 390 {}
+L 4 -100 410 100 410 {}
+L 4 -100 -10 -100 410 {}
+L 4 100 -10 100 410 {}
 L 7 -120 10 -100 10 {}
 T {IREF} -95 4 0 0 0.15 0.15 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=IREF dir=in}
@@ -90,10 +90,13 @@ L 7 100 330 120 330 {}
 T {RNG} 95 324 0 1 0.15 0.15 {}
 B 5 117.5 327.5 122.5 332.5 {name=RNG dir=out}
 L 7 100 350 120 350 {}
-T {VDD} 95 344 0 1 0.15 0.15 {}
-B 5 117.5 347.5 122.5 352.5 {name=VDD dir=inout}
+T {ENI} 95 344 0 1 0.15 0.15 {}
+B 5 117.5 347.5 122.5 352.5 {name=ENI dir=out}
 L 7 100 370 120 370 {}
-T {VSS} 95 364 0 1 0.15 0.15 {}
-B 5 117.5 367.5 122.5 372.5 {name=VSS dir=inout}
-T {@symname} -50 395 0 0 0.25 0.25 {}
+T {VDD} 95 364 0 1 0.15 0.15 {}
+B 5 117.5 367.5 122.5 372.5 {name=VDD dir=inout}
+L 7 100 390 120 390 {}
+T {VSS} 95 384 0 1 0.15 0.15 {}
+B 5 117.5 387.5 122.5 392.5 {name=VSS dir=inout}
+T {@symname} -50 415 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

@@ -11,6 +11,7 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=IO2}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=IPRE}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=REL}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=RNG}
+C {ipin.sym} -400 520 0 0 {name=p14 lab=EN}
 C {opin.sym} -400 280 0 0 {name=p8 lab=OUT_NEXT}
 C {opin.sym} -400 320 0 0 {name=p9 lab=OUT_FB}
 C {opin.sym} -400 360 0 0 {name=p10 lab=OUT_DET}
@@ -192,3 +193,9 @@ C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CB8 model=cap_cmim w=70.9u l=70.9u
 C {lab_pin.sym} 2400 570 0 0 {name=l150 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 2400 630 0 0 {name=l151 sig_type=std_logic lab=VDD}
 T {bank plate, nine make four times the extracted fixed part} 2340 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPU l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 1 {name=l152 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 780 1500 0 0 {name=l153 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 820 1470 0 1 {name=l154 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1500 0 1 {name=l155 sig_type=std_logic lab=VDD}
+T {shutdown: holds the preset node, the gate node and the bank at VDD while EN is low, so every state copy is off} 740 1550 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 150 100 150 {}
-L 4 -100 -10 -100 150 {}
-L 4 100 -10 100 150 {}
+L 4 -100 170 100 170 {}
+L 4 -100 -10 -100 170 {}
+L 4 100 -10 100 170 {}
 L 7 -120 10 -100 10 {}
 T {INP} -95 4 0 0 0.15 0.15 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=INP dir=in}
@@ -32,6 +32,9 @@ B 5 -122.5 107.5 -117.5 112.5 {name=REL dir=in}
 L 7 -120 130 -100 130 {}
 T {RNG} -95 124 0 0 0.15 0.15 {}
 B 5 -122.5 127.5 -117.5 132.5 {name=RNG dir=in}
+L 7 -120 150 -100 150 {}
+T {EN} -95 144 0 0 0.15 0.15 {}
+B 5 -122.5 147.5 -117.5 152.5 {name=EN dir=in}
 L 7 100 10 120 10 {}
 T {OUT_NEXT} 95 4 0 1 0.15 0.15 {}
 B 5 117.5 7.5 122.5 12.5 {name=OUT_NEXT dir=out}
@@ -50,5 +53,5 @@ B 5 117.5 87.5 122.5 92.5 {name=VDD dir=inout}
 L 7 100 110 120 110 {}
 T {VSS} 95 104 0 1 0.15 0.15 {}
 B 5 117.5 107.5 122.5 112.5 {name=VSS dir=inout}
-T {@symname} -50 155 0 0 0.25 0.25 {}
+T {@symname} -50 175 0 0 0.25 0.25 {}
 T {@name} -50 -30 0 0 0.25 0.25 {}

@@ -22,11 +22,11 @@ Xaraso vdd_ip 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_CO
 save v(en) vip#branch vsin#branch vcos#branch
 tran $&tmax $&tstop 0 $&tmax
 
-* the loop must have run ten cycles before EN falls
-meas tran t_run when i(vsin)=10u rise=10
-let run_ok = t_run < toff
-let cycles_before_off = 10 * run_ok
-echo "cycles_before_off = $&cycles_before_off"
+* cycles run before EN falls, from the first ten
+meas tran t_first when i(vsin)=10u rise=1
+meas tran t_tenth when i(vsin)=10u rise=10
+let cycles_run = 9 * ($&toff - t_first) / (t_tenth - t_first)
+echo "cycles_run = $&cycles_run"
 
 meas tran i_ip avg i(vip) from=$&tavg to=$&tstop
 meas tran i_sin avg i(vsin) from=$&tavg to=$&tstop

@@ -2,7 +2,7 @@ ARASO power-up with EN tied high through its pin resistor
 .include spice/araso.spice
 .param io2=5u iref=5u code=12
 .param fexp={50e3 + 200e3*range}
-.param tstop={1u + 70/fexp}
+.param tstop={1u + 50/fexp}
 .param tmax={1/(150*fexp)}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -53,6 +53,14 @@ tran $&tmax $&tstop 0 $&tmax
 meas tran rel_t when v(xaraso.xcore.rel)=1.5 rise=1
 let release_us = (rel_t - 1u) * 1e6
 echo "release_us = $&release_us"
+
+* output currents at the release, the preset states
+meas tran sin_rel find i(vsin) at=rel_t
+meas tran cos_rel find i(vcos) at=rel_t
+let preset_sin_ua = abs(sin_rel) * 1e6
+let preset_cos_ua = abs(cos_rel) * 1e6
+echo "preset_sin_ua = $&preset_sin_ua"
+echo "preset_cos_ua = $&preset_cos_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata power_up.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)

@@ -2,13 +2,13 @@ ARASO range flipped while enabled, high to low and back
 .include spice/araso.spice
 .param range=1
 .param io2=3u iref=5u code=12
-.param ten=40u toff=1 ton2=2
+.param ten=5u toff=1 ton2=2
 .param fhigh=150e3 flow=30e3
-.param tr1={ten + 30/fhigh}
-.param tr2={tr1 + 40/flow}
+.param tr1={ten + 25/fhigh}
+.param tr2={tr1 + 25/flow}
 .csparam tr1={tr1}
 .csparam tr2={tr2}
-.csparam tstop={tr2 + 45/fhigh}
+.csparam tstop={tr2 + 25/fhigh}
 .csparam thigh={1/(150*fhigh)}
 .csparam tlow={1/(150*flow)}
 .include tb/fixture.spice

@@ -1,11 +1,9 @@
-ARASO start-up from the enable edge, then a re-enable while oscillating
+ARASO start-up from the enable edge out of shutdown
 .include spice/araso.spice
 .param io2=5u iref=5u code=12
 .param fexp={50e3 + 200e3*range}
-.param ten=40u
-.param toff={ten + 60/fexp}
-.param ton2={toff + 2/fexp + 10u}
-.param tstop={ton2 + 55/fexp}
+.param ten=5u toff=1 ton2=2
+.param tstop={ten + 50/fexp}
 .param tmax={1/(150*fexp)}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

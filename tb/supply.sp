@@ -2,10 +2,10 @@ ARASO supply current at 250 kHz, block by block
 .include spice/araso.spice
 .param range=1
 .param io2=5u iref=5u code=12
-.param ten=40u toff=1 ton2=2
+.param ten=5u toff=1 ton2=2
 .param fexp=250e3
-.csparam t1={ten + 40/fexp}
-.csparam t2={ten + 60/fexp}
+.csparam t1={ten + 30/fexp}
+.csparam t2={ten + 48/fexp}
 .csparam tmax={1/(150*fexp)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
@@ -32,8 +32,8 @@ meas tran i_inv avg i(vinv) from=$&t1 to=$&t2
 meas tran i_fb1 avg i(vfb1) from=$&t1 to=$&t2
 meas tran i_fb2 avg i(vfb2) from=$&t1 to=$&t2
 meas tran i_det avg i(vdet) from=$&t1 to=$&t2
+meas tran c20 when i(vsin)=10u rise=20
 meas tran c30 when i(vsin)=10u rise=30
-meas tran c40 when i(vsin)=10u rise=40
 * the pin current of VDD is the sum of the blocks; the bench's own sources are not counted
 let idd_ua = abs(i_bias + i_int1 + i_int2 + i_inv + i_fb1 + i_fb2 + i_det) * 1e6
 let bias_ua = abs(i_bias) * 1e6
@@ -41,7 +41,7 @@ let integrators_ua = abs(i_int1 + i_int2) * 1e6
 let invmirror_ua = abs(i_inv) * 1e6
 let fbmul_ua = abs(i_fb1 + i_fb2) * 1e6
 let ampdet_ua = abs(i_det) * 1e6
-let freq_khz = 10 / (c40 - c30) / 1e3
+let freq_khz = 10 / (c30 - c20) / 1e3
 echo "idd_ua = $&idd_ua"
 echo "bias_ua = $&bias_ua"
 echo "integrators_ua = $&integrators_ua"

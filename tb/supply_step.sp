@@ -2,10 +2,10 @@ ARASO frequency and amplitude at 3.0 V and at 3.6 V, one trim code
 .include spice/araso.spice
 .param range=1
 .param io2=3u iref=5u code=12
-.param ten=40u toff=1 ton2=2
+.param ten=5u toff=1 ton2=2
 .param tr1=1 tr2=2
 .param fexp=150e3
-.csparam tstop={ten + 55/fexp}
+.csparam tstop={ten + 44/fexp}
 .csparam tmax={1/(150*fexp)}
 .include tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso

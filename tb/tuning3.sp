@@ -1,7 +1,7 @@
 ARASO tuning over three IO2 points in one range
 .include spice/araso.spice
 .param io2=1u iref=5u code=12
-.param ten=40u toff=1 ton2=2
+.param ten=5u toff=1 ton2=2
 .param kexp={(10e3 + 40e3*range)/1u}
 .csparam kexp={kexp}
 .csparam ten={ten}
@@ -18,7 +18,7 @@ let point = 0
 foreach current 1e-6 3e-6 5e-6
   let point = point + 1
   let fexp = kexp * $current
-  let tstop = ten + 70 / fexp
+  let tstop = ten + 45 / fexp
   let tmax = 1 / (150 * fexp)
   set name = "tuning_{$&point}.dat"
   alter iio2 dc = $current

@@ -37,7 +37,7 @@ def model(params, osdi):
             f".control\npre_osdi {osdi}\n.endc\n")
 
 
-def run(folder, name, header, top, range_, io2, code, expected_hz, cycles, iref=5e-6, ten=40e-6, preamble=""):
+def run(folder, name, header, top, range_, io2, code, expected_hz, cycles, iref=5e-6, ten=5e-6, preamble=""):
     """Writes and runs one deck in folder and returns the path of its record."""
     folder = Path(folder)
     text = DECK.format(name=name, preamble=preamble, header=header, top=top, range=range_, io2=io2, iref=iref,

@@ -22,4 +22,4 @@ The model_params bench (`signoff sim signoff/araso.toml model_params --corner C`
 At ss_cold the code lies below the first code, so model_k_reach fails there and F1 is caught by a bench of about 15 s a corner. At tt and ff_hot the trim could still reach the part, because the trim span reaches 0.70 times the pin current and F1 asks for 0.70 to 0.73 there.
 
 ## The transistors under F1
-The trim bench (`signoff sim signoff/araso.toml trim`, transistors with the integrators extracted from the patched layout, other blocks schematic) on a patched copy of the tree before commit ad70df6, whose circuit is the one of this note's commit, gave no value at ss_cold or tt. At ss_cold both outputs collapse after the EN edge and stay off. At tt the outputs swing between 5 and 15 uA with a period of about 88 us, about 11 kHz against 150 kHz, too few cycles for the frequency measurement. So the trim row fails under F1 as well, but its bench takes minutes a corner, and the model's K is the figure the fault is aimed at. Why the shorter state device stops the loop was not traced.
+The trim bench (`signoff sim signoff/araso.toml trim`, transistors with the integrators extracted from the patched layout, other blocks schematic) on a patched copy of the tree before commit ad70df6, whose circuit is the one of this note's commit, gave no value at ss_cold or tt. At ss_cold both outputs collapse after the EN edge and stay off. At tt the outputs swing between 5 and 15 uA with a period of about 88 us, about 11 kHz against 150 kHz, too few cycles for the frequency measurement. So the trim row fails under F1 as well, but its bench takes minutes a corner, and the model's K is the figure the fault is aimed at. The cause, a start at about 4.7 times the set amplitude because the preset replica keeps its 4 um length, is traced in the note on the F1 collapse, together with runs of the design itself at both ends of the trim span.

@@ -33,10 +33,15 @@ signoff: netlist
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Every configuration runs even when the tests or another one fail, so CI
-# always shows each verdict.
+# always shows each verdict. The drawn integrator's configuration runs beside
+# the oscillator's, whose last long runs leave cores idle.
 check: setup netlist
 	bash tests/run.sh; status=$$?; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run signoff/integrator.toml > build/integrator.log 2>&1 & integrator=$$!; \
+	signoff run signoff/araso.toml || status=1; \
+	wait $$integrator || status=1; \
+	cat build/integrator.log; \
+	for config in araso integrator; do python3 tools/run_seconds.py build/signoff/$$config --out build/run_seconds_$$config.csv || status=1; done; \
 	exit $$status
 
 # MAIN JOB: THE OSCILLATOR AT TT WITH A PLOT OF BOTH OUTPUTS

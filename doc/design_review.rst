@@ -28,18 +28,18 @@ Findings of the first review
    * - R3
      - high
      - Class-A branches at 1:1 copies with IB = Io1 = 2 IREF draw more than the 350 uA limit.
-     - Core at half scale (IB = Io1 = IREF) with 2:1 pin copies and a branch budget.
-     - supply row and the per-block currents of the supply bench. Still over the limit (see the pending list).
+     - Core at half scale (IB = Io1 = IREF) with 2:1 pin copies and a branch budget. The detector, the bias and the multiplier/divider were later cut to fewer branches.
+     - supply row and the per-block currents of the supply bench, met at tt (the README gives the figures of the whole sign-off run beside the budget)
    * - R4
      - high
      - With every mirror off while EN is low, the presets have no bias, Iz starts at zero, and the start is a race of bias currents. The bench sources drive the input pins to VDD.
-     - The IREF and IO2 inputs keep sinking with EN low, an always-on replica holds the presets, and a delayed release (about 5 us after EN) frees the capacitors once the bias has settled.
-     - startup bench from the EN edge through the real source impedances; the re-enable figure of the same bench
+     - The IREF and IO2 inputs keep sinking with EN low. The presets start at the EN edge from the IREF-biased preset line, and the release waits for a replica of the slower preset and then for a ramp, 30 to 40 us after the EN edge (power_up bench, schematic).
+     - startup bench from the EN edge out of shutdown through the real source impedances; power_up rows; the EN pulse of the disturbance bench
    * - R5
      - high
      - Two stacked NMOS gate-source drops with body effect on a current source under a PMOS feed need 3.0 V at ss_cold.
      - Up-down loops with at most one gate-source drop above the held node, state copies never at the top of a stack.
-     - block benches print the least VDS - VDSAT at the signal peaks. The muldiv shows -0.75 V at tt (listed as pending).
+     - block benches print the least VDS - VDSAT at the signal peaks. The multiplier/divider's margin is on the pending list (muldiv_headroom) with the figures of its note.
    * - R6
      - medium
      - A 10 pF C_hi forces 0.79 V VSD on every state copy at ss_cold.
@@ -48,13 +48,13 @@ Findings of the first review
    * - R7
      - medium
      - A trim span of -32% to +30% leaves the slow-hot crossing at the last code.
-     - Io2 (32 + code)/48 from a 48-unit diode, -33.3% to +31.3% in steps of 2.08%.
-     - trim row at every corner; crossings are not run yet
+     - Io2 (28 + code)/40 from a 40-unit diode, 0.70 to 1.475 times IO2 in steps of IO2/40, code 12 nominal, centred on the measured spread with more room on the slow side.
+     - trim row at every corner with trim_slow_hot and trim_fast_cold at the crossings; the trim sweep on the model over K offsets of -40 to +60%
    * - R8
      - medium
      - One code for both ranges has under 0.1% margin once the bank's plate parasitic appears.
-     - The bank is to be sized against the extracted fixed part once the integrator is drawn.
-     - not built yet (drawn integrator pending)
+     - The bank is nine 70.9 um plates, sized against the extracted fixed part including its own plate parasitic (range ratio 4.98 at tt on the extracted cell).
+     - trim row on the extracted integrator in both ranges with one code
    * - R9
      - low
      - period2, amplitude and quadrature without a window would fail a healthy start-up.
@@ -81,7 +81,7 @@ Cases of the second review
    * - C1
      - high
      - A resistor in series with the AGC capacitor gives a fixed time constant while the envelope's natural frequency scales with w0, so the damping at 10 kHz is 25 times lower than at 250 kHz. A preset near the set amplitude would hide the ringing.
-     - The proportional path is the resistor into the Vref node, in parallel with nothing that scales, so kp is the same at every Io2 and in both ranges. The preset gives about 60% of the set amplitude.
+     - The proportional path is the resistor into the Vref node, in parallel with nothing that scales, so kp is the same at every Io2 and in both ranges. The presets now give about 91% of the set amplitude (states at 0.45 and 0.06 IB against 0.5 IB), so the start-up alone cannot show the ringing, and the disturbance rows judge the damping while running.
      - startup in both ranges (overshoot at most 7.1% over the corners, sign-off run); tuning3 and tuning5 settle in about ten cycles at IO2 = 1 uA in range 0 (tt)
    * - C2
      - high

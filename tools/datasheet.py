@@ -58,9 +58,9 @@ KNOWN = {
         "supply_invmirror": ("supply", "Supply current, invmirror", "250 kHz, IO2 = IREF = 5 uA", "high"),
         "supply_fbmul": ("supply", "Supply current, both fbmul", "250 kHz, IO2 = IREF = 5 uA", "high"),
         "supply_ampdet": ("supply", "Supply current, ampdet", "250 kHz, IO2 = IREF = 5 uA", "high"),
-        "en_low_supply": ("supply", "Supply current, EN low", "IO2 and IREF applied", "high"),
-        "en_low_output_sin": ("supply", "IOUT_SIN current, EN low", "preset state", None),
-        "en_low_output_cos": ("supply", "IOUT_COS current, EN low", "preset state", None),
+        "en_low_supply": ("supply", "Supply current, EN low", "IO2 and IREF applied, after running", "high"),
+        "en_low_output_sin": ("supply", "IOUT_SIN current, EN low", "after running", "high"),
+        "en_low_output_cos": ("supply", "IOUT_COS current, EN low", "after running", "high"),
     },
     "integrator": {
         "excess_phase": ("integrator", "Excess phase of the integrator", "top of either range, IO2 = 5 uA", "high"),
@@ -78,8 +78,8 @@ GROUPS = {
 
 FIGURES = {
     "oscillator": ("oscillator_tt.png", "Output currents from the EN edge",
-                   "Both output currents at tt in range 1, with the EN edge at 40 us, EN low after 60 cycles and "
-                   "high again (startup bench, transistors with both integrators extracted).", "plot-oscillator"),
+                   "Both output currents at tt in range 1, with the EN edge at 5 us, the presets' slew from VDD "
+                   "and 50 cycles (startup bench, transistors with both integrators extracted).", "plot-oscillator"),
     "spectrum": ("spectrum_150k.png", "Spectrum of IOUT_SIN at 150 kHz",
                  "FFT of IOUT_SIN over the last 10 settled cycles of the thd bench at tt, in dBc of the "
                  "fundamental (transistors with both integrators extracted). The THD in the plot is that of "

@@ -30,7 +30,7 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 | pin | kind | value |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| EN | CMOS in | 1 runs the loop, 0 stops it and presets the states (see below) |
+| EN | CMOS in | 1 runs the loop, 0 shuts the IP down (see below) |
 | RANGE | CMOS in | 0 selects 10 to 50 kHz, 1 selects 50 to 250 kHz |
 | TRIM0..TRIM4 | CMOS in | binary code, 12 nominal, Io2 (28 + code) / 40, 0.70 to 1.475 times IO2 |
 | IO2 | current in | 1 to 5 uA sunk |
@@ -117,7 +117,7 @@ The trim sweep scales the model's frequency table by the offset, since the model
 
 ## EN low and the supply
 
-With EN low the loop stops, the bias and detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages, so the state copies stay on. The IP then draws the en_low_supply current above at every corner, and the output pins carry the preset state currents. Turning the state copies off would need a preset that starts only after the EN edge, which is not built.
+With EN low the IP shuts down. The bias gates its preset line and the release replica, each integrator holds its preset node and gate node at VDD, and so every state copy, preset, squarer, multiplier and the release circuit is off. Only the IO2 and IREF input diodes keep sinking the pin currents. After the EN edge the presets pull the gate nodes from VDD to their preset voltages, and the release waits for a replica of the slower preset, so the start-up rows count the preset's slew from the EN edge. The en_low rows above come from the en_low bench, which raises EN, lets the loop run for more than ten cycles and averages the currents 30 to 40 us after EN falls. The design is described in doc/notes/shutdown.md.
 
 The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row, in the run above; transistors with the integrators extracted). K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
 
@@ -167,7 +167,7 @@ The design has no clocked logic. EN, RANGE and TRIM are static CMOS pins that dr
 
 ![Output currents at tt](doc/oscillator_tt.png)
 
-The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt, range 1, with the extracted integrator): power-up with EN low, the EN edge at 40 us, EN low after 60 cycles and high again.
+The plot is made by `make oscillator` (`signoff sim` of the startup bench at tt, range 1, with the extracted integrator): power-up with EN low, the EN edge at 5 us and 50 cycles at 250 kHz.
 
 ![Integrator layout](doc/integrator_layout.png)
 

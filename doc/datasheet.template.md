@@ -54,7 +54,7 @@ The first integrator integrates -I2, so its state leads the second by 90 degrees
 | Pin | Kind | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| EN | CMOS input | high runs the loop, low stops it and presets the states |
+| EN | CMOS input | high runs the loop, low shuts the IP down |
 | RANGE | CMOS input | low selects 10 to 50 kHz, high selects 50 to 250 kHz |
 | TRIM0..TRIM4 | CMOS input | binary trim code, {{procedure.mid}} nominal, internal Io2 = IO2 ({{procedure.offset}} + code) / {{procedure.units}} |
 | IO2 | current input | tuning current, 1 to 5 uA sunk |
@@ -137,9 +137,9 @@ The frequency also follows the reference current. K is proportional to 1/sqrt(Io
 
 ## Enable low
 
-With EN low the loop stops, the bias and the detector turn off what the presets do not need, and the integrators' gate nodes are held at their preset voltages. The state copies stay on, so in the en_low bench of the sign-off run (transistors, integrators extracted, other blocks schematic) the part draws {{en_low_supply.typ:.1f}} uA at tt ({{en_low_supply.min:.1f}} to {{en_low_supply.max:.1f}} uA over the corners), and the outputs carry the preset state currents, {{en_low_output_sin.typ:.2f}} uA on IOUT_SIN and {{en_low_output_cos.typ:.2f}} uA on IOUT_COS at tt. A system that needs no output current while ARASO is stopped must switch the electrode driver off.
+With EN low the IP shuts down. Every state copy, preset, squarer, multiplier and the release circuit is off, and only the IO2 and IREF input diodes keep sinking the pin currents, so the sources that feed them are never driven to VDD. The integrators' gate nodes are held at VDD, so both outputs carry no current. In the en_low bench of the sign-off run (transistors, integrators extracted, other blocks schematic), which takes EN low after the loop has run, the IP draws {{en_low_supply.typ:.3f}} uA at tt and at most {{en_low_supply.worst:.3f}} uA ({{en_low_supply.worst_at}}), and each output carries at most {{en_low_output_sin.worst:.2g}} uA.
 
-When EN is asserted, the bias currents turn on first and the capacitors are released only after the presets have settled, so the loop always starts from the same state. The power-up rows show the same start with EN tied to VDD through the supply ramp.
+When EN is asserted, the bias currents turn on and the presets pull each gate node from VDD to its preset voltage. The capacitors are released only after a replica of the slower preset has settled, so the loop always starts from the same state, counted from the EN edge. The power-up rows show the same start with EN tied to VDD through the supply ramp, and the disturbance bench ends with a 3 us EN pulse while running.
 
 ## Trim procedure
 

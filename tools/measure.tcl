@@ -118,6 +118,15 @@ proc measure::rising {times values level} {
     return $crossings
 }
 
+# Falling crossings of level, linearly interpolated.
+proc measure::falling {times values level} {
+    set negated {}
+    foreach value $values {
+        lappend negated [expr {-$value}]
+    }
+    return [rising $times $negated [expr {-$level}]]
+}
+
 # The cycles of an oscillation about its centre, which is taken as the
 # mean over the last whole cycles. Each cycle runs from one rising
 # crossing to the next and is a dict of start, end, max and min.
@@ -199,6 +208,59 @@ proc measure::settling {amplitudes band} {
     }
     set overshoot [expr {max(0.0, [tcl::mathfunc::max {*}$amplitudes] / $final - 1.0)}]
     return [dict create final $final point $point overshoot $overshoot]
+}
+
+# Settling of an envelope after a step, with the final amplitude taken as
+# the mean of the last tail cycles. The point is the last cycle outside the
+# band. A point inside the tail means the envelope has not settled before
+# the record ends, and is an error. Returns a dict of final and point.
+proc measure::settled {amplitudes band tail} {
+    if {[llength $amplitudes] < $tail + 2} {
+        error "[llength $amplitudes] cycles are too few to judge settling"
+    }
+    set final [mean [lrange $amplitudes end-[expr {$tail - 1}] end]]
+    if {$final <= 0} {
+        error "no final amplitude"
+    }
+    set point -1
+    set index 0
+    foreach amplitude $amplitudes {
+        if {abs($amplitude - $final) > $band * $final} {
+            set point $index
+        }
+        incr index
+    }
+    if {$point >= [llength $amplitudes] - $tail} {
+        error "still outside the band in the last $tail cycles"
+    }
+    return [dict create final $final point $point]
+}
+
+# Overshoot of an envelope that moves to a new final value after a step.
+# The envelope comes from the side of its first value outside the band, and
+# only later excursions past final on the other side count. An envelope that
+# never leaves the band returns its largest deviation. Returns a fraction of
+# final.
+proc measure::overshoot {amplitudes final band} {
+    if {[llength $amplitudes] == 0 || $final <= 0} {
+        error "overshoot needs amplitudes and a positive final value"
+    }
+    set side 0
+    set worst 0.0
+    set largest 0.0
+    foreach amplitude $amplitudes {
+        set deviation [expr {($amplitude - $final) / $final}]
+        set largest [expr {max($largest, abs($deviation))}]
+        if {$side != 0} {
+            set worst [expr {max($worst, -$side * $deviation)}]
+        } elseif {abs($deviation) > $band} {
+            set side [expr {$deviation > 0 ? 1 : -1}]
+        }
+    }
+    if {$side == 0} {
+        return $largest
+    }
+    return $worst
 }
 
 # Largest difference between successive values, relative to their mean.

@@ -5,6 +5,7 @@ namespace eval oscillation {
     variable band 0.05        ;# start-up band around the final amplitude
     variable window 15        ;# settled cycles judged for each figure
     variable latest 45        ;# last cycle by which the outputs must settle
+    variable tail 6           ;# cycles that give the final amplitude after a step
 }
 
 # Times at which a logic waveform rises through half of its swing.
@@ -93,6 +94,53 @@ proc oscillation::late_cycles {times sin cos start end} {
         set worst [expr {max($worst, [lindex [start_up $times $values $start $end] 0])}]
     }
     return $worst
+}
+
+# Times at which a pin current steps through the middle of its span between
+# start and end. A span under a tenth of the largest value holds no step.
+# The window must leave out the enable edges, whose kick into the pin's
+# source capacitance reads as spikes far larger than the steps.
+proc oscillation::steps {times values start end sense} {
+    lassign [slice $times $values $start $end] t v
+    if {[llength $v] < 2} {
+        return {}
+    }
+    set high [tcl::mathfunc::max {*}$v]
+    set low [tcl::mathfunc::min {*}$v]
+    if {$high - $low < 0.1 * max(abs($high), abs($low))} {
+        return {}
+    }
+    set level [expr {($high + $low) / 2.0}]
+    if {$sense eq "rise"} {
+        return [measure::rising $t $v $level]
+    }
+    return [measure::falling $t $v $level]
+}
+
+# One output's envelope from a step at start to end. Returns a dict of
+# cycles (from start to the end of the last cycle outside the band, in
+# periods at the new frequency), overshoot (past the new amplitude, see
+# measure::overshoot), dip (lowest cycle below the new amplitude, a
+# fraction), final and period.
+proc oscillation::response {times values start end} {
+    variable band
+    variable tail
+    lassign [slice $times $values $start $end] t v
+    lassign [measure::cycles $t $v] centre cycles
+    set amplitudes [measure::amplitudes $cycles]
+    set settled [measure::settled $amplitudes $band $tail]
+    set final [dict get $settled final]
+    set point [dict get $settled point]
+    set period [measure::mean [lrange [measure::periods $cycles] end-[expr {$tail - 1}] end]]
+    if {$point < 0} {
+        set done [dict get [lindex $cycles 0] start]
+    } else {
+        set done [dict get [lindex $cycles $point] end]
+    }
+    return [dict create cycles [expr {($done - $start) / $period}] \
+                overshoot [measure::overshoot $amplitudes $final $band] \
+                dip [expr {max(0.0, 1.0 - [tcl::mathfunc::min {*}$amplitudes] / $final)}] \
+                final $final period $period]
 }
 
 # Both outputs of one enabled stretch, judged against the reference current

@@ -14,22 +14,22 @@ Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS a
 
 .options method=gear reltol=1e-4
 .control
-save v(en) vsin#branch vcos#branch viref#branch vio2#branch
+save v(en) vsin#branch
 set wr_singlescale
 set wr_vecnames
 
 * CORNER TEMPERATURE
 tran $&tmax $&tstop 0 $&tmax
-wrdata drift_base.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)
+wrdata drift_base.dat v(en) i(vsin)
 
 * COLD
 option temp=-20
 tran $&tmax $&tstop 0 $&tmax
-wrdata drift_cold.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)
+wrdata drift_cold.dat v(en) i(vsin)
 
 * HOT
 option temp=85
 tran $&tmax $&tstop 0 $&tmax
-wrdata drift_hot.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)
+wrdata drift_hot.dat v(en) i(vsin)
 .endc
 .end

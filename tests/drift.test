@@ -10,23 +10,23 @@ set pi [expr {acos(-1.0)}]
 
 # SYNTHETIC RECORDS
 
-# Writes a drift record: the EN edge at 2 us, then cycles cycles of both
-# outputs with points samples a cycle.
+# Writes a drift record: the EN edge at 2 us, then cycles cycles of the
+# sine with points samples a cycle.
 proc record {name frequency cycles points} {
     global scratch pi
     set path [file join $scratch $name.dat]
     set channel [open $path w]
-    puts $channel " time v(en) i(vsin) i(vcos) i(viref) i(vio2)"
+    puts $channel " time v(en) i(vsin)"
     set step [expr {1.0 / $frequency / $points}]
     set w [expr {2.0 * $pi * $frequency}]
     set duration [expr {2e-6 + $cycles / $frequency}]
     for {set t 0.0} {$t <= $duration} {set t [expr {$t + $step}]} {
         if {$t < 2e-6} {
-            puts $channel "$t 0.0 1e-05 1e-05 -5e-06 -3e-06"
+            puts $channel "$t 0.0 1e-05"
             continue
         }
         set x [expr {$w * ($t - 2e-6)}]
-        puts $channel "$t 3.3 [expr {1e-5 + 5e-6 * sin($x)}] [expr {1e-5 + 5e-6 * cos($x)}] -5e-06 -3e-06"
+        puts $channel "$t 3.3 [expr {1e-5 + 5e-6 * sin($x)}]"
     }
     close $channel
     return $path
@@ -64,6 +64,17 @@ test drift-missing {a missing record fails} -body {
     file delete [file join $folder drift_hot.dat]
     drift::figures $folder
 } -returnCodes error -match glob -result {cannot read*}
+
+test drift-no-sine {a record without the sine fails} -body {
+    set folder [drift_folder nosine 150e3 180e3 120e3]
+    set channel [open [file join $folder drift_base.dat] w]
+    puts $channel " time v(en) i(vcos)"
+    for {set k 0} {$k < 10} {incr k} {
+        puts $channel "[expr {$k * 1e-6}] 3.3 1e-05"
+    }
+    close $channel
+    drift::figures $folder
+} -returnCodes error -match glob -result {no vector i(vsin)*}
 
 test drift-garbled {a garbled record fails} -body {
     set folder [drift_folder garbled 150e3 180e3 120e3]

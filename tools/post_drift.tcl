@@ -10,7 +10,10 @@ namespace eval drift {
 proc drift::frequency {path} {
     variable periods
     variable points
-    lassign [oscillation::record $path] times enable sin
+    set table [measure::read_table $path]
+    set times [measure::column $table time]
+    set enable [measure::column $table v(en)]
+    set sin [measure::column $table i(vsin)]
     set rises [oscillation::edges $times $enable rise]
     if {[llength $rises] != 1} {
         error "[llength $rises] enable edges in [file tail $path], one expected"

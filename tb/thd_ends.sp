@@ -9,8 +9,10 @@ ARASO THD at both ends of one range, IO2 set from one short frequency run
 .csparam fbottom={fbottom}
 .csparam ftop={ftop}
 .csparam ten={ten}
-.csparam tshort={ten + 32/fmid}
-.csparam tmaxmid={1/(150*fmid)}
+* K spreads by about +40% and -30% over the corners and crossings, so the
+* short run is 40 nominal cycles long and takes its step from 1.4 fmid.
+.csparam tshort={ten + 40/fmid}
+.csparam tmaxmid={1/(150*1.4*fmid)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso

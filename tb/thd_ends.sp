@@ -10,7 +10,8 @@ ARASO THD at both ends of one range, IO2 set from one short frequency run
 .csparam ftop={ftop}
 .csparam ten={ten}
 * K spreads by about +40% and -30% over the corners and crossings, so the
-* short run is 40 nominal cycles long and takes its step from 1.4 fmid.
+* short run takes its step from 1.4 fmid and reads cycles 12 to 20, which
+* the slow-hot crossing reaches in the high range.
 .csparam tshort={ten + 40/fmid}
 .csparam tmaxmid={1/(150*1.4*fmid)}
 .param tr1=1 tr2=2
@@ -25,9 +26,9 @@ set wr_vecnames
 
 * SHORT RUN AT IO2 = 3 UA
 tran $&tmaxmid $&tshort 0 $&tmaxmid
-meas tran t18 when i(vsin)=10u rise=18
-meas tran t26 when i(vsin)=10u rise=26
-let fshort = 8 / (t26 - t18)
+meas tran t12 when i(vsin)=10u rise=12
+meas tran t20 when i(vsin)=10u rise=20
+let fshort = 8 / (t20 - t12)
 
 * The end runs take their step from the target with 5% to spare, because
 * the line through one point lands a few percent off.
@@ -46,13 +47,36 @@ set tstoptop = $&tstoptop
 set tstopbottom = $&tstopbottom
 
 * TOP OF THE RANGE
+* An end that lands more than 3% off its target is run once more with IO2
+* scaled by its own frequency. The low range bends most at its bottom at
+* the slow-hot crossing.
 alter iio2 dc = $io2top
 tran $tmaxtop $tstoptop 0 $tmaxtop
+meas tran t30 when i(vsin)=10u rise=30
+meas tran t38 when i(vsin)=10u rise=38
+let land = 8 / (t38 - t30) / ftop
+if abs(land - 1) > 0.03
+  let io2top = $io2top / land
+  set io2top = $&io2top
+  echo "top landed at $&land of its target, IO2 set to $io2top A"
+  alter iio2 dc = $io2top
+  tran $tmaxtop $tstoptop 0 $tmaxtop
+end
 wrdata thd_ends_top.dat v(en) v(range) i(vsin) i(vcos) i(viref) i(vio2)
 
 * BOTTOM OF THE RANGE
 alter iio2 dc = $io2bottom
 tran $tmaxbottom $tstopbottom 0 $tmaxbottom
+meas tran t30 when i(vsin)=10u rise=30
+meas tran t38 when i(vsin)=10u rise=38
+let land = 8 / (t38 - t30) / fbottom
+if abs(land - 1) > 0.03
+  let io2bottom = $io2bottom / land
+  set io2bottom = $&io2bottom
+  echo "bottom landed at $&land of its target, IO2 set to $io2bottom A"
+  alter iio2 dc = $io2bottom
+  tran $tmaxbottom $tstopbottom 0 $tmaxbottom
+end
 wrdata thd_ends_bottom.dat v(en) v(range) i(vsin) i(vcos) i(viref) i(vio2)
 .endc
 .end

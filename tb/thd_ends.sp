@@ -48,13 +48,13 @@ set tstopbottom = $&tstopbottom
 
 * TOP OF THE RANGE
 * An end that lands more than 3% off its target is run once more with IO2
-* scaled by its own frequency. The low range bends most at its bottom at
-* the slow-hot crossing.
+* scaled by its own frequency. The landing is read over cycles 24 to 32,
+* because the presets take up to 10 cycles at the top of the high range.
 alter iio2 dc = $io2top
 tran $tmaxtop $tstoptop 0 $tmaxtop
-meas tran t30 when i(vsin)=10u rise=30
-meas tran t38 when i(vsin)=10u rise=38
-let land = 8 / (t38 - t30) / ftop
+meas tran t24 when i(vsin)=10u rise=24
+meas tran t32 when i(vsin)=10u rise=32
+let land = 8 / (t32 - t24) / ftop
 if abs(land - 1) > 0.03
   let io2top = $io2top / land
   set io2top = $&io2top
@@ -67,9 +67,9 @@ wrdata thd_ends_top.dat v(en) v(range) i(vsin) i(vcos) i(viref) i(vio2)
 * BOTTOM OF THE RANGE
 alter iio2 dc = $io2bottom
 tran $tmaxbottom $tstopbottom 0 $tmaxbottom
-meas tran t30 when i(vsin)=10u rise=30
-meas tran t38 when i(vsin)=10u rise=38
-let land = 8 / (t38 - t30) / fbottom
+meas tran t24 when i(vsin)=10u rise=24
+meas tran t32 when i(vsin)=10u rise=32
+let land = 8 / (t32 - t24) / fbottom
 if abs(land - 1) > 0.03
   let io2bottom = $io2bottom / land
   set io2bottom = $&io2bottom

@@ -14,4 +14,4 @@ tools/post_drift.tcl takes each frequency from the sine's last 10 periods and fa
 | -20 C | 181.03 | +20.47% |
 | 85 C | 120.46 | -19.84% |
 
-The same deck with `--at temp=-20` (commit 1084584, 26 cycles a run, 250 CPU seconds) gave 181.03 kHz in its first run, which sets the temperature with `.temp`, equal to the -20 C run above, so the change in the control section takes effect. Its 85 C run gave 120.46 kHz, so a run does not depend on the temperature of the one before.
+The same deck with `--at temp=-20` (commit 1084584, which still saved every pin current, 250 CPU seconds) gave 181.03 kHz in its first run, which sets the temperature with `.temp`, equal to the -20 C run above, so the change in the control section takes effect. Its 85 C run gave 120.46 kHz, so a run does not depend on the temperature of the one before.

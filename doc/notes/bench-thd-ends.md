@@ -23,7 +23,7 @@ tools/post_thd_ends.tcl measures both end records as the thd bench does (oscilla
 | slow-hot | 0 | -24.05 | 10.45 (+4.5) | -40.62 | 49.26 (-1.5) | -24.05 |
 | slow-hot | 1 | -23.04 | 52.58 (+5.2) | -37.57 | 246.3 (-1.5) | -23.04 |
 
-The tt, fast-cold and slow-hot rows come from commit 032a752, the deck as committed. The ss_cold and ff_hot rows come from commit 9a5c76b, whose short run read cycles 18 to 26 of 40 and had no second end run. At tt and fast-cold both revisions give the same figures to 0.01 dB, and no end of 9a5c76b landed more than 2.4% off, so the final deck would not run an end twice there. The bottom of the fast-cold corner runs at 0.77 uA on the pin, the top of slow-hot at 7.2 uA. A run of one range took 185 to 340 CPU seconds (183 at tt, 226 and 218 at fast-cold, 235 and 247 at slow-hot, 338 at ss_cold).
+Every row comes from commit 032a752, the deck as committed. An earlier revision (9a5c76b, short run over cycles 18 to 26, no second end run) gave the same figures to 0.01 dB at tt, ss_cold, ff_hot and fast-cold. The bottom of the fast-cold corner runs at 0.77 uA on the pin, the top of slow-hot at 7.2 uA. A run of one range took 180 to 380 CPU seconds (183 at tt, 356 and 380 at ss_cold, 266 and 287 at ff_hot, 218 and 226 at fast-cold, 235 and 247 at slow-hot, on a shared machine).
 
 ## Slow-hot bottom ends
 

@@ -6,7 +6,7 @@
 module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS);
     inout VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
     electrical VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
-    electrical cosine, sine, integral, released;  // i1/IB, i2/IB, PI integral, release of the loop
+    electrical cosine, sine, integral, clock;  // i1/IB, i2/IB, PI integral, us since the EN edge
 
     // INTEGRATOR CONSTANT
     parameter real k_hi = 48.3e9 from (0:inf);      // Hz/A at io2_ref, high range
@@ -19,8 +19,12 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real io1_ref = 5e-6 from (0:inf);     // Io1 of the integrator bench
 
     // BIAS: TRIM AND PIN TO CORE COPIES
-    parameter real trim_offset = 28;
-    parameter real trim_units = 40 from (0:inf);
+    parameter real trim_base = 0.7 from (0:inf);   // Io2 copy over the IO2 pin current at code 0
+    parameter real trim_bit0 = 0.025;              // added by each bit
+    parameter real trim_bit1 = 0.05;
+    parameter real trim_bit2 = 0.1;
+    parameter real trim_bit3 = 0.2;
+    parameter real trim_bit4 = 0.4;
     parameter real io2_gain_low = 1 from (0:inf);  // core Io2 over the IO2 pin current at code 12, io2_low
     parameter real io2_gain_ref = 1 from (0:inf);  // the same at io2_ref
     parameter real io1_gain = 1 from (0:inf);      // Io1 over the IREF pin current
@@ -34,23 +38,22 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real amplitude = 0.5 from (0:1);      // settled peak of i over IB
     parameter real integral_max = 0.8 from (0:inf); // CTRLP swing times the fbmul gain
 
-    // EN LOW, PRESETS AND RELEASE
-    // The presets and supply currents are the en_low and supply benches' at tt.
-    parameter real preset_cos = 0.45;
-    parameter real preset_sin = 0.06;
-    parameter real preset_time = 1e-6 from (0:inf);
-    parameter real release_time = 1e-6 from (0:inf);
+    // PRESETS AND RELEASE, FROM THE EN EDGE
+    parameter real preset_cos = 0.42;
+    parameter real preset_sin = 0.05;
+    parameter real preset_time = 25e-6 from (0:inf);  // progress of the slower preset from VDD
+    parameter real release_time = 34e-6 from (0:inf);
 
     // PINS
     parameter real out_gain = 2 from (0:inf);       // pin copy over the core state
     parameter real idd_run = 298e-6 from [0:inf);   // less the output currents
-    parameter real idd_off = 65e-6 from [0:inf);
+    parameter real idd_off = 0.05e-6 from [0:inf);
     parameter real vt_in = 0.7;                     // input diodes of IO2 and IREF
     parameter real beta_in = 40e-6 from (0:inf);
     parameter real vlogic = 0.05 from (0:inf);      // width of the CMOS input threshold
 
-    real vdd, up, en, rng, code, ratio, io2_pin, iref_pin, io2, io1, ib;
-    real shape, k, w0, wn, ki, x1, x2, z, rel, e, graw, g, excess, wpre;
+    real vdd, up, en, rng, bit0, bit1, bit2, bit3, bit4, ratio, ratio_mid, io2_pin, iref_pin, io2, io1, ib;
+    real shape, k, w0, wn, ki, x1, x2, z, since, hold, progress, target_cos, target_sin, rel, e, graw, g, excess;
 
     analog function real switched;
         input v, width;
@@ -70,11 +73,11 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         up = switched(vdd - 1.5, 0.1);
         en = up * switched(V(EN, VSS) - vdd / 2, vlogic);
         rng = switched(V(RANGE, VSS) - vdd / 2, vlogic);
-        code = switched(V(TRIM0, VSS) - vdd / 2, vlogic)
-             + 2 * switched(V(TRIM1, VSS) - vdd / 2, vlogic)
-             + 4 * switched(V(TRIM2, VSS) - vdd / 2, vlogic)
-             + 8 * switched(V(TRIM3, VSS) - vdd / 2, vlogic)
-             + 16 * switched(V(TRIM4, VSS) - vdd / 2, vlogic);
+        bit0 = switched(V(TRIM0, VSS) - vdd / 2, vlogic);
+        bit1 = switched(V(TRIM1, VSS) - vdd / 2, vlogic);
+        bit2 = switched(V(TRIM2, VSS) - vdd / 2, vlogic);
+        bit3 = switched(V(TRIM3, VSS) - vdd / 2, vlogic);
+        bit4 = switched(V(TRIM4, VSS) - vdd / 2, vlogic);
 
         // CURRENT INPUTS
         io2_pin = 0.5 * beta_in * pow(softplus(V(IO2, VSS) - vt_in, 0.02), 2);
@@ -82,9 +85,11 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         I(IO2, VSS) <+ io2_pin + 1e-12 * V(IO2, VSS);
         I(IREF, VSS) <+ iref_pin + 1e-12 * V(IREF, VSS);
 
-        // TUNING: Io2 (offset + code) / units, IB = Io1 = IREF
-        ratio = (trim_offset + code) / trim_units;
-        io2 = ratio * io2_pin * (io2_gain_low + (io2_gain_ref - io2_gain_low) * (io2_pin - io2_low) / (io2_ref - io2_low));
+        // TUNING: Io2 from the measured bit weights, relative to code 12 where the copy gains are taken
+        ratio = trim_base + trim_bit0 * bit0 + trim_bit1 * bit1 + trim_bit2 * bit2 + trim_bit3 * bit3 + trim_bit4 * bit4;
+        ratio_mid = trim_base + trim_bit2 + trim_bit3;
+        io2 = ratio / ratio_mid * io2_pin
+            * (io2_gain_low + (io2_gain_ref - io2_gain_low) * (io2_pin - io2_low) / (io2_ref - io2_low));
         io1 = max(io1_gain * iref_pin, 1e-9);
         ib = ib_gain * iref_pin;
 
@@ -97,23 +102,33 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         w0 = `M_TWO_PI * k * io2;
         wn = `M_TWO_PI * (rng * 50e9 + (1 - rng) * 10e9) * io2;
         ki = rng * ki_hi + (1 - rng) * ki_lo;
-        wpre = 1 / preset_time;
+
+        // PRESETS AND RELEASE
+        // The clock counts microseconds from the EN edge and stops past the release and the presets, so its
+        // node stays small. With EN low it resets, the gate nodes sit at VDD and the outputs are off (i = -1).
+        // After the edge each state slews to its preset and the loop is released at release_time.
+        since = V(clock);
+        hold = 1e6 * max(release_time, preset_time) + 5;
+        progress = since / (1e6 * preset_time);
+        progress = progress - softplus(progress - 1, 0.01);
+        target_cos = -1 + (1 + preset_cos) * progress;
+        target_sin = -1 + (1 + preset_sin) * progress;
+        rel = switched(since - 1e6 * release_time, 0.05);
 
         // AMPLITUDE LOOP: e = (A^2 - Aset^2) / Aset^2, g = -kp e - ki w0 integral(e)
         x1 = V(cosine);
         x2 = V(sine);
         z = V(integral);
-        rel = V(released);
         e = (x1 * x1 + x2 * x2) / (amplitude * amplitude) - 1;
         graw = -kp * e - z;
         g = gmax * tanh(graw / gmax);
         excess = softplus(z - integral_max, 0.01) - softplus(-z - integral_max, 0.01);
 
         // STATE EQUATIONS, SCALED TO 1 PF ON THE INTERNAL NODES
-        I(released) <+ 1e-12 * (ddt(V(released)) - (en - rel) / release_time);
-        I(integral) <+ 1e-12 * (ddt(V(integral)) - rel * wn * (ki * e - 10 * excess) + (1 - rel) * wpre * z);
-        I(cosine) <+ 1e-12 * (ddt(V(cosine)) - rel * w0 * (-x2 + g * x1) - (1 - rel) * wpre * (preset_cos - x1));
-        I(sine) <+ 1e-12 * (ddt(V(sine)) - rel * w0 * (x1 + g * x2) - (1 - rel) * wpre * (preset_sin - x2));
+        I(clock) <+ 1e-12 * (ddt(V(clock)) - 1e6 * en * switched(hold - since, 0.1) + (1 - en) * since / 10e-9);
+        I(integral) <+ 1e-12 * (ddt(V(integral)) - rel * wn * (ki * e - 10 * excess) + (1 - rel) * z / 50e-9);
+        I(cosine) <+ 1e-12 * (ddt(V(cosine)) - rel * w0 * (-x2 + g * x1) - (1 - rel) * (target_cos - x1) / 50e-9);
+        I(sine) <+ 1e-12 * (ddt(V(sine)) - rel * w0 * (x1 + g * x2) - (1 - rel) * (target_sin - x2) / 50e-9);
 
         // OUTPUTS: out_gain (IB + i), sourced from VDD
         I(VDD, IOUT_SIN) <+ up * out_gain * ib * max(1 + x2, 0) * switched(V(VDD, IOUT_SIN) - 0.2, 0.05);

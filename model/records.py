@@ -2,7 +2,9 @@
 the tuning line and the start-up over codes, at each corner."""
 import argparse
 import csv
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -17,30 +19,42 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 TRIM_POINTS = {1: 150e3, 0: 30e3}        # target at IO2 = 3 uA, by range
 NOMINAL_K = {1: 50e9, 0: 10e9}           # Hz/A
 LIMIT = 2.0                              # error after trim, %
+SETTLED_CYCLES = 24                      # after the release, as in the model bench
 BUILD = ROOT / "build" / "records"
 RECORDS = ROOT / "doc" / "records"
 
 
-# PARAMETERS FROM THE BLOCK BENCHES
+SCHEMATIC = []                           # ["--schematic"] simulates every block from its schematic
+
+
+# PARAMETERS FROM THE BENCHES
 def corner_model(corner):
-    """Runs the model_params bench at a corner and returns (folder, header, params, osdi)."""
+    """Runs the model_card bench at a corner and returns (folder, header, params, osdi)."""
     out = BUILD / f"params_{corner}"
-    done = subprocess.run(["signoff", "sim", "signoff/araso.toml", "model_params", "--corner", corner, "-j", "1",
-                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-    folder = out / "spec" / "model_params" / corner
+    done = subprocess.run(["signoff", "sim", "signoff/araso.toml", "model_card", "--corner", corner, "-j", "1",
+                           *SCHEMATIC, "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    folder = out / "spec" / "model_card" / corner
     if done.returncode != 0 or not (folder / "araso.osdi").exists():
-        raise RuntimeError(f"model_params at {corner} failed:\n{done.stdout}{done.stderr}")
+        raise RuntimeError(f"model_card at {corner} failed:\n{done.stdout}{done.stderr}")
     os.environ.update(SPICE_USERINIT_DIR=str(out / "spice"), PDK="ihp-sg13g2")
     runs = BUILD / f"runs_{corner}"
     runs.mkdir(parents=True, exist_ok=True)
     return runs, folder / "header.spice", folder / "params.spice", folder / "araso.osdi"
 
 
-def point(model, name, range_, io2, code, cycles=32):
-    """Figures of one model run, or the reason it gave none."""
+def release_time(params):
+    match = re.search(r"\brelease_time=(\S+)", Path(params).read_text())
+    if not match:
+        raise RuntimeError(f"{params} has no release_time")
+    return float(match.group(1))
+
+
+def point(model, name, range_, io2, code, cycles=SETTLED_CYCLES):
+    """Figures of one model run, or the reason it gave none. The run lasts the release and then cycles."""
     runs, header, params, osdi = model
     top, preamble = oscillator.model(params, osdi)
     expected = NOMINAL_K[range_] * io2 * trim.ideal_ratio(code)
+    cycles += math.ceil(release_time(params) * expected)
     try:
         record = oscillator.run(runs, name, header, top, range_, io2, code, expected, cycles, preamble=preamble)
         return oscillator.figures(record), ""
@@ -154,7 +168,7 @@ def startup_records(corners):
         model = corner_model(corner)
         for range_ in (1, 0):
             for code in range(trim.CODES):
-                values, problem = point(model, f"start_r{range_}_c{code}", range_, 5e-6, code, cycles=60)
+                values, problem = point(model, f"start_r{range_}_c{code}", range_, 5e-6, code, cycles=40)
                 cycles = values.get("cycles", float("nan"))
                 verdict = problem or ("ok" if cycles <= 40 else "late")
                 failures += bool(problem)
@@ -168,7 +182,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=("trim", "tuning", "startup"))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--schematic", action="store_true", help="every block from its schematic")
     arguments = parser.parse_args()
+    if arguments.schematic:
+        SCHEMATIC.append("--schematic")
     RECORDS.mkdir(parents=True, exist_ok=True)
     make = {"trim": trim_records, "tuning": tuning_records, "startup": startup_records}[arguments.record]
     failures = make(arguments.corners)

@@ -14,6 +14,7 @@ Ren nen EN 1k
 Vrange nrange 0 {vdd}
 Rrange nrange RANGE 1k
 .param code=12
+.csparam vsup={vdd}
 Vt0 nt0 0 {vdd*(code-2*floor(code/2))}
 Vt1 nt1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2 nt2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -82,22 +83,22 @@ Crng RNG 0 50f
 .options method=gear reltol=1e-4
 .control
 save all
-* The release ramp crosses the slow inverter until about 30 us, so the
-* supply is read after it.
-tran 20n 40u
+* The release waits for the preset replica to slew from VDD after the EN
+* edge, 36 us at tt and more at ss_cold, so the supply is read after it.
+tran 20n 70u
 meas tran rel_t when v(rel)=1.65 rise=1
 meas tran pd_idd avg i(vdd) from=0.5u to=1.9u
-meas tran idd avg i(vdd) from=38u to=40u
-meas tran ib1 find i(v.xl1.vs) at=39u
-meas tran io21 find i(v.xl11.vs) at=39u
-meas tran ib8 find i(v.xl8.vs) at=39u
-meas tran io11 find i(v.xl9.vs) at=39u
-meas tran ib6 find i(v.xl6.vs) at=39u
-meas tran ipre1 find i(v.xl14.vs) at=39u
-meas tran ipre2 find i(v.xl15.vs) at=39u
+meas tran idd avg i(vdd) from=68u to=70u
+meas tran ib1 find i(v.xl1.vs) at=69u
+meas tran io21 find i(v.xl11.vs) at=69u
+meas tran ib8 find i(v.xl8.vs) at=69u
+meas tran io11 find i(v.xl9.vs) at=69u
+meas tran ib6 find i(v.xl6.vs) at=69u
+meas tran ipre1 find i(v.xl14.vs) at=69u
+meas tran ipre2 find i(v.xl15.vs) at=69u
 * the pin sources of IREF and IO2 hang on VDD too; they are not the block's
-meas tran pins avg i(viref) from=38u to=40u
-meas tran pins2 avg i(vio2) from=38u to=40u
+meas tran pins avg i(viref) from=68u to=70u
+meas tran pins2 avg i(vio2) from=68u to=70u
 let release_us = (rel_t - 2.01u) * 1e6
 let powerdown_ua = abs(pd_idd) * 1e6 - 8
 let supply_ua = (abs(idd) - abs(pins) - abs(pins2)) * 1e6
@@ -195,5 +196,23 @@ echo "supply_step_ipre1_pct = $&change"
 meas tran high find i(v.xl15.vs) at=19u
 let change = 100 * (high / $low_ipre2 - 1)
 echo "supply_step_ipre2_pct = $&change"
+
+* TRIM RATIO PER CODE
+* Operating points at the corner's supply with EN high and IO2 = 3 uA, the
+* Io2 copy over the current that reaches the IO2 pin. The pin sources of EN
+* and the trim bits take DC values here, which the transients above ignore.
+alter vdd dc = vsup
+alter iio2 dc = 3u
+alter ven dc = vsup
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alter vt0 dc = vsup * ($code - 2 * floor($code / 2))
+  alter vt1 dc = vsup * (floor($code / 2) - 2 * floor($code / 4))
+  alter vt2 dc = vsup * (floor($code / 4) - 2 * floor($code / 8))
+  alter vt3 dc = vsup * (floor($code / 8) - 2 * floor($code / 16))
+  alter vt4 dc = vsup * floor($code / 16)
+  op
+  let ratio = i(v.xl11.vs) / abs(i(vio2))
+  echo "trim_ratio_$code = $&ratio"
+end
 .endc
 .end

@@ -61,6 +61,19 @@ let preset_sin_ua = abs(sin_rel) * 1e6
 let preset_cos_ua = abs(cos_rel) * 1e6
 echo "preset_sin_ua = $&preset_sin_ua"
 echo "preset_cos_ua = $&preset_cos_ua"
+
+* ramp end to 90% of each preset, and the IREF pin current at the release
+let sin_near = 0.9 * sin_rel
+let cos_near = 0.9 * cos_rel
+meas tran sin_t when i(vsin)=$&sin_near cross=1
+meas tran cos_t when i(vcos)=$&cos_near cross=1
+meas tran iref_rel find i(viref) at=rel_t
+let preset_sin_us = (sin_t - 1u) * 1e6
+let preset_cos_us = (cos_t - 1u) * 1e6
+let iref_ua = abs(iref_rel) * 1e6
+echo "preset_sin_us = $&preset_sin_us"
+echo "preset_cos_us = $&preset_cos_us"
+echo "iref_ua = $&iref_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata power_up.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)

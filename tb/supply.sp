@@ -23,7 +23,7 @@ Xaraso d_bias d_int1 d_int2 d_inv d_fb1 d_fb2 d_det 0 EN RANGE TRIM0 TRIM1 TRIM2
 
 .options method=gear reltol=1e-4
 .control
-save v(en) vbias#branch vint1#branch vint2#branch vinv#branch vfb1#branch vfb2#branch vdet#branch vsin#branch
+save v(en) vbias#branch vint1#branch vint2#branch vinv#branch vfb1#branch vfb2#branch vdet#branch vsin#branch vcos#branch
 tran $&tmax $&t2 0 $&tmax
 meas tran i_bias avg i(vbias) from=$&t1 to=$&t2
 meas tran i_int1 avg i(vint1) from=$&t1 to=$&t2
@@ -49,5 +49,13 @@ echo "invmirror_ua = $&invmirror_ua"
 echo "fbmul_ua = $&fbmul_ua"
 echo "ampdet_ua = $&ampdet_ua"
 echo "freq_khz = $&freq_khz"
+
+* mean output currents, which the integrators' share contains
+meas tran i_sin avg i(vsin) from=$&t1 to=$&t2
+meas tran i_cos avg i(vcos) from=$&t1 to=$&t2
+let iout_sin_ua = abs(i_sin) * 1e6
+let iout_cos_ua = abs(i_cos) * 1e6
+echo "iout_sin_ua = $&iout_sin_ua"
+echo "iout_cos_ua = $&iout_cos_ua"
 .endc
 .end

@@ -95,15 +95,25 @@ The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`
 
 ## Verilog-A model
 
-model/araso.va models the IP as event-free state equations for OpenVAF, with the pins of the transistor-level top, so the oscillator benches run it in place of the transistors through model/araso_pins.spice. It holds the two states and the integral of the amplitude error:
+model/araso.va models the IP as event-free state equations for OpenVAF, with the pins of the transistor-level top, so the oscillator benches run it in place of the transistors through model/araso_pins.spice. It holds the two states, the integral of the amplitude error and a clock that counts from the EN edge:
 
     di1/dt = w0 (-i2 + g i1)    di2/dt = w0 (i1 + g i2)
     e = (i1^2 + i2^2) / Aset^2 - 1,    g = gmax tanh((-kp e - ki wn integral(e) dt) / gmax)
-    w0 = 2 pi K(Io2) Io2 sqrt(Io1ref / Io1),    Io2 = IO2 gain(IO2) (28 + code) / 40
+    w0 = 2 pi K(Io2) Io2 sqrt(Io1ref / Io1),    Io2 = IO2 gain(IO2) r(code) / r(12)
 
-EN, RANGE and the trim bits are smooth switches at VDD/2. With EN low the states relax to the presets and the integral to zero, and the release follows EN with a first-order lag. The outputs are 2 IB (1 + i).
+EN, RANGE and the trim bits are smooth switches at VDD/2, and r(code) is a base plus the five bit weights. With EN low the states sit at -1, so the outputs are off, and the supply draws idd_off. After the EN edge each state slews to its preset, reached at preset_time, and the loop is released at release_time. The outputs are 2 IB (1 + i).
 
-The model bench (`model`, model/bench.py) runs integrator_k, ampdet_gain, fbmul_transfer and bias_check at the corner through the sign-off header and netlist (the extracted integrator), writes the model card, compiles the model, and runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. It prints model.freq_error_pct, the amplitude error and the parameters it took. K is per uA of the current that reaches the IO2 port, taken at each point's own oscillation frequency, and the bias copies (Io2, Io1 and IB over their pin currents) come from bias_check. The cuts that led there are in doc/notes/model-frequency.md. `model_params` runs the block benches alone.
+The model bench (`model`, model/bench.py) runs these benches at the corner through the sign-off header and netlist, writes the model card, compiles the model, and compares the model with the transistors:
+
+| bench | parameters |
+|---|---|
+| integrator_k | K in both ranges at IO2 = 1, 3 and 5 uA, per uA at the IO2 port and at each point's own frequency |
+| ampdet_gain, fbmul_transfer | kp, ki, gmax, the set amplitude and the integral's limit |
+| bias_check | Io2, Io1 and IB over their pin currents; the trim's base and bit weights, fitted to the Io2 copy at all 32 codes |
+| power_up (low range, stopped after the release) | release_time, preset_time, preset_sin, preset_cos |
+| en_low, supply | idd_off, and idd_run less the mean output currents |
+
+The comparison runs at IO2 = 1 to 5 uA in 1 uA steps in the high range, at codes 0 and 31 (IO2 = 3 uA, high range) and at IO2 = 1, 3 and 5 uA in the low range, code 12 unless named. Each run lasts the release plus 24 cycles. The bench prints model.freq_error_pct (the worst point), the amplitude error, each point's error and the start-up cycles of the model and the transistors, and the parameters it took. `model_params` runs the block benches alone for the trim code, and `model_card` writes the whole card without the comparison, for the records. The cuts that led to K and the bias copies are in doc/notes/model-frequency.md, and the start-up, idle and trim parameters with the results at each corner in doc/notes/model-start-and-trim.md. The model's start-up cycles are a lower bound: it settles up to 8 cycles earlier than the transistors at IO2 = 1 uA. `python3 model/records.py RECORD --schematic` runs a record with every block from its schematic.
 
 Records too long for CI run on the model (`make records`, outside CI). Each writes a CSV to doc/records/ and keeps its failures:
 

@@ -148,3 +148,58 @@ A review of the first landing read the netlists and benches and ran the oscillat
      - At slow process, 85 C and 3.0 V the 150 kHz trim point read 145.95 kHz at code 31 (-2.7%), so the trim row failed there. At fast, -20 C, 3.0 V the oscillator ran 36 to 48% fast.
      - The trim is Io2 (28 + code)/40, 0.70 to 1.475 times IO2, with code 12 nominal, centred on the measured spread with more margin on the slow side for the drawn integrator.
      - trim_slow_hot and trim_fast_cold rows; the block benches, trim and startup at four crossings (make crossings, record in doc/records/crossings.txt)
+
+Cases of the fourth review
+--------------------------
+
+A review of the design after the specification was met read the plan's section on what comes next and ran the cases below. Figures in the fix column come from ``signoff sim`` runs of single benches on the schematic of every block unless they say otherwise. The covering rows are judged in the whole sign-off run, whose figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - With EN low the IP drew 89 to 91 uA and the outputs carried 10.6 and 14.5 uA into the electrodes of a channel that was meant to be off, because the presets held every state copy on.
+     - The bias gates its preset line and the release replica with EN, and resets the replica to VDD. Each integrator holds its preset node, and so its gate node and bank, at VDD through a PMOS while EN is low. After the EN edge the presets slew from VDD and the release still waits for the slower one (34.1 us at tt). EN low then draws 0.042 uA at tt and 0.061 uA at ff_hot, and each output carries under 0.3 nA.
+     - en_low rows (at most 1 uA and 0.01 uA at every corner); startup, power_up and agc_stability rows counted from the EN edge; doc/notes/shutdown.md
+   * - D2
+     - high
+     - The presets start the loop at about 91% of the set amplitude, so the startup and agc_stability rows cannot see a weakly damped AGC.
+     - A disturbance bench steps IREF from 5 to 4 uA and back and IO2 from 5 to 1 uA and back while running in the high range, and ends with a 3 us EN pulse. The envelope settles within 14.7 to 19.2 cycles with at most 0.6% overshoot, and the restart takes at most 11.9 cycles. No mend of the damping was needed.
+     - disturbance_overshoot, disturbance_settling, pulse_restart_cycles and pulse_restart_overshoot rows at every corner
+   * - D3
+     - high
+     - THD follows the internal Io2, and a trimmed part runs its range ends from about 0.7 to 7 uA. At code 0 and IO2 = 1 uA the high range read -33.9 dB at tt.
+     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. Every corner and the fast-cold crossing hold -35.9 dB or better. The slow-hot crossing reads -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends.
+     - thd_ends rows at every corner and at both crossings; thd_ends_slow_hot is on the pending list; doc/notes/thd-ends-slow-hot.md
+   * - D4
+     - medium
+     - The trim row picks its code at each corner, so it cannot show that a part trimmed once at room temperature drifts in the field.
+     - A drift bench runs one code at 27, -20 and 85 C at typical process. The frequency moves by +20.5% and -19.8%, and the datasheet states it beside the trim accuracy.
+     - drift_cold_pct and drift_hot_pct, printed at tt
+   * - D5
+     - medium
+     - The multiplier/divider's A and B twins and the square-root loop's diode pair were single units at mirrored positions, so a gradient gave each pair equal and opposite errors.
+     - Each twin is split into units, interleaved and closed by dummies in the drawn integrator.
+     - DRC, LVS and F3 of the integrator's configuration; amplitude_mismatch and quadrature_mismatch over 8 samples
+   * - D6
+     - medium
+     - The model took its release time (1 us against 34 us in the transistors), its presets and its idle currents as typed constants, and an ideal trim, and was compared at code 12 alone.
+     - The model bench takes them from the power_up, en_low, supply and bias_check benches at its corner, with bit weights fitted to the 32 measured trim ratios, and compares ten points including codes 0 and 31 and IO2 = 2 and 4 uA, printing the start-up cycles of both. The model settles sooner than the transistors at low Io2.
+     - model row at every corner; model_* rows; doc/notes/model-start-and-trim.md
+   * - D7
+     - medium
+     - Under F1 the loop collapsed or relaxed, and the cause was not traced, so the design itself might stop somewhere in the trim span.
+     - F1 leaves the preset replica at its old length, so the loop starts at about 4.7 times the set amplitude and drives the states through zero current. The design started and settled at both ends of the internal Io2 span in both ranges at every corner and crossing (20 runs). The envelope overshoots by up to 13.7% only at code 31 and IO2 = 5 uA at ff_hot (339 kHz), which no trimmed part runs.
+     - doc/notes/f1-collapse-trace.md; power_up and startup rows
+   * - D8
+     - medium
+     - A clean clone took 44 minutes of CI on one machine and 80 on another, against an aim of 30, before the next deliveries add their runs.
+     - The benches raise EN at 5 us out of shutdown and stop once their windows are simulated (startup 50 cycles, tuning 45 a point, thd 32 and 45, range_switch 25 a stretch), with 150 points a cycle kept. The oscillator configuration uses the KLU solver, and the drawn integrator's configuration runs beside it.
+     - the CI run named in the README, with the run-seconds of every bench in doc/records/

@@ -28,7 +28,9 @@ KNOWN = {
         "linearity_typ": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1 to 5 uA, five points a range", "high"),
         "linearity": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1, 3, 5 uA, three points a range", "high"),
         "supply_sensitivity": ("frequency", "Frequency shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
-        "model": ("model", "Model frequency against the transistors", "both ranges, IO2 = 1, 3 and 5 uA, code 12", "high"),
+        "drift_cold_pct": ("frequency", "Frequency change from 27 C to -20 C", "tt process, one code, 150 kHz", None),
+        "drift_hot_pct": ("frequency", "Frequency change from 27 C to 85 C", "tt process, one code, 150 kHz", None),
+        "model": ("model", "Model frequency against the transistors", "ten points: both ranges, IO2 = 1 to 5 uA, codes 0, 12 and 31", "high"),
         "model_amplitude": ("model", "Model amplitude against the transistors", "same points, either output", "high"),
         "model_k_hi": ("model", "Model tuning constant K, range 1", "from the integrator benches", None),
         "model_k_lo": ("model", "Model tuning constant K, range 0", "from the integrator benches", None),
@@ -43,6 +45,9 @@ KNOWN = {
         "thd": ("amplitude", "THD at 150 kHz", "worse output, harmonics 2 to 10", "high"),
         "thd_typ": ("amplitude", "THD at 150 kHz (stretch)", "worse output", "high"),
         "thd_span": ("amplitude", "THD at the ends of both ranges", "IO2 = 1, 3, 5 uA, worse output", "high"),
+        "thd_ends": ("amplitude", "THD at the range ends", "10, 50 and 250 kHz at the internal Io2 that gives them", "high"),
+        "thd_ends_slow_hot": ("amplitude", "THD at the range ends, slow and hot", "ss, 85 C, 3.0 V, wcs passives", "high"),
+        "thd_ends_fast_cold": ("amplitude", "THD at the range ends, fast and cold", "ff, -20 C, 3.0 V, bcs passives", "high"),
         "quadrature": ("amplitude", "Quadrature error", "IOUT_COS leads IOUT_SIN by 90 deg", "high"),
         "quadrature_mismatch": ("amplitude", "Quadrature error with mismatch", "range 1 top, fixed-seed samples", "high"),
         "startup": ("startup", "Start-up from the EN edge to 5% of final amplitude", "top of each range, no initial conditions", "high"),
@@ -50,6 +55,10 @@ KNOWN = {
         "power_up_startup": ("startup", "Start-up from the supply ramp, EN tied high", "supply ramp of 1 us", "high"),
         "power_up_overshoot": ("startup", "Envelope overshoot, EN tied high", "supply ramp of 1 us", "high"),
         "range_switch_recovery": ("startup", "Settling after a RANGE flip", "to within 5%, while enabled", "high"),
+        "disturbance_settling": ("startup", "Settling after an IREF or IO2 step", "IREF 5 to 4 uA, IO2 5 to 1 uA and back, range 1", "high"),
+        "disturbance_overshoot": ("startup", "Envelope overshoot after an IREF or IO2 step", "same steps", "high"),
+        "pulse_restart_cycles": ("startup", "Restart after a 3 us EN pulse", "while running, range 1", "high"),
+        "pulse_restart_overshoot": ("startup", "Envelope overshoot after a 3 us EN pulse", "while running, range 1", "high"),
         "function_typ": ("startup", "Period-two error (one limit cycle)", "IO2 = 1 to 5 uA, five points a range", "high"),
         "function": ("startup", "Period-two error (one limit cycle)", "IO2 = 1, 3, 5 uA, three points a range", "high"),
         "supply": ("supply", "Supply current, running", "250 kHz, IO2 = IREF = 5 uA", "high"),
@@ -414,6 +423,19 @@ def trim_sweep(path, runs):
             + " ".join(sentences))
 
 
+# DRIFT AT ONE CODE
+def drift_text(summary):
+    """The drift rows beside the trim accuracy, or a plain statement that the run lacks them."""
+    names = ("drift_cold_pct", "drift_hot_pct")
+    if any(name not in summary or summary[name]["typ"] is None for name in names):
+        return "The drift rows (drift_cold_pct and drift_hot_pct) are not in this run."
+    cold, hot = (summary[name]["typ"] for name in names)
+    return ("The trim holds at the temperature where it was chosen. At one code and typical process the frequency "
+            f"moves by {cold:+.1f}% from 27 C to -20 C and by {hot:+.1f}% from 27 C to 85 C (drift bench of the "
+            "sign-off run), so a part trimmed once at room temperature is far outside the trim accuracy at the ends "
+            "of the temperature range.")
+
+
 # README RESULTS
 README_START = "<!-- {}: written by make datasheet (tools/datasheet.py) -->"
 README_END = "<!-- end of {} -->"
@@ -541,6 +563,7 @@ def main():
     tables["corners"] = corners_table(data["araso"]["config"])
     extra = {key: figure(key, runs) for key in FIGURES}
     extra["trim_sweep"] = trim_sweep(arguments.sweep, runs)
+    extra["drift"] = drift_text(data["araso"]["summary"])
     extra["run"] = signoff_run
     extra["values"] = f"{arguments.araso} and {arguments.integrator}"
     command = "make datasheet" if arguments.out == "doc/datasheet.md" else "python3 tools/datasheet.py"

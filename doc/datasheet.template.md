@@ -103,7 +103,7 @@ Typ is the value at tt, taken from the worse range where a row runs in both, and
 
 {{table.model}}
 
-The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit and the bias copies are taken from the integrator, detector, fbmul and bias benches at the same corner (K at each point's own oscillation frequency). The model bench then runs the model and the transistors at both ranges and IO2 = 1, 3 and 5 uA. Its frequency is within {{model.worst:.2f}}% of the transistors ({{model.worst_at}}, limit {{model.limit}}%), and its amplitude within {{model_amplitude.worst:.1f}}%.
+The model (model/araso.va, for OpenVAF) holds the two state currents and the integral of the detector's error as continuous-time state equations, with the pins of the IP. Its K in each range, the Io2 dependence of K, the loop gains kp and ki, the feedback multiplier's limit, the bias copies and the trim's bit weights are taken from the integrator, detector, fbmul and bias benches at the same corner (K at each point's own oscillation frequency), and its presets, release time and supply currents from the power_up, en_low and supply benches. The model bench then runs the model and the transistors at ten points: IO2 = 1 to 5 uA in the high range, 1, 3 and 5 uA in the low range, and codes 0 and 31 at 3 uA. The model settles sooner after its release than the transistors do at low Io2, so its start-up cycles are a lower bound. Its frequency is within {{model.worst:.2f}}% of the transistors ({{model.worst_at}}, limit {{model.limit}}%), and its amplitude within {{model_amplitude.worst:.1f}}%.
 
 ### Drawn integrator
 
@@ -150,7 +150,7 @@ The trim sets one code that serves both ranges, since the bank of the low range 
 3. Take the code on the straight line through the two points at the target frequency, rounded to the nearest integer and kept within 0 to {{procedure.last}}.
 4. Keep that code for both ranges.
 
-The trim bench of the sign-off runs these steps at each corner on the transistors and then checks the chosen code in both ranges.
+The trim bench of the sign-off runs these steps at each corner on the transistors and then checks the chosen code in both ranges. {{text.drift}}
 
 The straight line holds because the frequency is linear in the internal tuning current, which rises by one {{procedure.units}}th of IO2 a code (about {{procedure.lsb_pct}}% at the nominal code). The trim module of the project (choose_code and second_code) does this arithmetic and rejects two measurements whose frequency does not rise with the code. In the trim bench of the sign-off run (transistors, integrators extracted, other blocks schematic) the error at code {{procedure.mid}} is up to {{trim_before.worst:.1f}}% ({{trim_before.worst_at}}), and after trim at most {{trim.worst:.2f}}% over the corners, judged at {{procedure.high_khz}} kHz in the high range and {{procedure.low_khz}} kHz in the low range.
 

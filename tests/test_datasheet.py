@@ -47,5 +47,15 @@ class Datasheet(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
+class Drift(unittest.TestCase):
+    def test_signs_and_missing_rows(self):
+        sys.path.insert(0, str(ROOT / "tools"))
+        import datasheet
+        text = datasheet.drift_text({"drift_cold_pct": {"typ": 20.47}, "drift_hot_pct": {"typ": -19.84}})
+        self.assertIn("+20.5% from 27 C to -20 C", text)
+        self.assertIn("-19.8% from 27 C to 85 C", text)
+        self.assertIn("not in this run", datasheet.drift_text({"drift_cold_pct": {"typ": 20.47}}))
+
+
 if __name__ == "__main__":
     unittest.main()

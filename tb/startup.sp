@@ -6,6 +6,8 @@ ARASO start-up from the enable edge out of shutdown
 .param tstop={ten + 50/fexp}
 .param tmax={1/(150*fexp)}
 .csparam tstop={tstop}
+.csparam ten={ten}
+.csparam fexp={fexp}
 .csparam tmax={tmax}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
@@ -15,6 +17,8 @@ Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS a
 .control
 save v(en) vsin#branch vcos#branch viref#branch vio2#branch
 tran $&tmax $&tstop 0 $&tmax
+let window_cycles = (tstop - ten) * fexp
+echo "window_cycles = $&window_cycles"
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(en) i(vsin) i(vcos) i(viref) i(vio2)

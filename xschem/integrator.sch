@@ -185,10 +185,10 @@ C {lab_pin.sym} 420 1470 0 1 {name=l106 sig_type=std_logic lab=reln}
 C {lab_pin.sym} 380 1500 0 0 {name=l107 sig_type=std_logic lab=REL}
 C {lab_pin.sym} 420 1530 0 1 {name=l108 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1500 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RZ w=1u l=7u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 2400 0 0 {name=RZ w=1u l=11u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 2370 0 0 {name=l110 sig_type=std_logic lab=VG}
 C {lab_pin.sym} 400 2430 0 0 {name=l111 sig_type=std_logic lab=vch}
-T {about 2 kohm in series with C_hi: the zero near 5 MHz leads by about 1.2 degrees at 250 kHz and cancels the lag of the multiplier/divider and invmirror poles at ff_hot} 460 2440 0 0 0.2 0.2 {}
+T {about 3 kohm in series with C_hi: the zero near 3 MHz cancels the lag of the multiplier/divider and invmirror poles at ff_hot, including the wiring of the interleaved units} 460 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 600 0 0 {name=CB8 model=cap_cmim w=70.9u l=70.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 0 {name=l150 sig_type=std_logic lab=bank}
 C {lab_pin.sym} 2400 630 0 0 {name=l151 sig_type=std_logic lab=VDD}

@@ -16,3 +16,14 @@ MT is in triode at the peaks of D. That is harmless because MT is the shunt of a
 ME has 0.09 V at ss_cold and -0.04 V at tt at one corner of the grid, IO2 = 6.6 uA with Iz = 3.5 uA, where C is largest. The oscillator does not reach that corner, because Iz is smallest when the other state, and so INP - INN, is near zero. A narrower MT raises the drain of ME further but pushes MPE out of saturation at the largest D (0.3/5 um broke the transfer at ss_cold), so the window for MT is small.
 
 Figures are from the muldiv_transfer bench (`signoff sim`, samples 0) on the schematic at the corners named.
+
+## With the matched sets split into units
+
+Once the A and B twins were split into interleaved units for the drawn integrator, the bench (`signoff sim`, samples 0, schematic) reads:
+
+| corner | margin_core_v (without MT) | margin_v (all) | transfer_error_pct |
+|---|---|---|---|
+| tt | -0.031 V | -0.96 V | 7.0% |
+| ss_cold | 0.088 V | -0.80 V | 7.9% |
+
+These are the figures of the pending row muldiv_headroom. At slow process, 85 C and 3.0 V the E loop fails outright (margin_core_v -0.34 V at MPEB, transfer error 22.6%, before the split), which the note on the slow-hot range-end THD follows up.

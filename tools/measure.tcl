@@ -185,6 +185,19 @@ proc measure::amplitudes {cycles} {
 
 # ENVELOPE AND START-UP
 
+# Index of the last amplitude outside the band around final, -1 if none.
+proc measure::last_outside {amplitudes final band} {
+    set point -1
+    set index 0
+    foreach amplitude $amplitudes {
+        if {abs($amplitude - $final) > $band * $final} {
+            set point $index
+        }
+        incr index
+    }
+    return $point
+}
+
 # Start-up of an envelope sampled once a cycle. The final amplitude is the
 # mean of the last ten cycles; the start-up point is the last cycle whose
 # amplitude lies outside the band (a fraction of the final amplitude).
@@ -198,14 +211,7 @@ proc measure::settling {amplitudes band} {
     if {$final <= 0} {
         error "no final amplitude"
     }
-    set point -1
-    set index 0
-    foreach amplitude $amplitudes {
-        if {abs($amplitude - $final) > $band * $final} {
-            set point $index
-        }
-        incr index
-    }
+    set point [last_outside $amplitudes $final $band]
     set overshoot [expr {max(0.0, [tcl::mathfunc::max {*}$amplitudes] / $final - 1.0)}]
     return [dict create final $final point $point overshoot $overshoot]
 }
@@ -222,14 +228,7 @@ proc measure::settled {amplitudes band tail} {
     if {$final <= 0} {
         error "no final amplitude"
     }
-    set point -1
-    set index 0
-    foreach amplitude $amplitudes {
-        if {abs($amplitude - $final) > $band * $final} {
-            set point $index
-        }
-        incr index
-    }
+    set point [last_outside $amplitudes $final $band]
     if {$point >= [llength $amplitudes] - $tail} {
         error "still outside the band in the last $tail cycles"
     }

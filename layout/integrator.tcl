@@ -20,13 +20,16 @@ set sizes(integrator) {
     XMSI   n 4     0.5  1  INP       reln  INN
     XMIP2  p 2     0.5  1  reln      REL   VDD
     XMIN2  n 1     0.5  1  reln      REL   VSS
+    XMPU   p 2     0.5  1  vpre      EN    VDD
 }
 
 set sizes(sqrt_cell) {
-    XM1    n 1.5    4    1  IO1  IO1  VSS
+    XM1    n 0.75   4    1  IO1  IO1  VSS
+    XM1_2  n 0.75   4    1  IO1  IO1  VSS
     XM3    n 13.5   4    2  ND   IO1  X
     XM2    n 13.5   4    2  VDD  V2   X
-    XM4    n 1.5    4    1  V2   V2   VSS
+    XM4    n 0.75   4    1  V2   V2   VSS
+    XM4_2  n 0.75   4    1  V2   V2   VSS
     XMI    n 30     1.5  4  I    I    VSS
     XMIT   n 30     1.5  4  X    I    VSS
     XMC    n 20     4    2  NC   NC   VSS
@@ -40,42 +43,62 @@ set sizes(sqrt_cell) {
 }
 
 set sizes(muldiv) {
-    XMF    n 0.59   8    1   IZ    IZ    VSS
-    XMZC   n 0.3    8    1   NZ    IZ    VSS
-    XMPZ   p 5      10   5   NZ    NZ    VDD
-    XMIP   n 40     4    4   INP   INP   VSS
-    XMIN   n 40     4    4   INN   INN   VSS
-    XMIO   n 40     4    4   IO2   IO2   VSS
-    XMCA   n 0.32   8    1   VCA   VCA   VSS
-    XMDA   n 0.32   8    1   NDA   IZ    XA
-    XMEA   n 2.25   2.5  1   NEA   VCA   XA
-    XMTA   n 0.3    4    1   XA    NEA   VSS
-    XMPDA  p 6      6    1   NDA   NDA   VDD
-    XMPCA  p 6      6    1   VCA   NDA   VDD
-    XMPEA  p 1      10   1   NEA   NZ    VDD
-    XMDOA  n 1.63   8    1   OUTP  IZ    XA
-    XMCOA  n 1.55   8    1   OUTP  VCA   VSS
-    XMPSA  p 10     10   10  OUTP  NZ    VDD
-    XMJAP  n 10     4    1   JA    INP   VSS
-    XMJAO  n 10     4    1   JA    IO2   VSS
-    XMJAN  n 10     4    1   KA    INN   VSS
-    XMKAP  n 10     2    1   NDA   IZ    JA
-    XMKAN  n 10     2    1   VCA   IZ    KA
-    XMCB   n 0.32   8    1   VCB   VCB   VSS
-    XMDB   n 0.32   8    1   NDB   IZ    XB
-    XMEB   n 2.25   2.5  1   NEB   VCB   XB
-    XMTB   n 0.3    4    1   XB    NEB   VSS
-    XMPDB  p 6      6    1   NDB   NDB   VDD
-    XMPCB  p 6      6    1   VCB   NDB   VDD
-    XMPEB  p 1      10   1   NEB   NZ    VDD
-    XMDOB  n 1.63   8    1   OUTN  IZ    XB
-    XMCOB  n 1.55   8    1   OUTN  VCB   VSS
-    XMPSB  p 10     10   10  OUTN  NZ    VDD
-    XMJBP  n 10     4    1   JB    INN   VSS
-    XMJBO  n 10     4    1   JB    IO2   VSS
-    XMJBN  n 10     4    1   KB    INP   VSS
-    XMKBP  n 10     2    1   NDB   IZ    JB
-    XMKBN  n 10     2    1   VCB   IZ    KB
+    XMF      n 0.59   8    1   IZ    IZ    VSS
+    XMZC     n 0.3    8    1   NZ    IZ    VSS
+    XMPZ     p 5      10   5   NZ    NZ    VDD
+    XMIP     n 40     4    4   INP   INP   VSS
+    XMIN     n 40     4    4   INN   INN   VSS
+    XMIO     n 40     4    4   IO2   IO2   VSS
+    XMCA     n 0.32   8    1   VCA   VCA   CA1
+    XMCA_2   n 0.32   8    1   CA1   VCA   VSS
+    XMCA_3   n 0.32   8    1   VCA   VCA   CA2
+    XMCA_4   n 0.32   8    1   CA2   VCA   VSS
+    XMDA     n 0.32   8    1   NDA   IZ    DA1
+    XMDA_2   n 0.32   8    1   DA1   IZ    XA
+    XMDA_3   n 0.32   8    1   NDA   IZ    DA2
+    XMDA_4   n 0.32   8    1   DA2   IZ    XA
+    XMEA     n 1.125  2.5  1   NEA   VCA   XA
+    XMEA_2   n 1.125  2.5  1   NEA   VCA   XA
+    XMTA     n 0.3    2    1   XA    NEA   TA1
+    XMTA_2   n 0.3    2    1   TA1   NEA   VSS
+    XMPDA    p 6      6    1   NDA   NDA   VDD
+    XMPCA    p 6      6    1   VCA   NDA   VDD
+    XMPEA    p 1      10   1   NEA   NZ    VDD
+    XMDOA    n 1.63   4    1   OUTP  IZ    DOA1
+    XMDOA_2  n 1.63   4    1   DOA1  IZ    XA
+    XMCOA    n 1.55   4    1   OUTP  VCA   COA1
+    XMCOA_2  n 1.55   4    1   COA1  VCA   VSS
+    XMPSA    p 10     10   10  OUTP  NZ    VDD
+    XMJAP    n 10     4    1   JA    INP   VSS
+    XMJAO    n 10     4    1   JA    IO2   VSS
+    XMJAN    n 10     4    1   KA    INN   VSS
+    XMKAP    n 10     2    1   NDA   IZ    JA
+    XMKAN    n 10     2    1   VCA   IZ    KA
+    XMCB     n 0.32   8    1   VCB   VCB   CB1
+    XMCB_2   n 0.32   8    1   CB1   VCB   VSS
+    XMCB_3   n 0.32   8    1   VCB   VCB   CB2
+    XMCB_4   n 0.32   8    1   CB2   VCB   VSS
+    XMDB     n 0.32   8    1   NDB   IZ    DB1
+    XMDB_2   n 0.32   8    1   DB1   IZ    XB
+    XMDB_3   n 0.32   8    1   NDB   IZ    DB2
+    XMDB_4   n 0.32   8    1   DB2   IZ    XB
+    XMEB     n 1.125  2.5  1   NEB   VCB   XB
+    XMEB_2   n 1.125  2.5  1   NEB   VCB   XB
+    XMTB     n 0.3    2    1   XB    NEB   TB1
+    XMTB_2   n 0.3    2    1   TB1   NEB   VSS
+    XMPDB    p 6      6    1   NDB   NDB   VDD
+    XMPCB    p 6      6    1   VCB   NDB   VDD
+    XMPEB    p 1      10   1   NEB   NZ    VDD
+    XMDOB    n 1.63   4    1   OUTN  IZ    DOB1
+    XMDOB_2  n 1.63   4    1   DOB1  IZ    XB
+    XMCOB    n 1.55   4    1   OUTN  VCB   COB1
+    XMCOB_2  n 1.55   4    1   COB1  VCB   VSS
+    XMPSB    p 10     10   10  OUTN  NZ    VDD
+    XMJBP    n 10     4    1   JB    INN   VSS
+    XMJBO    n 10     4    1   JB    IO2   VSS
+    XMJBN    n 10     4    1   KB    INP   VSS
+    XMKBP    n 10     2    1   NDB   IZ    JB
+    XMKBN    n 10     2    1   VCB   IZ    KB
 }
 
 # subcircuit instances and their port nets in the integrator
@@ -85,11 +108,20 @@ set instances {
 }
 
 # Units per device where they differ from ng. Each unit is one kit device, so
-# the halves of a matched pair draw their own mismatch.
-# The 1.8 and 1.89 um partners of the squaring sets stay whole: halves near
-# 1 um model about 5% less drive than one whole device, which would move K.
+# the halves of a matched pair draw their own mismatch. The matched sets of the
+# multiplier/divider and the square-root loop's M1 and M4 are split into units
+# in their schematics, one instance a unit, and listed unit by unit above.
 array set unit_count {
     XMSQ 2  XMNX 2  XMFB 2  XMDT 2  XMPN 4
+}
+
+# Lower units of the series stacks, drawn with source and drain exchanged (the
+# kit device is symmetric, and LVS permutes the two). The node between the
+# units of a stack then meets both units on their source side, in one channel,
+# and needs no spine.
+set source_up {
+    x2/XMCA_2 x2/XMCA_4 x2/XMDA_2 x2/XMDA_4 x2/XMTA_2 x2/XMDOA_2 x2/XMCOA_2
+    x2/XMCB_2 x2/XMCB_4 x2/XMDB_2 x2/XMDB_4 x2/XMTB_2 x2/XMDOB_2 x2/XMCOB_2
 }
 
 # capacitors: name  top plate  bottom plate  w = l (um)
@@ -114,44 +146,76 @@ set resistors {
 
 # PLACEMENT
 # One row of kit devices per line, in two columns drawn from the top down on
-# either side of the spine field: p rows on the left, n rows on the right. A
-# name takes the next unit of that device and "dummy" a shorted unit sized like
-# its neighbour. Units left out of every row get rows of their own at the
-# bottom. The multiplier's loads, tails and cascodes sit in the squaring row
-# beside the devices they serve, because wire on its diode and tail nodes (VCA,
-# NDA, NEA and their twins) adds excess phase to the integrator. The injection
-# copies feed the cascode sources, which are low impedance, so they stay with
-# their input diodes, each A copy above or below its B partner.
+# either side of the spine field: p rows on the left, n rows on the right. The
+# letter names the column, and a row may hold units of either type: the square-
+# root cell's tail diode and copies stand on the left, below its PMOS mirror,
+# which evens the heights of the two columns. A name takes the next unit of that device, "dummy" a shorted unit sized like
+# its neighbour, "dummy:NAME" a shorted unit sized like the units of NAME, and
+# "space:W" leaves W um of the row empty. Units left out of every row get rows
+# of their own at the bottom.
+#
+# A row of kind n_flipped (or p_flipped) is wired upside down: drains and gates
+# leave it downwards, and sources and bodies upwards. Its drain and gate channel
+# then lies against that of the next row of its column, and a net that the two
+# channels alone hold is joined across them by a short Metal3 link instead of a
+# spine. The multiplier's squaring sets use such a pair, so that everything on
+# its diode and tail nodes (VCA, NDA, NEA and their twins), whose wire adds
+# excess phase to the integrator, stays within the two rows.
+#
+# Matched groups are interleaved with a dummy at each end of the group: the
+# squaring devices MC and MD, four units of each half, as two-dimensional
+# common centroids over the pair (A B B A over B A A B), and the two units of
+# each half of ME, MT, MDO and MCO, and of the square-root loop's M1 and M4,
+# as A B B A in one row. The units of a series stack stand in one row, so the
+# node between them stays in its source channel. The injection copies feed the
+# cascode sources, which are low impedance, so they stay with their input
+# diodes, each A copy above or below its B partner.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
     p {dummy XMMD XMMC XMMC XMMD dummy}
-    p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2}
+    p {XMRP XMSR XMSR XMSH XMIP XMSP XMIP2 XMPU}
     p {dummy x1/XMP4 x1/XMP1 x1/XMP2 x1/XMP3 x1/XMP4 dummy}
+    p {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
-    n {dummy x1/XM3 x1/XM2 x1/XM1 x1/XMO1 x1/XM4 x1/XM2 x1/XM3 dummy}
+    n {dummy x1/XM3 x1/XM2 dummy:x1/XM1 x1/XM1 x1/XM4 x1/XMO1 x1/XM4_2 x1/XM1_2 dummy:x1/XM1
+       x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
-    n {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
-    n {dummy x2/XMTA x2/XMPEA x2/XMEA x2/XMCOA x2/XMCA x2/XMKAN x2/XMPCA x2/XMPDA x2/XMKAP x2/XMDA x2/XMDOA x2/XMF
-       x2/XMZC x2/XMDOB x2/XMDB x2/XMKBP x2/XMPDB x2/XMPCB x2/XMKBN x2/XMCB x2/XMCOB x2/XMEB x2/XMPEB x2/XMTB dummy}
+    n_flipped {
+       dummy:x2/XMTA x2/XMTA x2/XMTB x2/XMTB_2 x2/XMTA_2 dummy:x2/XMTA
+       x2/XMPEA x2/XMPEB
+       dummy:x2/XMEA x2/XMEA x2/XMEB x2/XMEB_2 x2/XMEA_2 dummy:x2/XMEA
+       space:3.06
+       dummy:x2/XMCA x2/XMCA x2/XMCB x2/XMCB_2 x2/XMCA_2 dummy:x2/XMCA
+       x2/XMPCA x2/XMPCB
+       dummy:x2/XMDA x2/XMDA x2/XMDB x2/XMDB_2 x2/XMDA_2 dummy:x2/XMDA
+       x2/XMF}
+    n {
+       dummy:x2/XMDOA x2/XMDOA x2/XMDOB x2/XMDOB_2 x2/XMDOA_2 dummy:x2/XMDOA
+       dummy:x2/XMCOA x2/XMCOA x2/XMCOB x2/XMCOB_2 x2/XMCOA_2 dummy:x2/XMCOA
+       x2/XMKAN x2/XMKBN
+       dummy:x2/XMCA x2/XMCB_3 x2/XMCA_3 x2/XMCA_4 x2/XMCB_4 dummy:x2/XMCA
+       x2/XMPDA x2/XMPDB
+       dummy:x2/XMDA x2/XMDB_3 x2/XMDA_3 x2/XMDA_4 x2/XMDB_4 dummy:x2/XMDA
+       x2/XMKAP x2/XMKBP x2/XMZC}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBN x2/XMIO x2/XMIN x2/XMIP dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBP x2/XMJBO x2/XMJAN x2/XMIO x2/XMIN x2/XMIP dummy}
     n {XMIN XMIN2 XMSI XMPI XMPC XRZ}
 }
 
-set ports {INP INN IO1 IO2 IPRE REL RNG OUT_NEXT OUT_FB OUT_DET OUT_PIN VDD VSS}
+set ports {INP INN IO1 IO2 IPRE REL RNG EN OUT_NEXT OUT_FB OUT_DET OUT_PIN VDD VSS}
 set labelled {VG mdn isq iz vch bank vpre rngn reln}
 
 # Halves of the differential signal path. Their tracks and spines are kept on
 # opposite sides of every channel and of the spine field, with the other nets
 # between them: 13 fF between the high-impedance nodes NEA and NEB alone added
 # 1.9 degrees of excess phase at IO2 = 1 uA.
-set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA}
-set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB}
+set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA x2_CA1 x2_CA2 x2_DA1 x2_DA2 x2_TA1 x2_DOA1 x2_COA1}
+set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB x2_CB1 x2_CB2 x2_DB1 x2_DB2 x2_TB1 x2_DOB1 x2_COB1}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
@@ -178,9 +242,10 @@ proc square {layer x y half} {
 # NETLIST OF UNITS
 set devices {}
 proc add_device {name type w l ng drain gate source} {
-    global devices device unit_count
+    global devices device unit_count source_up
     set units [expr {[info exists unit_count($name)] ? $unit_count($name) : $ng}]
-    set unit_w [expr {round(100.0 * $w / $units) / 100.0}]
+    set unit_w [expr {round(200.0 * $w / $units) / 200.0}]
+    if {$name in $source_up} {lassign [list $source $drain] drain source}
     dict set device($name) type $type
     dict set device($name) w $unit_w
     dict set device($name) l $l
@@ -234,17 +299,26 @@ proc take_unit {name} {
 }
 
 set row_units {}
-foreach {type tokens} $rows {
+foreach {kind tokens} $rows {
+    set type [string index $kind 0]
+    set flipped [string match *_flipped $kind]
     set units {}
     foreach token $tokens {
         if {$token eq "dummy"} {
             lappend units dummy
+        } elseif {[string match dummy:* $token]} {
+            set like [string range $token 6 end]
+            set record $device($like)
+            set rail [expr {[dict get $record type] eq "p" ? "VDD" : "VSS"}]
+            lappend units [list dummy [dict get $record type] [dict get $record w] [dict get $record l] $rail $rail $rail]
+        } elseif {[string match space:* $token]} {
+            lappend units [list space gap [string range $token 6 end] 0 {} {} {}]
         } else {
             set unit [take_unit $token]
             if {$unit ne {}} {lappend units $unit}
         }
     }
-    lappend row_units [list $type $units]
+    lappend row_units [list $type $flipped $units]
 }
 
 # Units that no row placed go into rows of their own, eight to a row.
@@ -259,14 +333,14 @@ foreach type {p n r} {
     }
     set row_type [expr {$type eq "r" ? "n" : $type}]
     for {set i 0} {$i < [llength $spare]} {incr i 8} {
-        lappend row_units [list $row_type [lrange $spare $i [expr {$i + 7}]]]
+        lappend row_units [list $row_type 0 [lrange $spare $i [expr {$i + 7}]]]
     }
 }
 
-# Dummies take the size of the nearest real unit of their row.
+# Plain dummies take the size of the nearest real unit of their row.
 set sized_rows {}
 foreach row $row_units {
-    lassign $row type units
+    lassign $row type flipped units
     set sized {}
     set count [llength $units]
     for {set i 0} {$i < $count} {incr i} {
@@ -274,15 +348,18 @@ foreach row $row_units {
         if {$unit eq "dummy"} {
             foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
                 set near [lindex $units $j]
-                if {$near ne "" && $near ne "dummy" && [lindex $near 1] ne "r"} break
+                if {$near ne "" && $near ne "dummy" && [lindex $near 1] ni {r gap}} break
             }
             set near_type [lindex $near 1]
             set rail [expr {$near_type eq "p" ? "VDD" : "VSS"}]
             set unit [list dummy $near_type [lindex $near 2] [lindex $near 3] $rail $rail $rail]
         }
+        if {$flipped && [lindex $unit 1] eq "r"} {
+            puts stderr "a flipped row holds the resistor [lindex $unit 0], which it can't wire"
+        }
         lappend sized $unit
     }
-    lappend sized_rows [list $type $sized]
+    lappend sized_rows [list $type $flipped $sized]
 }
 
 # KIT CELLS
@@ -321,25 +398,30 @@ proc kit_cell {type w l} {
 load integrator -silent
 units microns
 foreach row $sized_rows {
-    foreach unit [lindex $row 1] {
+    foreach unit [lindex $row 2] {
         lassign $unit name type w l
-        kit_cell $type $w $l
+        if {$type ne "gap"} {kit_cell $type $w $l}
     }
 }
 load integrator
 units microns
 
 # ROW PLACEMENT
-# Stubs run on Metal3 from each terminal to a track in the channel of its row:
-# drain and gate above, source and body below. Each net has a Metal3 spine in
-# the field between the columns. Tracks reach it on Metal4 from the left
-# column and on Metal2 from the right one, so the two columns never meet.
+# Stubs run on Metal3 from each terminal to a track in a channel of its row:
+# drain and gate above, source and body below (the other way round in a
+# flipped row). Each net that leaves its channel has a Metal3 spine in the
+# field between the columns. Tracks reach it on Metal4 from the left column
+# and on Metal2 from the right one, so the two columns never meet.
 proc row_width {units} {
     global type_gap
     set width 0
     set previous ""
     foreach unit $units {
         lassign $unit name type w l
+        if {$type eq "gap"} {
+            set width [expr {$width + $w}]
+            continue
+        }
         lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
         set width [expr {$width + $x2 - $x1}]
         if {$previous ne "" && ($previous eq "p") != ($type eq "p")} {
@@ -354,6 +436,7 @@ proc row_height {units} {
     set height 0
     foreach unit $units {
         lassign $unit name type w l
+        if {$type eq "gap"} continue
         lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
@@ -378,21 +461,35 @@ proc ordered {nets} {
 }
 
 # Signal tracks keep an empty slot to the next track, so that neighbours in a
-# channel couple through twice the spacing. Rails need none.
+# channel couple through twice the spacing. Rails need none, and nor do the
+# nodes inside the series stacks of the multiplier, which no other device
+# touches: coupling to them loads a neighbour as a rail would.
+set quiet {
+    VDD VSS x2_CA1 x2_CA2 x2_DA1 x2_DA2 x2_TA1 x2_DOA1 x2_COA1
+    x2_CB1 x2_CB2 x2_DB1 x2_DB2 x2_TB1 x2_DOB1 x2_COB1
+}
+proc slot {net} {
+    global quiet
+    return [expr {$net in $quiet ? 1 : 2}]
+}
+
 proc slots {nets} {
     set count 0
     foreach net $nets {
-        incr count [expr {$net in {VDD VSS} ? 1 : 2}]
+        incr count [slot $net]
     }
     return $count
 }
 
-proc channel_nets {type units side} {
+# Nets of one side of a row's units: dg for drains and gates, sb for sources
+# and bodies.
+proc side_nets {units side} {
     set nets {}
     foreach unit $units {
         lassign $unit name utype w l drain gate source
+        if {$utype eq "gap"} continue
         set rail [expr {$utype eq "p" ? "VDD" : "VSS"}]
-        if {$side eq "top"} {
+        if {$side eq "dg"} {
             lappend nets $drain
             if {$gate ne ""} {lappend nets $gate}
         } else {
@@ -402,28 +499,57 @@ proc channel_nets {type units side} {
     return [ordered [lsort -unique $nets]]
 }
 
+# CHANNELS
+# Each row has a channel above (ROW/above) and one below (ROW/below). The
+# drain and gate channel of a flipped row and that of the next row of its
+# column form one group, joined by links, and a net counts once per group.
 set width(left) 0
 set width(right) 0
 set all_nets {}
-set channel_count [dict create]
+set channel_nets [dict create]
+set channel_group [dict create]
+set net_groups [dict create]
 set net_columns [dict create]
+set links {}
+set pending(left) ""
+set pending(right) ""
+set row_index 0
 foreach row $sized_rows {
-    lassign $row type units
+    lassign $row type flipped units
     set column [expr {$type eq "p" ? "left" : "right"}]
     set width($column) [expr {max($width($column), [row_width $units])}]
-    foreach side {top bottom} {
-        foreach net [channel_nets $type $units $side] {
+    set dg [side_nets $units dg]
+    set sb [side_nets $units sb]
+    dict set channel_nets $row_index/above [expr {$flipped ? $sb : $dg}]
+    dict set channel_nets $row_index/below [expr {$flipped ? $dg : $sb}]
+    dict set channel_group $row_index/above $row_index/above
+    dict set channel_group $row_index/below $row_index/below
+    if {$pending($column) ne ""} {
+        if {$flipped} {puts stderr "row $row_index: a flipped row follows a flipped row"}
+        dict set channel_group $row_index/above $pending($column)/below
+        lappend links [list $pending($column)/below $row_index/above]
+        set pending($column) ""
+    }
+    if {$flipped} {set pending($column) $row_index}
+    foreach side {above below} {
+        set id $row_index/$side
+        foreach net [dict get $channel_nets $id] {
             lappend all_nets $net
-            dict incr channel_count $net
+            dict lappend net_groups $net [dict get $channel_group $id]
             dict lappend net_columns $net $column
         }
     }
+    incr row_index
+}
+foreach column {left right} {
+    if {$pending($column) ne ""} {puts stderr "row $pending($column) is flipped but no row follows it in its column"}
 }
 
-# A net that stays within one channel needs no spine.
+# A net that stays within one channel, or one linked pair of channels, needs
+# no spine.
 proc local {net} {
-    global channel_count ports labelled
-    return [expr {[dict get $channel_count $net] == 1 && $net ni $ports && $net ni $labelled}]
+    global net_groups ports labelled
+    return [expr {[llength [lsort -unique [dict get $net_groups $net]]] == 1 && $net ni $ports && $net ni $labelled}]
 }
 
 # SPINE FIELD
@@ -451,6 +577,7 @@ foreach group {left both right} {
 }
 set x [expr {$x - $spine_pitch}]
 set x_right_column [expr {$x + $spine_clearance}]
+puts "columns: left [format %.2f $width(left)] um, spine field to [format %.2f $x] um, right [format %.2f $width(right)] um"
 set spine_span [dict create]
 
 proc extend_spine {net y} {
@@ -463,11 +590,24 @@ proc extend_spine {net y} {
     }
 }
 
+# Track heights, stub ends and the Metal3 stubs of every channel, keyed by
+# "CHANNEL NET" and by channel.
+set track_y [dict create]
+set reach [dict create]
+set channel_layers [dict create]
+set stubs [dict create]
+
+proc stub {channel x y1 y2} {
+    global stubs
+    rect metal3 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+    dict lappend stubs $channel [list $x $y1 $y2]
+}
+
 set cursor(left) 0.0
 set cursor(right) 0.0
 set row_index 0
 foreach row $sized_rows {
-    lassign $row type units
+    lassign $row type flipped units
     set column [expr {$type eq "p" ? "left" : "right"}]
     if {$column eq "left"} {
         set track_layer metal4
@@ -478,33 +618,40 @@ foreach row $sized_rows {
         set track_via via2
         set x $x_right_column
     }
-    set top_nets [channel_nets $type $units top]
-    set bottom_nets [channel_nets $type $units bottom]
+    set above $row_index/above
+    set below $row_index/below
+    set facing [expr {$flipped ? [list dg $below sb $above] : [list dg $above sb $below]}]
+    set above_nets [dict get $channel_nets $above]
+    set below_nets [dict get $channel_nets $below]
     set height [row_height $units]
+    dict set channel_layers $above [list $track_layer $track_via]
+    dict set channel_layers $below [list $track_layer $track_via]
 
     # channels and row centre line
-    set track_y [dict create]
-    set y_row_top [expr {$cursor($column) - $row_gap - [slots $top_nets] * $track_pitch - $channel_end}]
+    set y_row_top [expr {$cursor($column) - $row_gap - [slots $above_nets] * $track_pitch - $channel_end}]
     set k 0
-    foreach net $top_nets {
-        dict set track_y top/$net [expr {$y_row_top + $row_gap + $k * $track_pitch}]
-        incr k [expr {$net in {VDD VSS} ? 1 : 2}]
+    foreach net $above_nets {
+        dict set track_y "$above $net" [expr {$y_row_top + $row_gap + $k * $track_pitch}]
+        incr k [slot $net]
     }
     set y0 [snap [expr {$y_row_top - $height / 2.0}]]
     set y_row_bottom [expr {$y0 - $height / 2.0}]
     set k 0
-    foreach net $bottom_nets {
-        dict set track_y bottom/$net [expr {$y_row_bottom - $row_gap - $k * $track_pitch}]
-        incr k [expr {$net in {VDD VSS} ? 1 : 2}]
+    foreach net $below_nets {
+        dict set track_y "$below $net" [expr {$y_row_bottom - $row_gap - $k * $track_pitch}]
+        incr k [slot $net]
     }
-    set cursor($column) [expr {$y_row_bottom - $row_gap - [slots $bottom_nets] * $track_pitch - $channel_end}]
+    set cursor($column) [expr {$y_row_bottom - $row_gap - [slots $below_nets] * $track_pitch - $channel_end}]
 
     # units, left to right
-    set reach [dict create]
     set serial 0
     set previous ""
     foreach unit $units {
         lassign $unit name utype w l drain gate source
+        if {$utype eq "gap"} {
+            set x [expr {$x + $w}]
+            continue
+        }
         set rail [expr {$utype eq "p" ? "VDD" : "VSS"}]
         set geometry [kit_cell $utype $w $l]
         lassign [dict get $geometry bbox] bx1 by1 bx2 by2
@@ -520,14 +667,15 @@ foreach row $sized_rows {
         getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
         identify [string map {/ _} ${name}_[incr serial]_r$row_index]
 
-        # terminal points, relative to the unit centre
+        # terminal points, relative to the unit centre; a flipped row takes
+        # its gate from the lower head
         if {$utype eq "r"} {
-            set terminals [list top $drain {*}[dict get $geometry R1] bottom $source {*}[dict get $geometry R2]]
+            set terminals [list dg $drain {*}[dict get $geometry R1] sb $source {*}[dict get $geometry R2]]
         } else {
             lassign [dict get $geometry D] xd yd
             lassign [dict get $geometry S] xs ys
             set yg [lindex [dict get $geometry G] 1]
-            set terminals [list top $drain $xd $yd top $gate 0 $yg bottom $source $xs $ys]
+            set terminals [list dg $drain $xd $yd dg $gate 0 [expr {$flipped ? -$yg : $yg}] sb $source $xs $ys]
 
             # Narrow units: the kit cell's contact stripes and short gate
             # pads fall under the minimum Metal1 and Metal2 areas, so pad
@@ -555,50 +703,126 @@ foreach row $sized_rows {
             rect metal2 [expr {$x0 - 0.14}] [expr {$y0 - $yg - 0.45}] [expr {$x0 + 0.14}] [expr {$y0 - $yg + 0.145}]
         }
         foreach {side net tx ty} $terminals {
+            set channel [dict get $facing $side]
             set sx [expr {$x0 + $tx}]
             set sy [expr {$y0 + $ty}]
             square via2 $sx $sy 0.1
-            set y_track [dict get $track_y $side/$net]
-            if {$side eq "top"} {
-                rect metal3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$y_track + 0.15}]
+            set y_track [dict get $track_y "$channel $net"]
+            if {$channel eq $above} {
+                stub $channel $sx [expr {$sy - 0.15}] [expr {$y_track + 0.15}]
             } else {
-                rect metal3 [expr {$sx - 0.1}] [expr {$y_track - 0.15}] [expr {$sx + 0.1}] [expr {$sy + 0.15}]
+                stub $channel $sx [expr {$y_track - 0.15}] [expr {$sy + 0.15}]
             }
             square $track_via $sx $y_track 0.1
-            dict lappend reach $side/$net $sx
+            dict lappend reach "$channel $net" $sx
         }
 
-        # body: the guard ring's lower left corner, down on Metal2 below the row
+        # body: a corner of the guard ring on the source side, out of the
+        # row on Metal2
+        set channel [dict get $facing sb]
         set ring [expr {[lindex [dict get $geometry B] 1] - $by1}]
         set bx [expr {$x0 + $bx1 + $ring}]
-        set by [expr {$y0 + $by1 + $ring}]
+        set y_track [dict get $track_y "$channel $rail"]
+        if {$channel eq $below} {
+            set by [expr {$y0 + $by1 + $ring}]
+            set y_via [expr {$y_row_bottom - 0.45}]
+            rect metal2 [expr {$bx - 0.1}] [expr {$y_via - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
+            stub $channel $bx [expr {$y_track - 0.15}] [expr {$y_via + 0.15}]
+        } else {
+            set by [expr {$y0 + $by2 - $ring}]
+            set y_via [expr {$y_row_top + 0.45}]
+            rect metal2 [expr {$bx - 0.1}] [expr {$by - 0.15}] [expr {$bx + 0.1}] [expr {$y_via + 0.15}]
+            stub $channel $bx [expr {$y_via - 0.15}] [expr {$y_track + 0.15}]
+        }
         square metal1 $bx $by 0.15
         square via1 $bx $by 0.1
-        set y_via [expr {$y_row_bottom - 0.45}]
-        rect metal2 [expr {$bx - 0.1}] [expr {$y_via - 0.15}] [expr {$bx + 0.1}] [expr {$by + 0.15}]
         square via2 $bx $y_via 0.1
-        set y_track [dict get $track_y bottom/$rail]
-        rect metal3 [expr {$bx - 0.1}] [expr {$y_track - 0.15}] [expr {$bx + 0.1}] [expr {$y_via + 0.15}]
         square $track_via $bx $y_track 0.1
-        dict lappend reach bottom/$rail $bx
-    }
-
-    # tracks, each from its farthest stub to the spine
-    dict for {key xs} $reach {
-        set net [lindex [split $key /] 1]
-        set y [dict get $track_y $key]
-        if {![local $net]} {
-            set xn [dict get $spine_x $net]
-            lappend xs $xn
-            square $track_via $xn $y 0.1
-            extend_spine $net $y
-        }
-        rect $track_layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
+        dict lappend reach "$channel $rail" $bx
     }
     incr row_index
 }
 set y_devices_bottom [expr {min($cursor(left), $cursor(right))}]
+puts "columns: left [format %.2f [expr {-$cursor(left)}]] um tall, right [format %.2f [expr {-$cursor(right)}]] um tall"
+
+# LINKS
+# A local net in both channels of a linked pair crosses between its two tracks
+# on Metal3, where no stub of either channel comes within 0.25 um, within the
+# reach of both tracks if it can.
+proc link_x {net upper lower} {
+    global track_y reach stubs
+    set y_top [expr {max([dict get $track_y "$upper $net"], [dict get $track_y "$lower $net"]) + 0.15}]
+    set y_bottom [expr {min([dict get $track_y "$upper $net"], [dict get $track_y "$lower $net"]) - 0.15}]
+    set obstacles [concat [dict get $stubs $upper] [dict get $stubs $lower]]
+    set spans {}
+    foreach channel [list $upper $lower] {
+        set xs [dict get $reach "$channel $net"]
+        lappend spans [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    lassign $spans span1 span2
+    set from [expr {min([lindex $span1 0], [lindex $span2 0]) - 5.0}]
+    set to [expr {max([lindex $span1 1], [lindex $span2 1]) + 5.0}]
+    set middle [expr {(max([lindex $span1 0], [lindex $span2 0]) + min([lindex $span1 1], [lindex $span2 1])) / 2.0}]
+    set best ""
+    for {set x [snap $from]} {$x <= $to} {set x [snap [expr {$x + 0.05}]]} {
+        set clear 1
+        foreach obstacle $obstacles {
+            lassign $obstacle ox oy1 oy2
+            if {abs($x - $ox) < 0.45 && $oy1 < $y_top + 0.25 && $oy2 > $y_bottom - 0.25} {
+                set clear 0
+                break
+            }
+        }
+        if {!$clear} continue
+        set extra 0.0
+        foreach span $spans {
+            lassign $span lo hi
+            set extra [expr {$extra + max(0.0, $lo - $x) + max(0.0, $x - $hi)}]
+        }
+        set cost [expr {$extra + 0.001 * abs($x - $middle)}]
+        if {$best eq "" || $cost < [lindex $best 1]} {set best [list $x $cost]}
+    }
+    if {$best eq ""} {
+        puts stderr "no room for a link of $net between $upper and $lower"
+        return ""
+    }
+    return [lindex $best 0]
+}
+
+foreach pair $links {
+    lassign $pair upper lower
+    lassign [dict get $channel_layers $upper] track_layer track_via
+    foreach net [dict get $channel_nets $upper] {
+        if {$net ni [dict get $channel_nets $lower] || ![local $net]} continue
+        set x [link_x $net $upper $lower]
+        if {$x eq ""} continue
+        set y1 [dict get $track_y "$upper $net"]
+        set y2 [dict get $track_y "$lower $net"]
+        stub $upper $x [expr {$y2 - 0.15}] [expr {$y1 + 0.15}]
+        dict lappend stubs $lower [list $x [expr {$y2 - 0.15}] [expr {$y1 + 0.15}]]
+        square $track_via $x $y1 0.1
+        square $track_via $x $y2 0.1
+        dict lappend reach "$upper $net" $x
+        dict lappend reach "$lower $net" $x
+        puts "link $net at x [format %.2f $x], [format %.2f [expr {abs($y1 - $y2)}]] um"
+    }
+}
+
+# TRACKS
+# Each track runs from its farthest stub or link to the spine of its net.
+dict for {key xs} $reach {
+    lassign $key channel net
+    lassign [dict get $channel_layers $channel] track_layer track_via
+    set y [dict get $track_y $key]
+    if {![local $net]} {
+        set xn [dict get $spine_x $net]
+        lappend xs $xn
+        square $track_via $xn $y 0.1
+        extend_spine $net $y
+    }
+    rect $track_layer [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
+}
 
 # CAPACITORS
 # Plates abut, so the Metal5 bottom plates form one VDD sheet. TopMetal1 covers

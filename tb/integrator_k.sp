@@ -39,9 +39,32 @@ Cservo filtered 0 160u
 Xdut inp inn io1m io2m pre rel rng vddc next fb det pin vddc vss integrator
 
 * The extracted cell, one device a finger, can latch at the operating point
-* with the state off. The servo sinks no current and the gate nodes start
-* near their running voltage to avoid it.
-.nodeset v(xdut.vg)={vdd-1.05} v(xdut.bank)={vdd-1.1}
+* with the state off (Iz and the pin current at zero, VG at VDD), or settle
+* with the servo clamped at zero. The servo sinks no current, and every
+* operating point starts near the running state of the cell at IO2 = 1 uA:
+* the bench's own nodes, the cell's labelled nets, and the inner nets of the
+* square-root cell and the multiplier/divider that do not follow the supply,
+* under both their names (x1_v2 extracted, x1.v2 in the schematic). ngspice
+* ignores the name that the netlist lacks with a warning, but an expression
+* after such a name is a syntax error, so those values are plain numbers, and
+* the inner nets that hang from VDD (ND, NZ, NDA) are left out: at tt values
+* they kept ss_cold latched. With VG and the bank alone, the 1 uA point of
+* range 0 latched at tt and ss_cold once the multiplier's matched sets were
+* drawn as interleaved units, although a DC sweep of IO2 from 5 uA walks
+* through the running state there without a break.
+.nodeset v(xdut.vg)={vdd-1.03} v(xdut.bank)={vdd-1.03} v(xdut.vch)={vdd-1.03}
++ v(xdut.mdn)={vdd-0.78} v(xdut.vpre)={vdd-1.09} v(xdut.iz)=1.81 v(xdut.isq)=0.63
++ v(xdut.rngn)={vdd} v(xdut.reln)=0
++ v(filtered)={target} v(sensed)={target} v(inp)=0.653 v(inn)=0.652 v(io1)=1.13 v(io1m)=1.13
++ v(io2)=0.56 v(io2m)=0.56 v(pre)=0.96 v(next)=0.652 v(fb)=0.914 v(det)=0.914 v(pin)=0.918 v(pinl)=0.918
+* inner nets as extracted
+.nodeset v(xdut.x1_v2)=1.13 v(xdut.x1_x)=0.30 v(xdut.x1_nc)=0.65
++ v(xdut.x2_vca)=1.30 v(xdut.x2_vcb)=1.29 v(xdut.x2_nea)=1.75 v(xdut.x2_neb)=1.79
++ v(xdut.x2_xa)=0.49 v(xdut.x2_xb)=0.48 v(xdut.x2_ja)=0.93 v(xdut.x2_jb)=0.93 v(xdut.x2_ka)=0.93 v(xdut.x2_kb)=0.93
+* inner nets in the schematic
+.nodeset v(xdut.x1.v2)=1.13 v(xdut.x1.x)=0.30 v(xdut.x1.nc)=0.65
++ v(xdut.x2.vca)=1.30 v(xdut.x2.vcb)=1.29 v(xdut.x2.nea)=1.75 v(xdut.x2.neb)=1.79
++ v(xdut.x2.xa)=0.49 v(xdut.x2.xb)=0.48 v(xdut.x2.ja)=0.93 v(xdut.x2.jb)=0.93 v(xdut.x2.ka)=0.93 v(xdut.x2.kb)=0.93
 
 * LOADS: NEXT MULDIV INPUT, FBMUL AND SQUARER INPUTS, ELECTRODE MIRROR
 Xnext next next vss vss sg13_hv_nmos w=40u l=4u ng=4 m=1

@@ -51,27 +51,75 @@ T {IO2 input} 980 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 700 0 0 {name=MCA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 700 0 0 {name=l25 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 670 0 1 {name=l26 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1360 730 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 730 0 1 {name=l27 sig_type=std_logic lab=CA1}
 C {lab_pin.sym} 1360 700 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks} 1400 640 0 0 0.2 0.2 {}
+T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks. Four units of the whole 0.32 by 8 um, two stacks of two in parallel, so each unit is the size the circuit was designed with, interleaved with MCB: halves in parallel would be under the 0.3 um minimum width, and 0.32 by 4 um halves in series carry 15 to 38% more current in the kit model than the 8 um device, which raised the muldiv gain error from 0.9 to 26%} 1400 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3100 0 0 {name=MCA_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3100 0 0 {name=l159 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 520 3070 0 1 {name=l160 sig_type=std_logic lab=CA1}
+C {lab_pin.sym} 520 3130 0 1 {name=l161 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 3100 0 1 {name=l162 sig_type=std_logic lab=VSS}
+T {MCA, lower unit of the first stack (CA1 between)} 560 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3100 0 0 {name=MCA_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3100 0 0 {name=l163 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 940 3070 0 1 {name=l164 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 940 3130 0 1 {name=l165 sig_type=std_logic lab=CA2}
+C {lab_pin.sym} 940 3100 0 1 {name=l166 sig_type=std_logic lab=VSS}
+T {MCA, upper unit of the second stack} 980 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 3100 0 0 {name=MCA_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3100 0 0 {name=l167 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1360 3070 0 1 {name=l168 sig_type=std_logic lab=CA2}
+C {lab_pin.sym} 1360 3130 0 1 {name=l169 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 3100 0 1 {name=l170 sig_type=std_logic lab=VSS}
+T {MCA, lower unit of the second stack (CA2 between)} 1400 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 700 0 0 {name=MDA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 700 0 0 {name=l29 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1780 670 0 1 {name=l30 sig_type=std_logic lab=NDA}
-C {lab_pin.sym} 1780 730 0 1 {name=l31 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1780 730 0 1 {name=l31 sig_type=std_logic lab=DA1}
 C {lab_pin.sym} 1780 700 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {squaring device at X, same W/L as MC} 1820 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=MEA l=2.5u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {squaring device at X, same W/L as MC, and drawn as MCA is: four whole 0.32 by 8 um units, two stacks of two in parallel, interleaved with MDB} 1820 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3100 0 0 {name=MDA_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 3100 0 0 {name=l171 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1780 3070 0 1 {name=l172 sig_type=std_logic lab=DA1}
+C {lab_pin.sym} 1780 3130 0 1 {name=l173 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1780 3100 0 1 {name=l174 sig_type=std_logic lab=VSS}
+T {MDA, lower unit of the first stack (DA1 between)} 1820 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3400 0 0 {name=MDA_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3400 0 0 {name=l175 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 3370 0 1 {name=l176 sig_type=std_logic lab=NDA}
+C {lab_pin.sym} 520 3430 0 1 {name=l177 sig_type=std_logic lab=DA2}
+C {lab_pin.sym} 520 3400 0 1 {name=l178 sig_type=std_logic lab=VSS}
+T {MDA, upper unit of the second stack} 560 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3400 0 0 {name=MDA_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3400 0 0 {name=l179 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 940 3370 0 1 {name=l180 sig_type=std_logic lab=DA2}
+C {lab_pin.sym} 940 3430 0 1 {name=l181 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 940 3400 0 1 {name=l182 sig_type=std_logic lab=VSS}
+T {MDA, lower unit of the second stack (DA2 between)} 980 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1000 0 0 {name=MEA l=2.5u w=1.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1000 0 0 {name=l33 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 520 970 0 1 {name=l34 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1030 0 1 {name=l35 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 1000 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 560 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT. Two 1.125 um units in parallel, interleaved with MEB: 1.25 um long units in series doubled the signal error of the transfer (6.3 to 13%), units in parallel leave it} 560 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 3400 0 0 {name=MEA_2 l=2.5u w=1.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3400 0 0 {name=l183 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1360 3370 0 1 {name=l184 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 1360 3430 0 1 {name=l185 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 1360 3400 0 1 {name=l186 sig_type=std_logic lab=VSS}
+T {MEA, second unit in parallel} 1400 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=TA1}
 C {lab_pin.sym} 940 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 980 940 0 0 0.2 0.2 {}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTB; the stack moves the transfer by under 0.1%} 980 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3400 0 0 {name=MTA_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 3400 0 0 {name=l187 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 1780 3370 0 1 {name=l188 sig_type=std_logic lab=TA1}
+C {lab_pin.sym} 1780 3430 0 1 {name=l189 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 3400 0 1 {name=l190 sig_type=std_logic lab=VSS}
+T {MTA, lower unit (TA1 between)} 1820 3340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1000 0 0 {name=l41 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=NDA}
@@ -90,18 +138,30 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
+C {lab_pin.sym} 520 3730 0 1 {name=l193 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 520 3700 0 1 {name=l194 sig_type=std_logic lab=VSS}
+T {MDOA, lower unit (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 5% narrower than MDO for its higher drain voltage against MC} 1400 1240 0 0 0.2 0.2 {}
+T {output share of C, 5% narrower than MDO for its higher drain voltage against MC. Two 1.55 by 4 um units in series, split as MDOA is so the C and D shares keep their ratio, interleaved with MCOB} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
+C {lab_pin.sym} 940 3730 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 3700 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {MCOA, lower unit (COA1 between)} 980 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPSA l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
@@ -141,27 +201,75 @@ T {cascode, same drain voltage for every copy} 560 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 1900 0 0 {name=MCB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1900 0 0 {name=l85 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 1870 0 1 {name=l86 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 940 1930 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1930 0 1 {name=l87 sig_type=std_logic lab=CB1}
 C {lab_pin.sym} 940 1900 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks} 980 1840 0 0 0.2 0.2 {}
+T {squaring device at VSS; W/L = 0.04 keeps D out of weak inversion at the peaks. Four units of the whole 0.32 by 8 um, two stacks of two in parallel, so each unit is the size the circuit was designed with, interleaved with MCA: halves in parallel would be under the 0.3 um minimum width, and 0.32 by 4 um halves in series carry 15 to 38% more current in the kit model than the 8 um device, which raised the muldiv gain error from 0.9 to 26%} 980 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 3700 0 0 {name=MCB_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3700 0 0 {name=l199 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1360 3670 0 1 {name=l200 sig_type=std_logic lab=CB1}
+C {lab_pin.sym} 1360 3730 0 1 {name=l201 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 3700 0 1 {name=l202 sig_type=std_logic lab=VSS}
+T {MCB, lower unit of the first stack (CB1 between)} 1400 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3700 0 0 {name=MCB_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 3700 0 0 {name=l203 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 3670 0 1 {name=l204 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 3730 0 1 {name=l205 sig_type=std_logic lab=CB2}
+C {lab_pin.sym} 1780 3700 0 1 {name=l206 sig_type=std_logic lab=VSS}
+T {MCB, upper unit of the second stack} 1820 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4000 0 0 {name=MCB_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4000 0 0 {name=l207 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 520 3970 0 1 {name=l208 sig_type=std_logic lab=CB2}
+C {lab_pin.sym} 520 4030 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 4000 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {MCB, lower unit of the second stack (CB2 between)} 560 3940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1900 0 0 {name=MDB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1900 0 0 {name=l89 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 1870 0 1 {name=l90 sig_type=std_logic lab=NDB}
-C {lab_pin.sym} 1360 1930 0 1 {name=l91 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1360 1930 0 1 {name=l91 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} 1360 1900 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {squaring device at X, same W/L as MC} 1400 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1900 0 0 {name=MEB l=2.5u w=2.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {squaring device at X, same W/L as MC, and drawn as MCB is: four whole 0.32 by 8 um units, two stacks of two in parallel, interleaved with MDA} 1400 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 4000 0 0 {name=MDB_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4000 0 0 {name=l211 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 940 3970 0 1 {name=l212 sig_type=std_logic lab=DB1}
+C {lab_pin.sym} 940 4030 0 1 {name=l213 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 940 4000 0 1 {name=l214 sig_type=std_logic lab=VSS}
+T {MDB, lower unit of the first stack (DB1 between)} 980 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4000 0 0 {name=MDB_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 4000 0 0 {name=l215 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 3970 0 1 {name=l216 sig_type=std_logic lab=NDB}
+C {lab_pin.sym} 1360 4030 0 1 {name=l217 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1360 4000 0 1 {name=l218 sig_type=std_logic lab=VSS}
+T {MDB, upper unit of the second stack} 1400 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4000 0 0 {name=MDB_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4000 0 0 {name=l219 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1780 3970 0 1 {name=l220 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1780 4030 0 1 {name=l221 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1780 4000 0 1 {name=l222 sig_type=std_logic lab=VSS}
+T {MDB, lower unit of the second stack (DB2 between)} 1820 3940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 1900 0 0 {name=MEB l=2.5u w=1.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 1900 0 0 {name=l93 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 1870 0 1 {name=l94 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 1930 0 1 {name=l95 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1780 1900 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT} 1820 1840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {bias device at X, E = Iz / 10; 22 times the W/L of MC so X sits near VC - VT. Two 1.125 um units in parallel, interleaved with MEA: 1.25 um long units in series doubled the signal error of the transfer (6.3 to 13%), units in parallel leave it} 1820 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4300 0 0 {name=MEB_2 l=2.5u w=1.125u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4300 0 0 {name=l223 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 520 4270 0 1 {name=l224 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 520 4330 0 1 {name=l225 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 520 4300 0 1 {name=l226 sig_type=std_logic lab=VSS}
+T {MEB, second unit in parallel} 560 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated} 560 2140 0 0 0.2 0.2 {}
+T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTA; the stack moves the transfer by under 0.1%} 560 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 4300 0 0 {name=MTB_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4300 0 0 {name=l227 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 940 4270 0 1 {name=l228 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 940 4330 0 1 {name=l229 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 4300 0 1 {name=l230 sig_type=std_logic lab=VSS}
+T {MTB, lower unit (TB1 between)} 980 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPDB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=NDB}
@@ -180,18 +288,30 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=8u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=8u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
+C {lab_pin.sym} 1360 4330 0 1 {name=l233 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1360 4300 0 1 {name=l234 sig_type=std_logic lab=VSS}
+T {MDOB, lower unit (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 5% narrower than MDO for its higher drain voltage against MC} 980 2440 0 0 0.2 0.2 {}
+T {output share of C, 5% narrower than MDO for its higher drain voltage against MC. Two 1.55 by 4 um units in series, split as MDOB is so the C and D shares keep their ratio, interleaved with MCOA} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}
+C {lab_pin.sym} 1780 4330 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 4300 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {MCOB, lower unit (COB1 between)} 1820 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2500 0 0 {name=MPSB l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}

@@ -9,12 +9,18 @@ C {ipin.sym} 0 40 0 0 {name=p2 lab=IO1}
 C {opin.sym} 200 80 0 0 {name=p3 lab=IZ}
 C {iopin.sym} 0 120 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M1 l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M1 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l1 sig_type=std_logic lab=IO1}
 C {lab_pin.sym} 520 370 0 1 {name=l2 sig_type=std_logic lab=IO1}
 C {lab_pin.sym} 520 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {loop up at VSS, Io1; narrow so VGS exceeds the X devices by about 0.4 V} 560 340 0 0 0.2 0.2 {}
+T {loop up at VSS, Io1; narrow so VGS exceeds the X devices by about 0.4 V. Two 0.75 um units in parallel, interleaved with M4 (ABBA): 2 um long units in series drive 6% more in the kit model and raised the transfer error from 0.32 to 3.8%, units in parallel 0.53%} 560 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1600 0 0 {name=M1_2 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1600 0 0 {name=l65 sig_type=std_logic lab=IO1}
+C {lab_pin.sym} 520 1570 0 1 {name=l66 sig_type=std_logic lab=IO1}
+C {lab_pin.sym} 520 1630 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1600 0 1 {name=l68 sig_type=std_logic lab=VSS}
+T {M1, second unit in parallel} 560 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 400 0 0 {name=M3 l=4u w=13.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 400 0 0 {name=l5 sig_type=std_logic lab=IO1}
 C {lab_pin.sym} 940 370 0 1 {name=l6 sig_type=std_logic lab=ND}
@@ -27,12 +33,18 @@ C {lab_pin.sym} 1360 370 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1360 430 0 1 {name=l11 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1360 400 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {loop up at X, carries I; pairs M3 against body effect} 1400 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=M4 l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 400 0 0 {name=M4 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 400 0 0 {name=l13 sig_type=std_logic lab=V2}
 C {lab_pin.sym} 1780 370 0 1 {name=l14 sig_type=std_logic lab=V2}
 C {lab_pin.sym} 1780 430 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 400 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {loop down at VSS, Ic; matches M1} 1820 340 0 0 0.2 0.2 {}
+T {loop down at VSS, Ic; matches M1, split as M1 is and interleaved with it} 1820 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1600 0 0 {name=M4_2 l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1600 0 0 {name=l69 sig_type=std_logic lab=V2}
+C {lab_pin.sym} 940 1570 0 1 {name=l70 sig_type=std_logic lab=V2}
+C {lab_pin.sym} 940 1630 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 1600 0 1 {name=l72 sig_type=std_logic lab=VSS}
+T {M4, second unit in parallel} 980 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 700 0 0 {name=MI l=1.5u w=30u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 700 0 0 {name=l17 sig_type=std_logic lab=I}
 C {lab_pin.sym} 520 670 0 1 {name=l18 sig_type=std_logic lab=I}

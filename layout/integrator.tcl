@@ -146,8 +146,10 @@ set resistors {
 
 # PLACEMENT
 # One row of kit devices per line, in two columns drawn from the top down on
-# either side of the spine field: p rows on the left, n rows on the right. A
-# name takes the next unit of that device, "dummy" a shorted unit sized like
+# either side of the spine field: p rows on the left, n rows on the right. The
+# letter names the column, and a row may hold units of either type: the square-
+# root cell's tail diode and copies stand on the left, below its PMOS mirror,
+# which evens the heights of the two columns. A name takes the next unit of that device, "dummy" a shorted unit sized like
 # its neighbour, "dummy:NAME" a shorted unit sized like the units of NAME, and
 # "space:W" leaves W um of the row empty. Units left out of every row get rows
 # of their own at the bottom.

@@ -143,7 +143,7 @@ C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way the series units kept the gain within 1% of before (parallel 4.6%)} 980 1240 0 0 0.2 0.2 {}
+T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way the series units kept the gain within 1% of before (parallel 4.6%)} 560 2440 0 0 0.2 0.2 {}
+T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}

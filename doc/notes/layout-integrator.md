@@ -59,8 +59,6 @@ The agc_stability limit of 10% is missed in every case. The overshoot follows th
 
 The bank plates were tuned on the extracted cell for a ratio of 5.000 at tt, so that one trim code serves both ranges. With the clamped copy of the bench, nine plates of 71.6 um gave 5.061 and plates of 71.0 um gave 4.993, about 0.113 per um of plate side, so the plates are now 71.06 um (about 7.6 pF each, within the 8 pF of the kit's PCell). The present drawing gives 4.996 at tt in the clamped copy. The ratio still spreads over the corners (4.952 to 5.023), because the gate load on VG does not follow the MIM corners.
 
-## Interleaved twins and the shutdown device
+## Zero resistor at 11 um
 
-The multiplier/divider's A and B twins (MDA/MDB, MCA/MCB, MDOA/MDOB, MCOA/MCOB, MEA/MEB, MTA/MTB) and the square-root loop's XM1 and XM4 are now split into units of equal size (in series for the long, narrow devices) and interleaved in ABBA order, with dummies at the ends of each group, so a gradient no longer gives a pair equal and opposite errors. The schematics carry the same units, and each unit is its own instance so that the units draw mismatch apart. The shutdown PMOS XMPU and the port EN are drawn as well, and the zero resistor is 11 um long (see the note on the zero at ff_hot).
-
-`signoff run signoff/integrator.toml` on the merged tree ends in SIGNOFF PASS: DRC clean, LVS matched, F3 caught, area 151,150 um2, and excess phase at the top of the high range of -0.45, +0.41 and +1.42 degrees at ff_hot, tt and ss_cold. integrator_k now starts every operating point from the running state of the cell (nodesets on the labelled and inner nets), because the 1 uA point of the low range latched at tt and ss_cold with the gate nodes alone once the units were interleaved.
+The wiring of the interleaved units added lag at ff_hot, and the startup bench then overshot by 11.8% there (see the note on the zero at ff_hot), so the zero resistor XRZ is now 11 um long in the schematic and the drawing. `signoff run signoff/integrator.toml` on that drawing ends in SIGNOFF PASS: DRC clean, LVS matched, F3 caught, area 151,150 um2, and excess phase at the top of the high range of -0.45, +0.41 and +1.42 degrees at ff_hot, tt and ss_cold. The run was made before the integrator_k operating points were last refined (see the note on the integrator_k latch).

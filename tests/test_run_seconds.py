@@ -15,7 +15,8 @@ def make_run(folder, runs):
     for index, (bench, seconds) in enumerate(runs):
         run = folder / "spec" / bench / f"tt_{index}"
         run.mkdir(parents=True)
-        for name, offset in (("run.sp", 0), ("run.log", seconds)):
+        names = ("command.sh", "command.log") if bench == "trim" else ("run.sp", "run.log")
+        for name, offset in zip(names, (0, seconds)):
             path = run / name
             path.write_text("x")
             os.utime(path, (1000 + offset, 1000 + offset))
@@ -30,11 +31,12 @@ def seconds(folder):
 class RunSeconds(unittest.TestCase):
     def test_sums_each_bench(self):
         folder = Path(tempfile.mkdtemp(prefix="araso_runs_"))
-        make_run(folder, [("startup", 80), ("startup", 120), ("thd", 30)])
+        make_run(folder, [("startup", 80), ("startup", 120), ("thd", 30), ("trim", 45)])
         done, rows = seconds(folder)
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertEqual(rows["startup"], ["2", "200"])
         self.assertEqual(rows["thd"], ["1", "30"])
+        self.assertEqual(rows["trim"], ["1", "45"])
         self.assertEqual(rows["spec"], ["", "250"])
 
     def test_missing_report_fails(self):

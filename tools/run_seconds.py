@@ -11,8 +11,8 @@ class Failure(Exception):
 
 
 def run_folders(spec):
-    """Every folder below spec that holds a run: a deck (run.sp) or a command's log (run.log)."""
-    return sorted({path.parent for name in ("run.sp", "run.log") for path in spec.rglob(name)})
+    """Every folder below spec that holds a run: a deck (run.sp, run.log) or a command bench (command.log)."""
+    return sorted({path.parent for name in ("run.sp", "run.log", "command.log") for path in spec.rglob(name)})
 
 
 def seconds_of(folder):

@@ -2,7 +2,7 @@
 
 `.ci/run` on a fresh clone of d9bbde9, with a copy of shared/ beside it, CI=true and an empty HOME, on 8 cores with one other simulation job running beside it. It took 58 min 22 s of wall time and 373 min of CPU (22338 s user, 59 s system) and exited 2.
 
-- Tests: the line of the run is in ci_d9bbde9.log.
+- Tests: 123 passed, 0 failed.
 - integrator: SIGNOFF PASS (DRC, LVS, pex, spec 2 of 2, faults 1 of 1, lock).
 - araso: SIGNOFF FAIL, spec 25 of 30 items in 3076 s, faults 1 of 2 in 223 s.
   - The model and model_params benches failed on a .nodeset syntax error in integrator_k. The refined nodesets merged after this run read model_params at tt again (trim code 11.72).

@@ -10,6 +10,6 @@ A clean clone took 44 minutes of CI on one machine and 80 on another. The cuts k
 - The oscillator configuration uses KLU, which gave the same figures to five digits about 13% sooner (startup at ff_hot, schematic).
 - The drawn integrator's configuration runs beside the oscillator's.
 
-The new benches add about 80 CPU minutes over the corners: thd_ends about 47 (ten runs), the model bench about 39 (ten transistor points a corner and its power_up, en_low and supply runs), and disturbance about 22. CI therefore still takes about an hour on 8 cores, against the aim of 30 minutes. The run-seconds of every bench of the recorded run are in doc/records/run_seconds_araso.csv.
+In the CI run of d9bbde9 (extracted integrator) thd_ends took 84 CPU minutes over its ten runs and disturbance 39; the model bench failed at once in that run, and took about 13 CPU minutes a corner in `signoff sim` runs on the schematic. That CI run took 58 minutes of wall time and 373 minutes of CPU on 8 cores and did not pass, so CI still takes about an hour, against the aim of 30 minutes. The run-seconds of every bench of the recorded run are in doc/records/run_seconds_araso.csv.
 
-Figures that moved against the run of 529ff83 have causes other than the cuts. Start-up cycles in range 1 include the presets' slew from VDD after the EN edge (about 8.5 cycles at 250 kHz). thd_span at ss_cold went from -36.4 to -34.4 dB with the interleaved multiplier/divider, whose gain error at ss_cold rose from 4.4% to 6.3% (muldiv_transfer, schematic).
+Figures that moved against the run of 529ff83 have causes other than the cuts. Start-up cycles in range 1 include the presets' slew from VDD after the EN edge (about 8.5 cycles at 250 kHz). thd_span at ss_cold went from -36.4 dB (CI run of 529ff83) to -34.4 dB (CI run of d9bbde9), both with the integrator extracted, with the interleaved multiplier/divider, whose gain error at ss_cold rose from 4.4% to 6.3% (muldiv_transfer, schematic).

@@ -20,4 +20,4 @@ After the EN edge the presets pull each gate node from VDD to its preset voltage
 
 These come from `signoff sim` of the en_low and power_up benches on the schematic of every block (the drawn integrator had no EN port yet). The en_low bench raises EN at 5 us, lets the loop run (14.4 cycles at tt before EN falls), and averages the currents 30 to 40 us after EN falls. The supply at 250 kHz (supply bench, tt, same run kind) is 318.2 uA, against 317.9 uA before the change.
 
-The start-up from the EN edge now includes the preset's slew, about 8.5 cycles at 250 kHz. In the startup bench at ff_hot in the high range (schematic) the start-up went from 9.6 to 13.2 cycles and the overshoot from 6.7% to 5.2%.
+The start-up from the EN edge now includes the preset's slew, about 8.5 cycles at 250 kHz. In the startup bench at ff_hot in the high range the start-up read 13.2 cycles and 5.2% overshoot (`signoff sim`, schematic), where the sign-off run of 529ff83 had read 9.6 cycles and 6.7% (extracted integrator, before the shutdown).

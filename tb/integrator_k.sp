@@ -1,5 +1,8 @@
 integrator block bench: K against Io2 and range, excess phase and supply
-.options method=gear reltol=1e-4
+* Sparse, not the KLU of the configuration: under KLU the operating points
+* of this open-loop cell land in the latch below from any nodeset (seen at
+* ss_cold with the state devices 2 um long, F1).
+.options method=gear reltol=1e-4 sparse
 .param io2=5u rng=1 target=10u
 
 Vdd vdd 0 {vdd}
@@ -52,8 +55,10 @@ Xdut inp inn io1m io2m pre rel rng vddc next fb det pin vddc vss integrator
 * range 0 latched at tt and ss_cold once the multiplier's matched sets were
 * drawn as interleaved units, although a DC sweep of IO2 from 5 uA walks
 * through the running state there without a break.
-.nodeset v(xdut.vg)={vdd-1.03} v(xdut.bank)={vdd-1.03} v(xdut.vch)={vdd-1.03}
-+ v(xdut.mdn)={vdd-0.78} v(xdut.vpre)={vdd-1.09} v(xdut.iz)=1.81 v(xdut.isq)=0.63
+.param ns_vg={vdd-1.03} ns_bank={vdd-1.03} ns_vch={vdd-1.03} ns_mdn={vdd-0.78} ns_vpre={vdd-1.09}
++ ns_iz=1.81 ns_isq=0.63
+.nodeset v(xdut.vg)={ns_vg} v(xdut.bank)={ns_bank} v(xdut.vch)={ns_vch}
++ v(xdut.mdn)={ns_mdn} v(xdut.vpre)={ns_vpre} v(xdut.iz)={ns_iz} v(xdut.isq)={ns_isq}
 + v(xdut.rngn)={vdd} v(xdut.reln)=0
 + v(filtered)={target} v(sensed)={target} v(inp)=0.653 v(inn)=0.652 v(io1)=1.13 v(io1m)=1.13
 + v(io2)=0.56 v(io2m)=0.56 v(pre)=0.96 v(next)=0.652 v(fb)=0.914 v(det)=0.914 v(pin)=0.918 v(pinl)=0.918
@@ -86,28 +91,97 @@ set num_threads=1
 * cell's parasitic poles act as in the loop, and is per uA of the current
 * that reaches the IO2 port, which the 50 Mohm source resistor raises by up
 * to 5% over the source's own value.
-* Each point starts from the one before (alter, no reset). The extracted
-* cell finds no operating point in the high range at IO2 = 1 uA (it latches
+* Each point is solved from the nodesets above; one that latches is solved
+* again from the last running point (see below). The extracted cell finds no operating point in the high range at IO2 = 1 uA (it latches
 * with the state off), so the Io2 dependence of K is taken in the low range,
 * where the same multiplier/divider sees the same Io2.
 foreach range 1 0
+  alterparam rng = $range
   if $range = 1
     set currents = ( 5e-6 )
   else
-    alter vrng dc = 0
     set currents = ( 5e-6 3e-6 1e-6 )
   end
   foreach current $currents
-    alter iio2 dc = $current
-    op
-    let io2_actual = abs(i(vmio2))
-    let io1_actual = abs(i(vmio1))
-    set io2a = "$&io2_actual"
-    set io1a = "$&io1_actual"
-    ac dec 20 1k 10meg
-    let magnitude = mag(i(vpin))
-    let phase = cph(i(vpin))
-    meas ac h10k find magnitude at=10k
+    alterparam io2 = $current
+    * The running state holds the pin at the servo's target and passes the
+    * input to the pin; the latched one leaves both near zero. The op and the
+    * ac analysis each solve the operating point from the nodesets, and either
+    * can land in the latch. A point whose ac analysis latched is solved again,
+    * first from the state of the last op that ran, then from the nodesets as
+    * written; if all three tries latch, its K is no number and the figures
+    * below are not printed, so the bench fails.
+    let running = 0
+    let attempt = 0
+    repeat 3
+      if attempt = 1
+        if $?start_vg
+          echo "range $range io2 $current: latched, solved again from the last running point"
+          alterparam ns_vg = $start_vg
+          alterparam ns_bank = $start_bank
+          alterparam ns_vch = $start_vch
+          alterparam ns_mdn = $start_mdn
+          alterparam ns_vpre = $start_vpre
+          alterparam ns_iz = $start_iz
+          alterparam ns_isq = $start_isq
+        end
+      end
+      if attempt = 2
+        echo "range $range io2 $current: latched, solved again from the nodesets as written"
+        alterparam ns_vg = $vg_written
+        alterparam ns_bank = $vg_written
+        alterparam ns_vch = $vg_written
+        alterparam ns_mdn = $mdn_written
+        alterparam ns_vpre = $vpre_written
+        alterparam ns_iz = 1.81
+        alterparam ns_isq = 0.63
+      end
+      reset
+      op
+      if attempt = 0
+        if $?vg_written = 0
+          let written = v(vdd) - 1.03
+          set vg_written = "$&written"
+          let written = v(vdd) - 0.78
+          set mdn_written = "$&written"
+          let written = v(vdd) - 1.09
+          set vpre_written = "$&written"
+        end
+      end
+      let op_running = abs(abs(i(vpin)) / 10e-6 - 1) lt 0.1
+      if op_running
+        let start = v(xdut.vg)
+        set start_vg = "$&start"
+        let start = v(xdut.bank)
+        set start_bank = "$&start"
+        let start = v(xdut.vch)
+        set start_vch = "$&start"
+        let start = v(xdut.mdn)
+        set start_mdn = "$&start"
+        let start = v(xdut.vpre)
+        set start_vpre = "$&start"
+        let start = v(xdut.iz)
+        set start_iz = "$&start"
+        let start = v(xdut.isq)
+        set start_isq = "$&start"
+      end
+      let io2_actual = abs(i(vmio2))
+      let io1_actual = abs(i(vmio1))
+      set io2a = "$&io2_actual"
+      set io1a = "$&io1_actual"
+      ac dec 20 1k 10meg
+      let magnitude = mag(i(vpin))
+      let phase = cph(i(vpin))
+      meas ac h10k find magnitude at=10k
+      let running = h10k gt 1e-3
+      if running
+        break
+      end
+      let attempt = attempt + 1
+    end
+    if running = 0
+      echo "range $range io2 $current: no running operating point in three tries"
+    end
     let k = h10k * 2 * pi * 10e3 / 2
     let top = k / (2 * pi)
     meas ac ph_top find phase at=$&top

@@ -21,7 +21,7 @@ POINTS = (                                               # (range, IO2, code)
     (0, 1e-6, 12), (0, 3e-6, 12), (0, 5e-6, 12),
 )
 NOMINAL_K = {1: 50e9, 0: 10e9}                          # Hz/A
-SETTLED_CYCLES = 24                                      # run after the release: start-up and the 15 judged cycles
+SETTLED_CYCLES = 28                                      # run after the release: the transistors' start-up (up to 12.5 cycles) and the 15 judged cycles
 LATE_CYCLES = 16                                         # added once to a run that settled too late for its window
 POWER_UP_WINDOW = 60e-6                                  # s after the supply ramp, past the release at every corner
 OUT_GAIN = 2                                             # output copy over IB (1 + i), as in the model
@@ -154,7 +154,7 @@ def parameters(folder, header, netlist, card=True):
 def start_and_idle(folder, header, netlist, ib_gain):
     """Release, presets and idle currents from the transistor benches.
 
-    power_up runs in the low range, whose 150 points a cycle are the cheaper ones, and stops once the
+    power_up runs in the low range, whose 105 points a cycle are the cheaper ones, and stops once the
     release is past; its release and presets match the high range's within 1%."""
     window = {".param tstop={1u + 50/fexp}": f".param tstop={1e-6 + POWER_UP_WINDOW:.6g}"}
     start = bench_figures("power_up", folder, header, netlist, settings=(".param range=0",), replace=window)

@@ -13,7 +13,8 @@ ARASO envelope after IREF and IO2 steps while running, then a short EN-low pulse
 .param ton2={toff + 3u}
 .param tr1=1 tr2=2
 .csparam tstop={ton2 + 40u + 24/fhigh}
-.csparam tmax={1/(150*fpeak)}
+* 105 steps a cycle at the fastest stretch, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+.csparam tmax={1/(105*fpeak)}
 
 * The fixture's DC pin sources are set to zero and the steps come from PWL
 * sources across the same 50 Mohm and 2 pF, so the pin ammeters see them.

@@ -6,8 +6,8 @@ ARASO frequency drift at one trim code, 27 C against -20 C and 85 C
 .param fexp=150e3
 .csparam tstop={ten + 25/fexp}
 * The cold run is about 20% faster than the room run, so every run takes
-* its step from 1.25 times the nominal frequency.
-.csparam tmax={1/(150*1.25*fexp)}
+* its step from 1.25 times the nominal frequency, 105 steps a cycle there.
+.csparam tmax={1/(105*1.25*fexp)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso

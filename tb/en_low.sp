@@ -10,7 +10,8 @@ ARASO shutdown: supply and output currents once EN is taken low while running
 .csparam toff={toff}
 .csparam tavg={toff + 30u}
 .csparam tstop={toff + 40u}
-.csparam tmax={1/(150*fexp)}
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+.csparam tmax={1/(105*fexp)}
 .include tb/fixture.spice
 
 * DEVICE UNDER TEST ON ITS OWN SUPPLY AMMETER

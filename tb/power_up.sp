@@ -3,7 +3,8 @@ ARASO power-up with EN tied high through its pin resistor
 .param io2=5u iref=5u code=12
 .param fexp={50e3 + 200e3*range}
 .param tstop={1u + 50/fexp}
-.param tmax={1/(150*fexp)}
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+.param tmax={1/(105*fexp)}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 

@@ -9,8 +9,9 @@ ARASO range flipped while enabled, high to low and back
 .csparam tr1={tr1}
 .csparam tr2={tr2}
 .csparam tstop={tr2 + 25/fhigh}
-.csparam thigh={1/(150*fhigh)}
-.csparam tlow={1/(150*flow)}
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+.csparam thigh={1/(105*fhigh)}
+.csparam tlow={1/(105*flow)}
 .include tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso
 

@@ -6,7 +6,8 @@ ARASO supply current at 250 kHz, block by block
 .param fexp=250e3
 .csparam t1={ten + 30/fexp}
 .csparam t2={ten + 48/fexp}
-.csparam tmax={1/(150*fexp)}
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+.csparam tmax={1/(105*fexp)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
 

@@ -10,9 +10,10 @@ ARASO THD at both ends of one range, IO2 set from one short frequency run
 .csparam ftop={ftop}
 .csparam ten={ten}
 * K spreads by about +40% and -30% over the corners and crossings, so the
-* short run takes its step from 1.4 fmid and reads cycles 12 to 20, which
-* the slow-hot crossing reaches in the high range.
-.csparam tshort={ten + 40/fmid}
+* short run takes its step from 1.4 fmid and reads cycles 8 to 14, which
+* the slow-hot crossing reaches in the high range (19.6 cycles at 0.7 fmid,
+* of which the release takes about 4).
+.csparam tshort={ten + 28/fmid}
 .csparam tmaxmid={1/(150*1.4*fmid)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
@@ -26,9 +27,9 @@ set wr_vecnames
 
 * SHORT RUN AT IO2 = 3 UA
 tran $&tmaxmid $&tshort 0 $&tmaxmid
-meas tran t12 when i(vsin)=10u rise=12
-meas tran t20 when i(vsin)=10u rise=20
-let fshort = 8 / (t20 - t12)
+meas tran t8 when i(vsin)=10u rise=8
+meas tran t14 when i(vsin)=10u rise=14
+let fshort = 6 / (t14 - t8)
 
 * The end runs take their step from the target with 5% to spare, because
 * the line through one point lands a few percent off.
@@ -36,8 +37,8 @@ let io2top = 3u * ftop / fshort
 let io2bottom = 3u * fbottom / fshort
 let tmaxtop = 1 / (150 * 1.05 * ftop)
 let tmaxbottom = 1 / (150 * 1.05 * fbottom)
-let tstoptop = ten + 45 / ftop
-let tstopbottom = ten + 45 / fbottom
+let tstoptop = ten + 36 / ftop
+let tstopbottom = ten + 36 / fbottom
 echo "short-run frequency $&fshort Hz, IO2 set to $&io2top A and $&io2bottom A"
 set io2top = $&io2top
 set io2bottom = $&io2bottom
@@ -48,13 +49,15 @@ set tstopbottom = $&tstopbottom
 
 * TOP OF THE RANGE
 * An end that lands more than 3% off its target is run once more with IO2
-* scaled by its own frequency. The landing is read over cycles 24 to 32,
+* scaled by its own frequency. The landing is read over cycles 16 to 24,
 * because the presets take up to 10 cycles at the top of the high range.
+* Each end runs 36 cycles, so the THD window after the start-up point holds
+* at least 20 cycles.
 alter iio2 dc = $io2top
 tran $tmaxtop $tstoptop 0 $tmaxtop
+meas tran t16 when i(vsin)=10u rise=16
 meas tran t24 when i(vsin)=10u rise=24
-meas tran t32 when i(vsin)=10u rise=32
-let land = 8 / (t32 - t24) / ftop
+let land = 8 / (t24 - t16) / ftop
 if abs(land - 1) > 0.03
   let io2top = $io2top / land
   set io2top = $&io2top
@@ -67,9 +70,9 @@ wrdata thd_ends_top.dat v(en) v(range) i(vsin) i(vcos) i(viref) i(vio2)
 * BOTTOM OF THE RANGE
 alter iio2 dc = $io2bottom
 tran $tmaxbottom $tstopbottom 0 $tmaxbottom
+meas tran t16 when i(vsin)=10u rise=16
 meas tran t24 when i(vsin)=10u rise=24
-meas tran t32 when i(vsin)=10u rise=32
-let land = 8 / (t32 - t24) / fbottom
+let land = 8 / (t24 - t16) / fbottom
 if abs(land - 1) > 0.03
   let io2bottom = $io2bottom / land
   set io2bottom = $&io2bottom

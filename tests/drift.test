@@ -55,9 +55,9 @@ test drift-sign {a part slower when cold reads negative} -body {
     list [format %.2f [dict get $figures drift_cold_pct]] [format %.2f [dict get $figures drift_hot_pct]]
 } -result {-20.00 20.00}
 
-test drift-coarse-step {a record under 150 samples a cycle fails} -body {
-    drift::figures [drift_folder coarse 150e3 180e3 120e3 100]
-} -returnCodes error -match glob -result {*samples a cycle, 150 needed}
+test drift-coarse-step {a record under 100 samples a cycle fails} -body {
+    drift::figures [drift_folder coarse 150e3 180e3 120e3 80]
+} -returnCodes error -match glob -result {*samples a cycle, 100 needed}
 
 test drift-missing {a missing record fails} -body {
     set folder [drift_folder missing 150e3 180e3 120e3]

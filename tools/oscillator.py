@@ -37,11 +37,13 @@ def model(params, osdi):
             f".control\npre_osdi {osdi}\n.endc\n")
 
 
-def run(folder, name, header, top, range_, io2, code, expected_hz, cycles, iref=5e-6, ten=5e-6, preamble=""):
-    """Writes and runs one deck in folder and returns the path of its record."""
+def run(folder, name, header, top, range_, io2, code, expected_hz, cycles, iref=5e-6, ten=5e-6, preamble="",
+        points=105):
+    """Writes and runs one deck in folder and returns the path of its record. The step is 1/points of the
+    expected period: 105 leaves at least 100 a cycle where the run lands within 5% of expected_hz."""
     folder = Path(folder)
     text = DECK.format(name=name, preamble=preamble, header=header, top=top, range=range_, io2=io2, iref=iref,
-                       code=code, ten=ten, tstop=ten + cycles / expected_hz, tmax=1 / (150 * expected_hz),
+                       code=code, ten=ten, tstop=ten + cycles / expected_hz, tmax=1 / (points * expected_hz),
                        root=ROOT)
     (folder / f"{name}.sp").write_text(text)
     record = folder / f"{name}.dat"

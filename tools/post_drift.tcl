@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] oscillation.tcl]
 
 namespace eval drift {
     variable periods 10       ;# last periods that give the frequency
-    variable points 150       ;# fewest samples a cycle
+    variable points 100       ;# fewest samples a cycle
 }
 
 # Frequency of the sine over its last periods after the enable edge.

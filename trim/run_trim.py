@@ -11,19 +11,21 @@ import trim  # noqa: E402
 HIGH = {"range": 1, "io2": 3e-6, "target": 150e3}
 LOW = {"range": 0, "io2": 3e-6, "target": 30e3}
 CYCLES = 30
+FIRST_POINTS = 150   # steps a cycle at the target for the first run, which runs up to 1.45 times faster at the crossings
+POINTS = 110         # the second code and the checks land within a few percent of their targets
 
 
-def frequency(point, code, folder):
+def frequency(point, code, folder, points=POINTS):
     name = f"trim_r{point['range']}_c{code}"
     top = oscillator.transistors(os.environ["SIGNOFF_NETLIST"])
     record = oscillator.run(folder, name, os.environ["SIGNOFF_HEADER"], top, point["range"], point["io2"], code,
-                            point["target"], CYCLES)
+                            point["target"], CYCLES, points=points)
     return oscillator.figures(record, "frequency.tcl")["freq_hz"]
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    first = (trim.MID, frequency(HIGH, trim.MID, folder))
+    first = (trim.MID, frequency(HIGH, trim.MID, folder, FIRST_POINTS))
     code_b = trim.second_code(*first, HIGH["target"])
     second = (code_b, frequency(HIGH, code_b, folder))
     code = trim.choose_code(first, second, HIGH["target"])

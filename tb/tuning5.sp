@@ -18,7 +18,7 @@ let point = 0
 foreach current 1e-6 2e-6 3e-6 4e-6 5e-6
   let point = point + 1
   let fexp = kexp * $current
-  let tstop = ten + 45 / fexp
+  let tstop = ten + 36 / fexp
   * 105 steps a cycle at the nominal frequency, at least 100 at the corner (K at code 12 lies within 5% of nominal)
   let tmax = 1 / (105 * fexp)
   set name = "tuning_{$&point}.dat"

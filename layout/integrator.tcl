@@ -64,10 +64,10 @@ set sizes(muldiv) {
     XMPDA    p 6      6    1   NDA   NDA   VDD
     XMPCA    p 6      6    1   VCA   NDA   VDD
     XMPEA    p 1      10   1   NEA   NZ    VDD
-    XMDOA    n 1.63   4    1   OUTP  IZ    DOA1
-    XMDOA_2  n 1.63   4    1   DOA1  IZ    XA
-    XMCOA    n 1.55   4    1   OUTP  VCA   COA1
-    XMCOA_2  n 1.55   4    1   COA1  VCA   VSS
+    XMDOA    n 1.58   4    1   OUTP  IZ    DOA1
+    XMDOA_2  n 1.58   4    1   DOA1  IZ    XA
+    XMCOA    n 1.52   4    1   OUTP  VCA   COA1
+    XMCOA_2  n 1.52   4    1   COA1  VCA   VSS
     XMPSA    p 10     10   10  OUTP  NZ    VDD
     XMJAP    n 10     4    1   JA    INP   VSS
     XMJAO    n 10     4    1   JA    IO2   VSS
@@ -89,10 +89,10 @@ set sizes(muldiv) {
     XMPDB    p 6      6    1   NDB   NDB   VDD
     XMPCB    p 6      6    1   VCB   NDB   VDD
     XMPEB    p 1      10   1   NEB   NZ    VDD
-    XMDOB    n 1.63   4    1   OUTN  IZ    DOB1
-    XMDOB_2  n 1.63   4    1   DOB1  IZ    XB
-    XMCOB    n 1.55   4    1   OUTN  VCB   COB1
-    XMCOB_2  n 1.55   4    1   COB1  VCB   VSS
+    XMDOB    n 1.58   4    1   OUTN  IZ    DOB1
+    XMDOB_2  n 1.58   4    1   DOB1  IZ    XB
+    XMCOB    n 1.52   4    1   OUTN  VCB   COB1
+    XMCOB_2  n 1.52   4    1   COB1  VCB   VSS
     XMPSB    p 10     10   10  OUTN  NZ    VDD
     XMJBP    n 10     4    1   JB    INN   VSS
     XMJBO    n 10     4    1   JB    IO2   VSS

@@ -138,25 +138,25 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 520 3730 0 1 {name=l193 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 3700 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {MDOA, lower unit (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 5% narrower than MDO for its higher drain voltage against MC. Two 1.55 by 4 um units in series, split as MDOA is so the C and D shares keep their ratio, interleaved with MCOB} 1400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOA is so the C and D shares keep their ratio, interleaved with MCOB} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 940 3730 0 1 {name=l197 sig_type=std_logic lab=VSS}
@@ -288,25 +288,25 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 5.1 times MD. Two 1.63 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.63u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 1360 4330 0 1 {name=l233 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1360 4300 0 1 {name=l234 sig_type=std_logic lab=VSS}
 T {MDOB, lower unit (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 5% narrower than MDO for its higher drain voltage against MC. Two 1.55 by 4 um units in series, split as MDOB is so the C and D shares keep their ratio, interleaved with MCOA} 980 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=1.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOB is so the C and D shares keep their ratio, interleaved with MCOA} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 1780 4330 0 1 {name=l237 sig_type=std_logic lab=VSS}

@@ -16,7 +16,7 @@ Every device is drawn as units of one finger, each a kit device with its own gua
 | gate mirror XMMD, XMMC | MD MC MC MD, dummies at both ends | 7 um by 2 um |
 | square-root loop | M3 M2, then M1 M4 MO1 M4 M1 between dummies, then M2 M3, dummies at both ends | 6.75, 0.75 and 1.25 um by 4 um |
 | square-root input copies | MI MIT MI MIT MOI MIT MI MIT MI, dummies at both ends | 7.5 um by 1.5 um |
-| multiplier squaring sets | a flipped row over a plain one: MT, PEA PEB, ME, MC, PCA PCB, MD, F over MDO, MCO, KAN KBN, MC, PDA PDB, MD, KAP KBP, ZC | MC and MD four 0.32/8 units a half (two stacks of two), MDO 1.63/4 and MCO 1.55/4 two in series, ME 1.125/2.5 two in parallel, MT 0.3/2 two in series |
+| multiplier squaring sets | a flipped row over a plain one: MT, PEA PEB, ME, MC, PCA PCB, MD, F over MDO, MCO, KAN KBN, MC, PDA PDB, MD, KAP KBP, ZC | MC and MD four 0.32/8 units a half (two stacks of two), MDO 1.58/4 and MCO 1.52/4 two in series, ME 1.125/2.5 two in parallel, MT 0.3/2 two in series |
 | multiplier input mirrors | two rows, MIP MIN MIO at both ends, JAP JAO JBN between in the upper row and JBP JBO JAN in the lower | 10 um by 4 um |
 | multiplier output sources | five rows of PSA PSB PZ PSB PSA, dummies at both ends | 1 um by 10 um |
 

@@ -15,6 +15,8 @@ The multiplier/divider's A and B twins (MCA/MCB, MDA/MDB, MEA/MEB, MTA/MTB, MDOA
 
 The electrical size (W/L) of every device is unchanged, and the schematic says beside each unit why it is sized so. The drain-side unit of each stack keeps the device's name (XMDA, XMCOA, ...), so the headroom probes of the block benches read the unit that saturates.
 
+MDO and MCO were later narrowed to 1.58 and 1.52 um units, which flattens the gain at low Io2 over Iz (see the note on THD at the bottom of the ranges at low Io2).
+
 The kit model does not treat a stack of shorter units as one longer device. A direct DC comparison (sg13_hv_nmos, tt, VDS = 1.5 V, VGS 0.8 to 2 V; the 2 x 2 column at VDS 0.5, 1 and 2 V) gives, against the whole device:
 
 | device | halves in series | halves in parallel | 2 x 2 whole units |

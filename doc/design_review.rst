@@ -176,8 +176,8 @@ A review of the design after the specification was met read the plan's section o
    * - D3
      - high
      - THD follows the internal Io2, and a trimmed part runs its range ends from about 0.7 to 7 uA. At code 0 and IO2 = 1 uA the high range read -33.9 dB at tt.
-     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing, so those rows miss as well.
-     - thd_ends rows at every corner and at both crossings; thd_ends, thd_ends_slow_hot and thd_ends_fast_cold are on the pending list; doc/notes/thd-ends-slow-hot.md
+     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing. The multiplier/divider's gain at low Io2 fell with Iz, and output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO) bring those ends to -37.8 dB and -39.1 dB or better, extracted.
+     - thd_ends rows at every corner and at both crossings; thd_ends_slow_hot is on the pending list; doc/notes/thd-ends-slow-hot.md, doc/notes/thd-ends-low-io2.md
    * - D4
      - medium
      - The trim row picks its code at each corner, so it cannot show that a part trimmed once at room temperature drifts in the field.

@@ -26,4 +26,4 @@ Once the A and B twins were split into interleaved units for the drawn integrato
 | tt | -0.031 V | -0.96 V | 7.0% |
 | ss_cold | 0.088 V | -0.80 V | 7.9% |
 
-These are the figures of the pending row muldiv_headroom. At slow process, 85 C and 3.0 V the E loop fails outright (margin_core_v -0.34 V at MPEB, transfer error 22.6%, before the split), which the note on the slow-hot range-end THD follows up.
+With the output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO), see the note on THD at the bottom of the ranges at low Io2, the margins stay within 0.03 V of these (margin_v -0.93 V at tt and -0.77 V at ss_cold) and the transfer error reads 8.3% at tt and 7.0% at ss_cold. These are the figures of the pending row muldiv_headroom. At slow process, 85 C and 3.0 V the E loop fails outright (margin_core_v -0.34 V at MPEB, transfer error 22.6%, before the split), which the note on the slow-hot range-end THD follows up.

@@ -13,7 +13,7 @@ The muldiv_transfer bench prints the gain at zero difference per point. At IO2 =
 | before the split (muldiv of db70320) | 1.113 / 1.065 / 1.027 | 8.6% | 4.41 |
 | split units, MCO 1.55, MDO 1.63 um (abef5e0) | 1.139 / 1.078 / 1.033 | 10.6% | 6.32 |
 
-Splitting the twins into units left the part of the fall that comes from the share ratio almost unchanged and removed part of a rise with Iz from elsewhere in the cell that had partly cancelled it before. The fall grew from 8.6 to 10.6%, and the bottom of the high range at ss_cold went from -36.2 dB (schematic, before the split, see the note on the range-end bench) to -34.20 dB on the schematic and -33.96 dB extracted. Figures are from `signoff sim signoff/araso.toml muldiv_transfer --samples 0 --schematic` (runs md_old_ss and md_base_ss) and from thd_ends at ss_cold, range 1 (runs te_sch_ss_r1b, schematic, and te_base_ss_r1, extracted, both on abef5e0).
+Splitting the twins into units left the part of the fall that comes from the share ratio almost unchanged and removed part of a rise with Iz from elsewhere in the cell that had partly cancelled it before. The fall grew from 8.6 to 10.6%, and the bottom of the high range at ss_cold went from -36.2 dB (schematic, before the split, in the note on THD at the range ends) to -34.20 dB on the schematic and -33.96 dB extracted. Figures are from `signoff sim signoff/araso.toml muldiv_transfer --samples 0 --schematic` (runs md_old_ss and md_base_ss) and from thd_ends at ss_cold, range 1 (runs te_sch_ss_r1b, schematic, and te_base_ss_r1, extracted, both on abef5e0).
 
 ## Attempts
 
@@ -35,8 +35,8 @@ Every block figure below is from muldiv_transfer (`signoff sim`, samples 0, sche
 | | fast-cold | 1.226 / 1.190 / 1.161 | 6.5% | 1.109 |
 
 1. Longer output shares, to cut the drain-voltage dependence of MCO, barely moved the fall (9.8% against 10.6%) and lowered the pole ratio from 21.3 to 19.6 at ss_cold. Not pursued.
-2. A wider MCO adds a term that rises with Iz and cancels the fall: at 1.60 um the gain at IO2 = 1 uA is flat but 1.31, which acts as about 0.3 uA of extra Io2. With MCO at 1.57 um thd_ends gave -38.35 dB at ss_cold in the high range and -40.37 dB at the fast-cold crossing in the low range on the schematic (runs te_mco157_sch_ss_r1, te_mco157_sch_fc_r0), and -39.39 and -38.61 dB at ss_cold extracted (run te_fix_ss, low and high range). The excess is not only at low Io2, though. The oscillator ran 3% faster at the trim point, and the trim bench at the fast-cold crossing fell to code 0 with 1.90% after trim, against code 1 and 1.38% before (runs trim_fix_fc and trim_head_fc, extracted integrator). That uses up the last code of the span, so this size was dropped.
-3. Both shares narrower by 3%, MCO 1.52 and MDO 1.58 um, keep the ratio of attempt 2 (0.962) and bring the gain at IO2 = 3 uA back to within 0.5% of the design at abef5e0 at ss_cold and at the fast-cold crossing. This is the fix.
+2. A wider MCO adds a term that rises with Iz and cancels the fall: at 1.60 um the gain at IO2 = 1 uA is flat but 1.31, which acts as about 0.3 uA of extra Io2. With MCO at 1.57 um thd_ends gave -38.35 dB at ss_cold in the high range and -40.37 dB at the fast-cold crossing in the low range on the schematic (runs te_mco157_sch_ss_r1, te_mco157_sch_fc_r0), and -39.39 and -38.61 dB at ss_cold extracted (run te_fix_ss, low and high range). The wider share also raises the gain at the trim point (IO2 = 3 uA) by about 3%, and the trim bench at the fast-cold crossing fell to code 0 with 1.90% after trim, against code 1 and 1.38% before (runs trim_fix_fc and trim_head_fc, extracted integrator). That uses up the last code of the span, so this size was dropped.
+3. Both shares narrower by 3%, MCO 1.52 and MDO 1.58 um, keep the ratio of attempt 2 (0.962) and bring the gain at IO2 = 3 uA back to within 0.5% of the design at abef5e0 at ss_cold and at the fast-cold crossing (taken from the IO2 = 1 and 5 uA points at Iz = 5 uA). The trim bench agrees: before trim the fast-cold crossing runs 38.4% fast against 39.2%, and the slow-hot crossing 29.9% slow against 29.7%. This is the fix.
 
 ## Fix
 
@@ -49,17 +49,55 @@ MCO is 1.52 um and MDO 1.58 um, each still two 4 um units in series, in xschem/m
 | fast-cold | 0 | -33.92 (CI run of d9bbde9) | -39.15 | -45.28 | 0.730 | te_s97_fc |
 | fast-cold | 1 | -33.93 (CI run of d9bbde9) | -39.17 | -39.98 | 0.733 | te_s97_fc |
 
-The bottom ends land within 0.2% of their frequencies. The tops at ss_cold read about 1 dB lower than before (-41.97 dB in the high range before), far from the limit.
+The bottom ends land within 0.2% of their frequencies. The top of the high range at ss_cold is 1 dB worse than before (-41.97 dB), far from the limit.
 
 Other rows on the fix, extracted integrator, `signoff sim` with samples 0 unless named:
 
 | row | corner | before (abef5e0) | after | runs |
 |---|---|---|---|---|
-| thd_span (tuning3) | ss_cold, range 0 / 1 | -34.4 dB (worse range) | -38.99 / -38.44 dB | t3_s97_ss |
+| thd_span (tuning3) | ss_cold, range 0 / 1 | not run | -38.99 / -38.44 dB | t3_s97_ss |
 | linearity (tuning3) | ss_cold, range 0 / 1 | not run | 1.91 / 1.83% | t3_s97_ss |
 | thd (150 kHz) | ss_cold | not run | -53.54 dB | thd_s97_ss |
 | trim_fast_cold | fast-cold | code 1, 1.38% | code 1, 1.58% | trim_head_fc, trim_s97_fc |
 | trim_slow_hot | slow-hot | code 29, 0.60% | code 29, 1.03% | trim_head_sh, trim_s97_sh |
-| excess_phase (integrator_k) | tt / ss_cold / ff_hot | 0.41 / 1.42 / 0.45 deg | 0.40 / 1.43 / 0.49 deg | int_head, int_fix |
+| excess_phase (integrator_k) | tt / ss_cold / ff_hot | 0.41 / 1.42 / 0.45 deg | 0.41 / 1.40 / 0.44 deg | int_head, int_s97 |
+| startup | all three corners, both ranges | not run | at most 13.0 cycles (ss_cold, range 1) | su_s97 |
+| agc_stability | all three corners, both ranges | not run | at most 3.32% (ff_hot, range 1) | su_s97 |
+| quadrature | all three corners, both ranges | not run | at most 0.61 deg (ff_hot, range 1) | su_s97 |
+| amplitude_mismatch | tt, range 1, 8 samples | not run | at most 5.86% (sample 3) | su_mm_s97 |
+| quadrature_mismatch | tt, range 1, 8 samples | 1.58 deg (sample 7, CI run of d9bbde9) | at most 1.24 deg (sample 6) | su_mm_s97 |
+| thd (150 kHz) | tt / ff_hot | not run | -46.43 / -40.74 dB | thd_s97_tf |
+| thd_ends | tt, range 0 / 1 | not run | -41.31 / -37.88 dB (bottom / top end) | te_s97_tf |
+| thd_ends | ff_hot, range 0 | not run | -40.65 dB (bottom end) | te_s97_tf |
+| thd_ends | ff_hot, range 1, bottom / top end | -36.20 / -35.47 dB | -40.98 / -35.28 dB | te_head_ff_r1, te_s97_tf |
+| thd_ends_slow_hot (pending) | slow-hot, range 0 / 1 | -22.61 (CI run of d9bbde9) / -22.01 dB | -26.06 / -25.36 dB | te_base_ss_r1, te_s97_sh |
+
+The worst thd_ends figure at the corners is now the top of the high range at ff_hot (250 kHz, 5.4 uA on the pin), 0.2 dB worse than before and 1.3 dB inside the limit. It lands 2.1% low, against 1.1% before. The slow-hot crossing stays far from its limit, with its E-loop cause unchanged, and gains about 3 dB.
 
 The constant part of the remaining excess at low Io2 is an offset of the tuning line (a few percent of Io2 at IO2 = 1 uA), which the linear fit of the linearity rows takes up. It does move the landing of the trim codes at the ends of the span, because those run the internal Io2 far from 3 uA. At the fast-cold crossing code 1 now leaves 1.09% in the high range and 1.58% in the low range (0.90% and 1.38% before), and at the slow-hot crossing code 29 leaves 1.03% in the low range (0.11% before). Both stay within the 2% of the trim rows. The excess_phase figures come from `signoff run signoff/integrator.toml`, which ends SIGNOFF PASS on the fix.
+
+The muldiv_transfer bench on the fix (schematic, runs md_s97_final_tt, md_s97_final_ss and md_s97_final_ff) reads a transfer error of 8.3%, 7.0% and 9.3% at tt, ss_cold and ff_hot (7.0, 7.9 and 7.6% before), gain_error_pct 0.57, 4.95 and 4.62% (1.85, 6.32 and 3.45%), and a pole ratio of 20.1, 21.4 and 18.4 (20.1, 21.3 and 18.4). The least margins move by under 0.03 V. At ff_hot the fall of the gain at IO2 = 1 uA over Iz is 8.0% (12.4% before).
+
+## Runs
+
+Every run is `signoff sim` with `--samples 0` (or `--samples 8` where named), the integrator extracted unless the run says schematic. The design runs are on a2616cc and its parent abef5e0, the attempts on scratch copies of abef5e0 with the sizes named. The rows of thd_ends and thd_ends_fast_cold were run from a copy of their bench and rows, with ss_cold, the fast-cold crossing (`--corner ff_hot --at temp=-20 --at vdd=3.0`) and tt with ff_hot as separate row lists. The slow-hot crossing is ss process at 85 C and 3.0 V with wcs passives (`--corner ss_cold --at temp=85`).
+
+| run | bench | corner | design |
+|---|---|---|---|
+| md_old_ss | muldiv_transfer, schematic | ss_cold | muldiv of db70320 |
+| md_base_ss, md_base_fc, md_base_ff | muldiv_transfer, schematic | ss_cold, fast-cold, ff_hot | abef5e0 |
+| md_l5both, md_mco150, md_mco157, md_mco160, md_s97 | muldiv_transfer, schematic | the corners of the attempts table | the sizes named there |
+| te_sch_ss_r1b | thd_ends, range 1, schematic | ss_cold | abef5e0 |
+| te_base_ss_r1 | thd_ends, range 1 | ss_cold, slow-hot | abef5e0 |
+| te_mco157_sch_ss_r1, te_mco157_sch_fc_r0 | thd_ends, schematic | ss_cold range 1, fast-cold range 0 | MCO 1.57 um |
+| te_fix_ss | thd_ends | ss_cold | MCO 1.57 um |
+| trim_head_fc, trim_head_sh | trim | fast-cold, slow-hot | abef5e0 |
+| te_head_ff_r1 | thd_ends, range 1 | ff_hot | abef5e0 |
+| trim_fix_fc | trim | fast-cold | MCO 1.57 um |
+| int_head, int_s97 | `signoff run signoff/integrator.toml` | all three | abef5e0, a2616cc |
+| te_s97_ss, te_s97_fc, te_s97_tf, te_s97_sh | thd_ends | ss_cold, fast-cold, tt and ff_hot, slow-hot | a2616cc |
+| trim_s97_fc, trim_s97_sh | trim | fast-cold, slow-hot | a2616cc |
+| t3_s97_ss | tuning3 | ss_cold | a2616cc |
+| thd_s97_ss, thd_s97_tf | thd | ss_cold, tt and ff_hot | a2616cc |
+| su_s97, su_mm_s97 | startup | all three; tt range 1 with 8 samples | a2616cc |
+| md_s97_final_tt, md_s97_final_ss, md_s97_final_ff | muldiv_transfer, schematic | tt, ss_cold, ff_hot | a2616cc |

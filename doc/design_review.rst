@@ -176,7 +176,7 @@ A review of the design after the specification was met read the plan's section o
    * - D3
      - high
      - THD follows the internal Io2, and a trimmed part runs its range ends from about 0.7 to 7 uA. At code 0 and IO2 = 1 uA the high range read -33.9 dB at tt.
-     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing. The multiplier/divider's gain at low Io2 fell with Iz, and output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO) bring those ends to -37.8 dB and -39.1 dB or better, extracted.
+     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing. The multiplier/divider's gain at low Io2 fell with Iz, and output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO) bring those ends to -37.8 dB and -39.1 dB or better. In the CI run of b1bc842 thd_ends reads -35.28 dB at worst (ff_hot, top of the high range), thd_ends_fast_cold -39.15 dB and thd_ends_slow_hot -25.36 dB.
      - thd_ends rows at every corner and at both crossings; thd_ends_slow_hot is on the pending list; doc/notes/thd-ends-slow-hot.md, doc/notes/thd-ends-low-io2.md
    * - D4
      - medium
@@ -201,5 +201,5 @@ A review of the design after the specification was met read the plan's section o
    * - D8
      - medium
      - A clean clone took 44 minutes of CI on one machine and 80 on another, against an aim of 30, before the next deliveries add their runs.
-     - The benches raise EN at 5 us out of shutdown and stop once their windows are simulated (startup 50 cycles, tuning 45 a point, thd 32 and 45, range_switch 25 a stretch), with 150 points a cycle kept. The oscillator configuration uses the KLU solver, and the drawn integrator's configuration runs beside it.
+     - The benches raise EN at 5 us out of shutdown and stop once their windows are simulated, the benches that read no THD take 105 steps a cycle at their nominal frequency (at least 100 at every corner), the model's points run once, and the oscillator configuration uses KLU beside the drawn integrator's configuration. The CI run of b1bc842 took 23 minutes 53 seconds and 165 CPU minutes on 8 cores. Each cut was compared with 150 steps a cycle, and the figures past the bands against the run of 529ff83 follow design changes (doc/notes/ci-time.md).
      - the CI run named in the README, with the run-seconds of every bench in doc/records/

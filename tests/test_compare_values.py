@@ -16,7 +16,8 @@ class CompareValues(unittest.TestCase):
     def lines(self):
         done = compare(CASES / "values_before.csv", CASES / "values_after.csv")
         self.assertEqual(done.returncode, 0, done.stderr)
-        return {line.split("|")[1].strip(): line for line in done.stdout.splitlines()[2:]}
+        rows = [line for line in done.stdout.splitlines() if line.startswith("| ")][1:]
+        return {line.split("|")[1].strip(): line for line in rows}
 
     def test_bands(self):
         lines = self.lines()

@@ -28,6 +28,10 @@ def main():
     arguments = parser.parse_args()
     before, after = read(arguments.before), read(arguments.after)
 
+    print(f"Written by tools/compare_values.py from {arguments.before} (before) and {arguments.after} (after). "
+          f"Bands: {BANDS['dB']} dB, {BANDS['%']} points of a percentage, {BANDS['cycles']} cycle, "
+          f"{RELATIVE * 100:g}% of the value in any other unit.")
+    print()
     print("| row | where | before | after | unit | past the band |")
     print("|---|---|---|---|---|---|")
     for key in sorted(set(before) | set(after)):

@@ -9,4 +9,4 @@
   - F1 could therefore catch nothing, since model_k_reach failed without it.
   - thd_ends missed at ss_cold, range 1 (-33.96 dB) and at the fast-cold crossing (-33.92 dB). Both are on the pending list now, with thd_ends_slow_hot (-22.0 dB in this run).
 
-Run-seconds of every bench are in run_seconds_araso.csv and run_seconds_integrator.csv (tools/run_seconds.py on the run's report and run folders). The README's results table and the datasheet are still those of the run of 529ff83, because this run did not pass.
+Run-seconds of every bench are in run_seconds_araso_d9bbde9.csv and run_seconds_integrator_d9bbde9.csv (tools/run_seconds.py on the run's report and run folders). The README's results table and the datasheet were not written from this run, because it did not pass.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second set of cases was worked through it later by reading alone. Each finding that held is listed below with what we built against it and the run that covers it. Figures come from the whole sign-off run that CI makes and from ``signoff sim`` runs of single benches, all on the schematic with junction areas from the kit and estimated wire loads. Each figure names its bench and corner. The linearity figure of C4 is from a measurement test on a synthetic input, not from a simulation.
+The plan was reviewed before any circuit work, and a second set of cases was worked through it later by reading alone. Each finding that held is listed below with what we built against it and the run that covers it. Figures come from the whole sign-off run that CI makes and from ``signoff sim`` runs of single benches, with junction areas from the kit and estimated wire loads. The first review's figures are on the schematic. The second review's figures name their run, and say whether the integrator was simulated as schematic or extracted. Each figure names its bench and corner. The linearity figure of C4 is from a measurement test on a synthetic input, not from a simulation.
 
 Findings of the first review
 ----------------------------
@@ -131,7 +131,7 @@ A review of the first landing read the netlists and benches and ran the oscillat
    * - A4
      - medium
      - The range_switch deck capped the step at the low range's value for the whole run, 29 points a cycle at 156 kHz. Gear's own damping then read the high-range frequency 1.4% below tuning3.
-     - The whole run takes the high range's step (150 points a cycle at 150 kHz). The low stretch is judged up to a microsecond before the edge back, because the bank switch kicks the gate nodes during the edge. At tt the high range read 158.13 kHz, as tuning3 did at the same IO2 (``signoff sim`` of both benches at tt on the first-cut schematic, code 16).
+     - The whole run takes the high range's step (150 points a cycle at 150 kHz when this was found, 105 since the CI-time cuts of D8). The low stretch is judged up to a microsecond before the edge back, because the bank switch kicks the gate nodes during the edge. At tt the high range read 158.13 kHz, as tuning3 did at the same IO2 (``signoff sim`` of both benches at tt on the first-cut schematic, code 16).
      - range_switch_amplitude and range_switch_recovery rows
    * - A5
      - medium
@@ -166,22 +166,22 @@ A review of the design after the specification was met read the plan's section o
    * - D1
      - high
      - With EN low the IP drew 89 to 91 uA and the outputs carried 10.6 and 14.5 uA into the electrodes of a channel that was meant to be off, because the presets held every state copy on.
-     - The bias gates its preset line and the release replica with EN, and resets the replica to VDD. Each integrator holds its preset node, and so its gate node and bank, at VDD through a PMOS while EN is low. After the EN edge the presets slew from VDD and the release still waits for the slower one (34.1 us at tt). EN low then draws 0.042 uA at tt and 0.061 uA at ff_hot, and each output carries under 0.3 nA.
+     - The bias gates its preset line and the release replica with EN, and resets the replica to VDD. Each integrator holds its preset node, and so its gate node and bank, at VDD through a PMOS while EN is low. After the EN edge the presets slew from VDD and the release still waits for the slower one. In the CI run of b1bc842 (integrators extracted) EN low draws 0.046 uA at tt and 0.063 uA at ff_hot, each output carries at most 0.14 nA, and the release comes 30.3 to 38.0 us after the EN edge (model_release).
      - en_low rows (at most 1 uA and 0.01 uA at every corner); startup, power_up and agc_stability rows counted from the EN edge; doc/notes/shutdown.md
    * - D2
      - high
      - The presets start the loop at about 91% of the set amplitude, so the startup and agc_stability rows cannot see a weakly damped AGC.
-     - A disturbance bench steps IREF from 5 to 4 uA and back and IO2 from 5 to 1 uA and back while running in the high range, and ends with a 3 us EN pulse. The envelope settles within 14.7 to 19.2 cycles with at most 0.6% overshoot, and the restart takes at most 11.9 cycles. No mend of the damping was needed.
+     - A disturbance bench steps IREF from 5 to 4 uA and back and IO2 from 5 to 1 uA and back while running in the high range, and ends with a 3 us EN pulse. In the CI run of b1bc842 (integrators extracted) the envelope settles within 14.8 to 19.3 cycles with at most 0.73% overshoot, and the restart takes at most 13.0 cycles with at most 3.0% overshoot. No mend of the damping was needed.
      - disturbance_overshoot, disturbance_settling, pulse_restart_cycles and pulse_restart_overshoot rows at every corner
    * - D3
      - high
      - THD follows the internal Io2, and a trimmed part runs its range ends from about 0.7 to 7 uA. At code 0 and IO2 = 1 uA the high range read -33.9 dB at tt.
-     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing. The multiplier/divider's gain at low Io2 fell with Iz, and output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO) bring those ends to -37.8 dB and -39.1 dB or better. In the CI run of b1bc842 thd_ends reads -35.28 dB at worst (ff_hot, top of the high range), thd_ends_fast_cold -39.15 dB and thd_ends_slow_hot -25.36 dB.
+     - A thd_ends bench runs 10 and 50 kHz in the low range and 50 and 250 kHz in the high range at the internal Io2 that gives them at each corner and crossing. On the schematic every corner and the fast-cold crossing held -35.9 dB or better, and the slow-hot crossing read -24.0 and -23.0 dB at the bottom ends, caused by the multiplier/divider's E loop. Four widths of its shunt were tried, and none meets both slow ends. With the interleaved integrator extracted (CI run of d9bbde9) the bottom ends read -33.96 dB at ss_cold and -33.92 dB at the fast-cold crossing. The multiplier/divider's gain at low Io2 fell with Iz, and output shares narrowed to 1.58 um (MDO) and 1.52 um (MCO) bring those ends to -37.8 dB and -39.1 dB or better (``signoff sim``, integrator extracted). In the CI run of b1bc842 thd_ends reads -35.28 dB at worst (ff_hot, top of the high range), thd_ends_fast_cold -39.15 dB and thd_ends_slow_hot -25.36 dB.
      - thd_ends rows at every corner and at both crossings; thd_ends_slow_hot is on the pending list; doc/notes/thd-ends-slow-hot.md, doc/notes/thd-ends-low-io2.md
    * - D4
      - medium
      - The trim row picks its code at each corner, so it cannot show that a part trimmed once at room temperature drifts in the field.
-     - A drift bench runs one code at 27, -20 and 85 C at typical process. The frequency moves by +20.5% and -19.8%, and the datasheet states it beside the trim accuracy.
+     - A drift bench runs one code at 27, -20 and 85 C at typical process. In the CI run of b1bc842 (integrators extracted) the frequency moves by +20.4% and -19.5%, and the datasheet states it beside the trim accuracy.
      - drift_cold_pct and drift_hot_pct, printed at tt
    * - D5
      - medium

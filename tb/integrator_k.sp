@@ -1,7 +1,7 @@
 integrator block bench: K against Io2 and range, excess phase and supply
-* Sparse, not the KLU of the configuration: under KLU the operating points
-* of this open-loop cell land in the latch below from any nodeset (seen at
-* ss_cold with the state devices 2 um long, F1).
+* Sparse, not the KLU of the configuration. Under KLU the low-range points
+* landed in the latch described below from these nodesets (ss_cold, state
+* devices 2 um long as in F1), and with Sparse they ran.
 .options method=gear reltol=1e-4 sparse
 .param io2=5u rng=1 target=10u
 
@@ -91,10 +91,11 @@ set num_threads=1
 * cell's parasitic poles act as in the loop, and is per uA of the current
 * that reaches the IO2 port, which the 50 Mohm source resistor raises by up
 * to 5% over the source's own value.
-* Each point is solved from the nodesets above; one that latches is solved
-* again from the last running point (see below). The extracted cell finds no operating point in the high range at IO2 = 1 uA (it latches
-* with the state off), so the Io2 dependence of K is taken in the low range,
-* where the same multiplier/divider sees the same Io2.
+* Each point is solved from the nodesets above, and one that latches is
+* solved again (see below). The extracted cell finds no operating point in
+* the high range at IO2 = 1 uA (it latches with the state off), so the Io2
+* dependence of K is taken in the low range, where the same
+* multiplier/divider sees the same Io2.
 foreach range 1 0
   alterparam rng = $range
   if $range = 1

@@ -4,7 +4,7 @@ ARASO THD at 150 kHz, tuning set by one short frequency measurement
 .param io2=3u iref=5u code=12
 .param ten=5u toff=1 ton2=2
 .param fexp=150e3
-.csparam tshort={ten + 22/fexp}
+.csparam tshort={ten + 24/fexp}
 .csparam tlong={ten + 45/fexp}
 .csparam tmax={1/(150*fexp)}
 .param tr1=1 tr2=2
@@ -14,7 +14,8 @@ Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS a
 .options method=gear reltol=1e-4
 .control
 save v(en) vsin#branch vcos#branch viref#branch vio2#branch
-* short run: frequency over cycles 8 to 16, past the release at about 6
+* short run: frequency from the 8th to the 16th rise, which come after the
+* release (about 5 cycles); ff_hot reaches the 16th at about cycle 21
 tran $&tmax $&tshort 0 $&tmax
 meas tran t8 when i(vsin)=10u rise=8
 meas tran t16 when i(vsin)=10u rise=16

@@ -51,8 +51,8 @@ set tstopbottom = $&tstopbottom
 * An end that lands more than 3% off its target is run once more with IO2
 * scaled by its own frequency. The landing is read over cycles 16 to 24,
 * because the presets take up to 10 cycles at the top of the high range.
-* Each end runs 36 cycles, so the THD window after the start-up point holds
-* at least 20 cycles.
+* Each end runs 36 cycles, so the 15 judged cycles at the end of the run
+* start at cycle 21, past a start-up of up to 13 cycles.
 alter iio2 dc = $io2top
 tran $tmaxtop $tstoptop 0 $tmaxtop
 meas tran t16 when i(vsin)=10u rise=16

@@ -105,7 +105,7 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | excess_phase (deg) | integrator_k | at most 3 | 0.41 | 1.404 | 0.4424 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. In the CI run of b1bc842 every thd_ends row is met, at worst -35.28 dB (top of the high range at ff_hot), after narrower output shares in the multiplier/divider (doc/notes/thd-ends-low-io2.md). thd_ends_slow_hot reads -25.36 dB and stands on the pending list with its attempts (doc/notes/thd-ends-slow-hot.md), so that run ended SIGNOFF OPEN for the oscillator.
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. In the CI run of b1bc842 (integrators extracted) every thd_ends row is met, at worst -35.28 dB (top of the high range at ff_hot), after narrower output shares in the multiplier/divider (doc/notes/thd-ends-low-io2.md). thd_ends_slow_hot reads -25.36 dB and stands on the pending list with its attempts (doc/notes/thd-ends-slow-hot.md), so that run ended SIGNOFF OPEN for the oscillator.
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 

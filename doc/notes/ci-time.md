@@ -8,7 +8,7 @@ Every corner, row and sample is kept. The cuts shorten what each run simulates:
 
 - EN rises at 5 us instead of 40 us, since nothing has to settle in shutdown.
 - startup runs 50 cycles after the EN edge with no re-enable. The rows need the start-up point and 15 cycles after it, and 50 cycles still let a late start-up (F2) print more than 40 cycles.
-- tuning3 runs 45 cycles a point and tuning5 36. thd reads its frequency over cycles 8 to 16 of a 22-cycle short run and then runs 45 cycles.
+- tuning3 runs 45 cycles a point and tuning5 36. thd reads its frequency from the 8th to the 16th rise of a 24-cycle short run and then runs 45 cycles. The CI run of b1bc842 had a 22-cycle short run, whose 16th rise came one cycle before its end at ff_hot, so the short run has since been lengthened by two cycles, which changes no figure.
 - thd_ends reads its frequency over cycles 8 to 14 of a run of 28 cycles at the range's middle frequency, and each end runs 36 cycles, judging its landing over cycles 16 to 24.
 - range_switch runs 25 cycles in each stretch, supply_step 44 cycles at each supply, power_up 50 cycles.
 - The model bench runs each transistor point for its release and 28 cycles, so the transistors' start-up (up to 12.5 cycles at low Io2) and the 15 judged cycles fit in one run. With 24 cycles half the points ran a second time.
@@ -18,7 +18,7 @@ Every corner, row and sample is kept. The cuts shorten what each run simulates:
 
 ## The step cut against 150 steps a cycle
 
-Same design, `signoff sim` with the integrator extracted, one corner each:
+`signoff sim` with the integrator extracted, one corner each, both sides on the same design. The startup, thd and model pairs are on the design before the change of the output shares (c498a39, the model's 105-step side with 28 cycles a point); the power_up and range_switch pairs are on the design of b1bc842 against that CI run:
 
 | bench, corner | figure | 150 steps | 105 steps |
 |---|---|---|---|
@@ -31,7 +31,7 @@ Same design, `signoff sim` with the integrator extracted, one corner each:
 | power_up, ss_cold, range 1 | cycles / overshoot | 12.624 / 0.0073% | 12.618 / 0.0183% (CI run of b1bc842) |
 | range_switch, tt | recover_cycles / amp_error | 6.776 / 1.134% | 6.772 / 1.165% (CI run of b1bc842) |
 
-The model's amplitude difference moved by 0.3 points with the longer window as well as the step, and it is printed without a limit. The startup run times fell from 79 and 73 s to 54 and 49 s.
+The model's amplitude difference moved by 0.3 points with the longer window as well as the step, and it is printed without a limit. The startup runs of that pair took 79 and 73 s at 150 steps and 54 and 49 s at 105 (wall time of each run, with four to five runs sharing the machine).
 
 The shortened thd_ends read the same as the CI run of d9bbde9 on the design of that run: -33.955 against -33.957 dB at ss_cold in the high range, -33.919 and -33.930 against -33.924 and -33.932 dB at the fast-cold crossing, and -22.01 against -22.01 dB at the slow-hot crossing (`signoff sim`, before the output shares of the multiplier/divider changed).
 
@@ -48,7 +48,7 @@ doc/records/compare_529ff83_b1bc842.md sets every figure of the CI run of 529ff8
 
 ## Where the time goes
 
-Run-seconds of the CI run of b1bc842 (doc/records/run_seconds_araso_b1bc842.csv): thd_ends 2245 over 10 runs, model 1613 over 3, tuning3 1049, disturbance 779, trim 756, startup 717 over 14, range_switch 566, tuning5 365, supply_step 344, power_up 340, thd 274. tuning3, whose runs did not change, took 1049 s here against 3259 s in the run of d9bbde9, so most of the drop from that run comes from a machine without other jobs. signoff starts the rows of the included limits first, so thd_ends and the model, whose runs are the longest, start after the locked rows' benches.
+Run-seconds of the CI run of b1bc842 (doc/records/run_seconds_araso_b1bc842.csv): thd_ends 2245 over 10 runs, model 1613 over 3, tuning3 1049, disturbance 779, trim 756, startup 717 over 14, range_switch 566, tuning5 365, supply_step 344, power_up 340, thd 274. tuning3, whose runs did not change, took 1049 s here against 3259 s in the run of d9bbde9, so most of the drop from that run comes from a machine without other jobs. signoff starts the runs in the order of the rows that use them, the included limits first, so thd_ends, whose runs are the longest, starts after the locked rows' benches and the project's earlier rows, whatever the order of the bench list.
 
 The next deliveries add about 50 CPU minutes by the plan's budget. The room left for them:
 

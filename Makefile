@@ -8,7 +8,7 @@ CORNER ?= tt
 BLOCK_BENCHES := sqrt_cell_transfer muldiv_transfer squarer_transfer ampdet_gain fbmul_transfer invmirror_transfer integrator_k bias_check
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlist test signoff check oscillator blocks crossings model records trim-codes tuning-line startup-codes $(BLOCK_BENCHES) clean
+.PHONY: all setup netlist test signoff check oscillator blocks crossings model records trim-codes tuning-line startup-codes thd-bottom-io2 $(BLOCK_BENCHES) clean
 
 all: netlist
 
@@ -72,6 +72,16 @@ tuning-line: netlist
 
 startup-codes: netlist
 	python3 model/records.py startup
+
+# IO2 OF THE MISMATCH RUNS AT THE BOTTOM OF THE HIGH RANGE, AFTER A CHANGE OF K
+# thd_bottom runs every sample at the IO2 that gives 50 kHz without mismatch,
+# taken from thd_ends at tt and ss_cold (tb/thd_bottom_io2.spice).
+thd-bottom-io2: netlist layout
+	for corner in tt ss_cold; do \
+	  signoff sim $(CONFIG) thd_ends --corner $$corner --samples 0 --at range=1 --out build/thd_bottom_io2/$$corner || exit 1; \
+	done
+	python3 tools/thd_bottom_io2.py build/thd_bottom_io2/tt/spec/thd_ends/tt_range_1.0/run.log \
+	  build/thd_bottom_io2/ss_cold/spec/thd_ends/ss_cold_range_1.0/run.log
 
 # CROSSINGS OF THE CORNERS, OUTSIDE CI (record in doc/records/crossings.txt)
 crossings: netlist

@@ -47,6 +47,25 @@ class Datasheet(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
+class Median(unittest.TestCase):
+    def summary(self, values):
+        sys.path.insert(0, str(ROOT / "tools"))
+        import datasheet
+        entries = [{"value": value, "unit": "dB", "corner": "tt", "at": {}, "sample": index + 1}
+                   for index, value in enumerate(values)]
+        entries.append({"value": -20.0, "unit": "dB", "corner": "ss_cold", "at": {}, "sample": 1})
+        return datasheet.summarise("thd_mismatch", entries, {"max": -34}, "high")
+
+    def test_typ_of_samples_is_their_median_at_tt(self):
+        summary = self.summary([-46.0, -30.0, -40.0, -44.0])
+        self.assertEqual(summary["typ"], -42.0)
+        self.assertEqual(summary["worst"], -20.0)
+
+    def test_median_in_either_order(self):
+        self.assertEqual(self.summary([-30.0, -50.0, -40.0])["typ"], -40.0)
+        self.assertEqual(self.summary([-40.0, -50.0, -30.0])["typ"], -40.0)
+
+
 class Drift(unittest.TestCase):
     def test_signs_and_missing_rows(self):
         sys.path.insert(0, str(ROOT / "tools"))

@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -48,6 +49,8 @@ KNOWN = {
         "thd_ends": ("amplitude", "THD at the range ends", "10, 50 and 250 kHz at the internal Io2 that gives them", "high"),
         "thd_ends_slow_hot": ("amplitude", "THD at the range ends, slow and hot", "ss, 85 C, 3.0 V, wcs passives", "high"),
         "thd_ends_fast_cold": ("amplitude", "THD at the range ends, fast and cold", "ff, -20 C, 3.0 V, bcs passives", "high"),
+        "thd_mismatch": ("amplitude", "THD at 150 kHz with mismatch", "worse output, fixed-seed samples, typ the median", "high"),
+        "thd_ends_mismatch": ("amplitude", "THD at the bottom of range 1 with mismatch", "worse output, IO2 for 50 kHz without mismatch, fixed-seed samples, typ the median", "high"),
         "quadrature": ("amplitude", "Quadrature error", "IOUT_COS leads IOUT_SIN by 90 deg", "high"),
         "quadrature_mismatch": ("amplitude", "Quadrature error with mismatch", "range 1 top, fixed-seed samples", "high"),
         "startup": ("startup", "Start-up from the EN edge to 5% of final amplitude", "top of each range, no initial conditions", "high"),
@@ -277,10 +280,14 @@ def summarise(name, entries, spec, side):
         side = "low"
     values = [entry["value"] for entry in entries]
     typical = [entry for entry in entries if entry["corner"] == "tt" and entry["sample"] is None]
+    samples = [entry["value"] for entry in entries if entry["corner"] == "tt" and entry["sample"] is not None]
     pick = min if side == "low" else max
+    if typical:
+        typ = pick(entry["value"] for entry in typical)
+    else:
+        typ = statistics.median(samples) if samples else None
     summary = {
-        "min": min(values), "max": max(values), "unit": entries[0]["unit"],
-        "typ": pick(entry["value"] for entry in typical) if typical else None,
+        "min": min(values), "max": max(values), "unit": entries[0]["unit"], "typ": typ,
         "worst": None, "worst_at": "", "limit": "", "status": "printed", "verdict": "printed without a limit",
         "stretch": bool(spec and spec.get("stretch")), "count": len(entries),
     }

@@ -108,18 +108,12 @@ C {lab_pin.sym} 1360 3370 0 1 {name=l184 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 1360 3430 0 1 {name=l185 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1360 3400 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {MEA, second unit in parallel} 1400 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=TA1}
+C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTB; the stack moves the transfer by under 0.1%} 980 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3400 0 0 {name=MTA_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 3400 0 0 {name=l187 sig_type=std_logic lab=NEA}
-C {lab_pin.sym} 1780 3370 0 1 {name=l188 sig_type=std_logic lab=TA1}
-C {lab_pin.sym} 1780 3430 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 3400 0 1 {name=l190 sig_type=std_logic lab=VSS}
-T {MTA, lower unit (TA1 between)} 1820 3340 0 0 0.2 0.2 {}
+T {shunt of the E loop, gate driven from NE through the follower ML. 2 by 0.5 um runs in weak inversion, so it stays saturated with X down to 0.3 V, and its short drain adds little to the pole at X} 980 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1000 0 0 {name=l41 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=NDA}
@@ -258,18 +252,12 @@ C {lab_pin.sym} 520 4270 0 1 {name=l224 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 520 4330 0 1 {name=l225 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 520 4300 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {MEB, second unit in parallel} 560 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTA; the stack moves the transfer by under 0.1%} 560 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 4300 0 0 {name=MTB_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4300 0 0 {name=l227 sig_type=std_logic lab=NEB}
-C {lab_pin.sym} 940 4270 0 1 {name=l228 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 940 4330 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 4300 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {MTB, lower unit (TB1 between)} 980 4240 0 0 0.2 0.2 {}
+T {shunt of the E loop, gate driven from NE through the follower ML. 2 by 0.5 um runs in weak inversion, so it stays saturated with X down to 0.3 V, and its short drain adds little to the pole at X} 560 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPDB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=NDB}
@@ -348,6 +336,50 @@ C {lab_pin.sym} 1780 2770 0 1 {name=l142 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 2830 0 1 {name=l143 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 1780 2800 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {cascode, same drain voltage for every copy} 1820 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4600 0 0 {name=MLA l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4600 0 0 {name=l401 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 520 4570 0 1 {name=l402 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 4630 0 1 {name=l403 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 520 4600 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {level shift: NE sits one VGS of ML above the gate of MT, near two thresholds, and follows VC - VT(ME), so ME and MPE stay saturated at every corner and crossing. The 2 um length lifts NE by 80 mV for ME at ff_hot} 560 4540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 4600 0 0 {name=MLIA l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4600 0 0 {name=l405 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 940 4570 0 1 {name=l406 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 940 4630 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 4600 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um unit as MLD} 980 4540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1340 4600 0 0 {name=CEA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 4570 0 0 {name=l409 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 1340 4630 0 0 {name=l410 sig_type=std_logic lab=VSS}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 16 MHz with 71 to 80 degrees of margin to the poles at X and at the gate of MT} 1400 4540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4600 0 0 {name=MLB l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4600 0 0 {name=l411 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 1780 4570 0 1 {name=l412 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 4630 0 1 {name=l413 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1780 4600 0 1 {name=l414 sig_type=std_logic lab=VSS}
+T {level shift: NE sits one VGS of ML above the gate of MT, near two thresholds, and follows VC - VT(ME), so ME and MPE stay saturated at every corner and crossing. The 2 um length lifts NE by 80 mV for ME at ff_hot} 1820 4540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4900 0 0 {name=MLIB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4900 0 0 {name=l415 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 520 4870 0 1 {name=l416 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 520 4930 0 1 {name=l417 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 4900 0 1 {name=l418 sig_type=std_logic lab=VSS}
+T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um unit as MLD} 560 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 4900 0 0 {name=CEB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 4870 0 0 {name=l419 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 920 4930 0 0 {name=l420 sig_type=std_logic lab=VSS}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 16 MHz with 71 to 80 degrees of margin to the poles at X and at the gate of MT} 980 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 4900 0 0 {name=MPL l=10u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 4900 0 0 {name=l421 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1360 4870 0 1 {name=l422 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1360 4930 0 1 {name=l423 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 4900 0 1 {name=l424 sig_type=std_logic lab=VDD}
+T {follower bias, two fingers of MPZ (0.2 Iz)} 1400 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4900 0 0 {name=MLD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4900 0 0 {name=l425 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1780 4870 0 1 {name=l426 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1780 4930 0 1 {name=l427 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 4900 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {follower bias diode, 2 by 2 um near weak inversion, so the sinks below the gates of MT keep 0.3 V of margin} 1820 4840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l145 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 200 330 0 0 {name=l146 sig_type=std_logic lab=VSS}

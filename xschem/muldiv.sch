@@ -351,7 +351,7 @@ T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um u
 C {sg13g2_pr/cap_cmim.sym} 1340 4600 0 0 {name=CEA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 1340 4570 0 0 {name=l409 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 1340 4630 0 0 {name=l410 sig_type=std_logic lab=VSS}
-T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 16 MHz with 71 to 80 degrees of margin to the poles at X and at the gate of MT} 1400 4540 0 0 0.2 0.2 {}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 21 MHz with 69 to 80 degrees of margin to the poles at X and at the gate of MT} 1400 4540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4600 0 0 {name=MLB l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4600 0 0 {name=l411 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 4570 0 1 {name=l412 sig_type=std_logic lab=VDD}
@@ -367,7 +367,7 @@ T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um u
 C {sg13g2_pr/cap_cmim.sym} 920 4900 0 0 {name=CEB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 920 4870 0 0 {name=l419 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 920 4930 0 0 {name=l420 sig_type=std_logic lab=VSS}
-T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 16 MHz with 71 to 80 degrees of margin to the poles at X and at the gate of MT} 980 4840 0 0 0.2 0.2 {}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 21 MHz with 69 to 80 degrees of margin to the poles at X and at the gate of MT} 980 4840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 4900 0 0 {name=MPL l=10u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 4900 0 0 {name=l421 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 4870 0 1 {name=l422 sig_type=std_logic lab=LD}

@@ -21,3 +21,7 @@ Each attempt widened MTA and MTB at 4 um length, in a copy of the design, schema
 With MT at 0.9 um the slow-hot bottoms reach -34.2 dB (low range, 10.04 kHz) and -34.4 dB (high range, 50.2 kHz), and the frequency lands within 0.4%. The same change costs the ss_cold end of the low Io2 span: thd_ends at ss_cold, low range, falls from -36.1 to -33.1 dB, and tuning3 at ss_cold in the high range reads -33.1 dB at IO2 = 1 uA (thd_span). The startup at ff_hot in the high range improved (9.4 cycles and 4.8% overshoot) and the 150 kHz THD held (-53.9, -51.4 and -44.9 dB at tt, ss_cold and ff_hot).
 
 A wider MT therefore trades the slow-hot distortion against the slow-cold one, and no width meets both. The design keeps MT at 0.3 um, and thd_ends_slow_hot stays on the pending list with -23.0 dB. The mend is in the E loop itself: the loop needs a shunt whose gate drive does not collapse with temperature, for example MPE with more headroom or a level shift between ME's drain and MT's gate. That rework belongs with the multiplier/divider's headroom item and was not made here.
+
+## Outcome
+
+The E loop was reworked as proposed: MT (now 2/0.5 um) takes its gate from a follower on the drain of ME, biased at 0.2 Iz from NZ, with 150 fF on that drain as the loop's dominant pole (doc/notes/muldiv-e-loop-follower.md). Every device of the loop keeps at least 0.15 V at the three corners and both crossings, and the slow-hot bottoms read -34.37 dB (high range) and -34.31 dB (low range) on the schematic (thd_ends, runs te_sh1 and te_sh0). The same change lets the whole fall of the divider's gain with Iz at low Io2 show, which the old loop had partly cancelled, so the bottoms at ss_cold and at the fast-cold crossing drop to about -32 dB until that fall is removed at its cause.

@@ -36,7 +36,7 @@ The loop gain was taken with Middlebrook's double injection (one voltage and one
 | 150 fF (cap_cmim) | 2 x 1/0.5 um | 6.1 to 16.3 | 73 to 80 | 29 to 41 | tt, ss_cold, slow-hot |
 | 150 fF (cap_cmim), as built | 2/0.5 um, follower 1/2 um | 6.1 to 20.5 | 69 to 80 | 29 to 43 | all five |
 
-A narrower and shorter MT adds less capacitance at X, which pushes the second pole up (5 degrees from 4/1 to 2/1 um). Doubling the follower's bias to 0.4 Iz gave only 2 to 3 degrees, so it stays at 0.2 Iz. The old loop, measured the same way, crossed unity at 20 to 58 MHz with 45 to 75 degrees of margin and 34 to 43 dB of loop gain at 250 kHz.
+Every row before the last had a 1/1 um follower. A narrower and shorter MT adds less capacitance at X, which pushes the second pole up (5 degrees from 4/1 to 2/1 um). Doubling the follower's bias to 0.4 Iz gave only 2 to 3 degrees, so it stays at 0.2 Iz. The old loop, measured the same way, crossed unity at 20 to 58 MHz with 45 to 75 degrees of margin and 34 to 43 dB of loop gain at 250 kHz.
 
 A 2 uA step of INP - INN at IO2 = 3 uA, Iz = 5 uA settles NE and X without overshoot (at most 0.01%) and the output diode with at most 0.5%, in 106 to 127 ns at all five conditions, which is the settling of the 2 pF input sources. The transient of muldiv_transfer at the slow-hot crossing shows NE flat at rest and a clean sine of 87 mV peak to peak under the 250 kHz signal. The bench now prints the peak-to-peak of NEA and NEB at rest (eloop_rest_swing_mv), which reads 0 at all five conditions.
 
@@ -92,15 +92,20 @@ Every figure is from `signoff sim signoff/araso.toml BENCH --samples 0 --schemat
 | startup | ss_cold, range 1 | 15.86 cycles | 17.07 cycles | su_ss1 |
 | tuning3, thd_span | ss_cold, range 1 | -38.44 dB (extracted) | -32.09 dB (IO2 = 1 uA) | t3_ss1 |
 | tuning3, linearity | ss_cold, range 1 | 1.83% (extracted) | 2.14% | t3_ss1 |
+| trim, code and error after trim | slow-hot | code 29, 1.11% | code 29, 2.12% (low range) | trim_sh |
+| trim, code and error after trim | fast-cold | code 0, 2.00% | code 1, 0.96% | trim_fc |
 | en_low, supply / each output | ff_hot | 0.0635 uA (extracted) | 0.064 uA / 0.22 nA | el_ff |
 | integrator_k, excess_deg | tt / ss_cold / ff_hot | 1.18 / 2.20 / 0.30 deg | 1.61 / 2.59 / 0.75 deg | ik_tt, ik_ss, ik_ff |
 
-The slow-hot crossing now meets its -34 dB at the bottom of both ranges, by 0.3 dB, and the bottom ends land within 0.25% of their frequencies. The bottoms at ss_cold and at the fast-cold crossing fall to -31.7 to -32.0 dB, which is the larger fall of the gain at low Io2 above. The bottom ends at ss_cold land 2.7 to 2.9% low. The excess phase of the integrator rises by 0.4 degrees at each corner on the schematic. The extracted cell read 0.41 / 1.40 / 0.44 degrees in the CI run of b1bc842, so about 0.8 / 1.8 / 0.9 degrees can be expected once the new devices are drawn, against the limit of 3 degrees. The 150 kHz THD at tt falls by 4.2 dB and stays 10 dB inside the typical aim of -42 dB.
+The slow-hot crossing now meets its -34 dB at the bottom of both ranges, by 0.3 dB, and the bottom ends land within 0.25% of their frequencies. The bottoms at ss_cold and at the fast-cold crossing fall to -31.7 to -32.0 dB, which is the larger fall of the gain at low Io2 above. The bottom ends at ss_cold land 2.7 to 2.9% low. The excess phase of the integrator rises by 0.4 degrees at each corner on the schematic. The extracted cell read 0.41 / 1.40 / 0.44 degrees in the CI run of b1bc842, so about 0.8 / 1.8 / 0.9 degrees can be expected once the new devices are drawn, against the limit of 3 degrees. The 150 kHz THD at tt is 4.2 dB worse and stays 10 dB inside the typical aim of -42 dB.
+
+The gain at the trim point falls by about 2%, so the slow-hot crossing runs 30.7% slow before trim (29.4% before the change) and still takes code 29, but its low range is left 2.12% off, over the 2% of trim_slow_hot. The fast-cold crossing moves away from the end of the span, from code 0 to code 1.
 
 The ss_cold point of integrator_k found no running operating point at IO2 = 3 uA in the low range until the bench got nodesets for the new nodes GA, GB and LD of the second multiplier/divider.
 
 ## Open
 
 - The range bottoms at ss_cold and at the fast-cold crossing miss -34 dB until the fall of the divider's gain with Iz at low Io2 is removed (D2). This change alone must not be merged ahead of that work.
+- trim_slow_hot misses by 0.12% on the schematic, most likely from the same fall at low Io2 together with the 2% lower gain at the trim point.
 - MKAN and MKBN have less than 0.1 V at ff_hot and at slow-hot, before and after.
 - The new devices are not yet drawn in layout/integrator.tcl, so the oscillator benches without --schematic and the integrator's own sign-off run the old drawn cell.

@@ -24,4 +24,4 @@ A wider MT therefore trades the slow-hot distortion against the slow-cold one, a
 
 ## Outcome
 
-The E loop was reworked as proposed: MT (now 2/0.5 um) takes its gate from a follower on the drain of ME, biased at 0.2 Iz from NZ, with 150 fF on that drain as the loop's dominant pole (doc/notes/muldiv-e-loop-follower.md). Every device of the loop keeps at least 0.15 V at the three corners and both crossings, and the slow-hot bottoms read -34.37 dB (high range) and -34.31 dB (low range) on the schematic (thd_ends, runs te_sh1 and te_sh0). The same change lets the whole fall of the divider's gain with Iz at low Io2 show, which the old loop had partly cancelled, so the bottoms at ss_cold and at the fast-cold crossing drop to about -32 dB until that fall is removed at its cause.
+The E loop was reworked as proposed: MT (now 2/0.5 um) takes its gate from a follower on the drain of ME, biased at 0.2 Iz from NZ, with 150 fF on that drain as the loop's dominant pole (doc/notes/muldiv-e-loop-follower.md). Every device of the loop keeps at least 0.15 V at the three corners and both crossings, and the slow-hot bottoms read -34.37 dB (high range) and -34.31 dB (low range) on the schematic (thd_ends, runs te_sh1 and te_sh0). The same change lets the whole fall of the divider's gain with Iz at low Io2 show, which the old loop had partly cancelled, so the bottoms at ss_cold and at the fast-cold crossing drop to about -32 dB, and trim_slow_hot to 2.12% after trim (schematic), until that fall is removed at its cause.

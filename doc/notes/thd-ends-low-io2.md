@@ -78,6 +78,10 @@ The constant part of the remaining excess at low Io2 is an offset of the tuning 
 
 The muldiv_transfer bench on the fix (schematic, runs md_s97_final_tt, md_s97_final_ss and md_s97_final_ff) reads a transfer error of 8.3%, 7.0% and 9.3% at tt, ss_cold and ff_hot (7.0, 7.9 and 7.6% before), gain_error_pct 0.57, 4.95 and 4.62% (1.85, 6.32 and 3.45%), and a pole ratio of 20.1, 21.4 and 18.4 (20.1, 21.3 and 18.4). The least margins move by under 0.03 V. At ff_hot the fall of the gain at IO2 = 1 uA over Iz is 8.0% (12.4% before).
 
+## Shares of the diode unit
+
+The width offset of the fix above cancels two terms that have different causes. The shares' copy ratio moves with the current, because MCO and MDO (1.52 and 1.58 by 4 um) are not built of the 0.32 by 8 um unit of MC and MD, and that gives the fall. The E loop adds a rise with Iz, because the shunt MT works in triode, so ME's drain swings with the input and ME's short channel passes the swing to VC. With the shares built of the diodes' unit and MT kept saturated by a level shift (scratch only), the gain at IO2 = 1 uA is flat within 0.3 to 2.3% over Iz at every corner and crossing. The shares of units alone, on today's E loop, rise by 4.6% at ss_cold, the bottom of the high range reads -35.90 dB against -37.78 dB on the schematic (runs te_u10_sch_ss_r1 and te_head_sch_ss_r1), and THD at 150 kHz at tt -42.41 against -56.26 dB, so they are not yet the design. The figures, the budget of the remaining mismatch and the cost in excess phase are in the note on the output shares of the diode unit.
+
 ## Runs
 
 Every run is `signoff sim` with `--samples 0` (or `--samples 8` where named), the integrator extracted unless the run says schematic. The design runs are on a2616cc and its parent abef5e0, the attempts on scratch copies of abef5e0 with the sizes named. The rows of thd_ends and thd_ends_fast_cold were run from a copy of their bench and rows, with ss_cold, the fast-cold crossing (`--corner ff_hot --at temp=-20 --at vdd=3.0`) and tt with ff_hot as separate row lists. The slow-hot crossing is ss process at 85 C and 3.0 V with wcs passives (`--corner ss_cold --at temp=85`).

@@ -12,12 +12,12 @@ C {opin.sym} 200 160 0 0 {name=p5 lab=OUTP}
 C {opin.sym} 200 200 0 0 {name=p6 lab=OUTN}
 C {iopin.sym} 0 240 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=8u w=0.55u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=MF l=8u w=0.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l1 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 370 0 1 {name=l2 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 430 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 400 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Iz input, bias half of both loops; 1.7 times MD, which sets the gain at the trim point (IO2 = 3 uA) with the output shares at five times MC and MD} 560 340 0 0 0.2 0.2 {}
+T {Iz input, bias half of both loops; 1.8 times MD so the sum of roots squared is 0.7 Iz} 560 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 400 0 0 {name=MZC l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 400 0 0 {name=l5 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 370 0 1 {name=l6 sig_type=std_logic lab=NZ}
@@ -138,6 +138,30 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
+C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
+C {lab_pin.sym} 520 3730 0 1 {name=l193 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 520 3700 0 1 {name=l194 sig_type=std_logic lab=VSS}
+T {MDOA, lower unit (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
+C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOA is so the C and D shares keep their ratio, interleaved with MCOB} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
+C {lab_pin.sym} 940 3730 0 1 {name=l197 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 3700 0 1 {name=l198 sig_type=std_logic lab=VSS}
+T {MCOA, lower unit (COA1 between)} 980 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPSA l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
@@ -264,6 +288,30 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
+C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
+C {lab_pin.sym} 1360 4330 0 1 {name=l233 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1360 4300 0 1 {name=l234 sig_type=std_logic lab=VSS}
+T {MDOB, lower unit (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
+C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOB is so the C and D shares keep their ratio, interleaved with MCOA} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}
+C {lab_pin.sym} 1780 4330 0 1 {name=l237 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 4300 0 1 {name=l238 sig_type=std_logic lab=VSS}
+T {MCOB, lower unit (COB1 between)} 1820 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2500 0 0 {name=MPSB l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}
@@ -322,408 +370,3 @@ C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=C7 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 920 270 0 0 {name=l157 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 920 330 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {sqrt(C) + sqrt(D) = sqrt(E) + sqrt(F) with C - D = k (Io2 +- (INP - INN)), k = 1/4, so OUTP - OUTN = M (Sa - Sb) = Io2 (INP - INN) / Iz with S = C + D} 500 200 0 0 0.3 0.3 {}
-
-T {MDOA, output share of D: five times MD, built of its 0.32 by 8 um unit as ten stacks of two (upper units odd, lower units even, DOA1 to DOA10 between), interleaved with MDOB. Shares of another W and L (1.58 by 4 um) copy with a ratio that moves with the current, which made the gain at IO2 = 1 uA fall with Iz} 440 4610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 4700 0 0 {name=MDOA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 4700 0 0 {name=l239 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 520 4670 0 1 {name=l240 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 520 4730 0 1 {name=l241 sig_type=std_logic lab=DOA1}
-C {lab_pin.sym} 520 4700 0 1 {name=l242 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 4700 0 0 {name=MDOA_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 4700 0 0 {name=l243 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 720 4670 0 1 {name=l244 sig_type=std_logic lab=DOA1}
-C {lab_pin.sym} 720 4730 0 1 {name=l245 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 720 4700 0 1 {name=l246 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 4700 0 0 {name=MDOA_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 4700 0 0 {name=l247 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 920 4670 0 1 {name=l248 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 920 4730 0 1 {name=l249 sig_type=std_logic lab=DOA2}
-C {lab_pin.sym} 920 4700 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 4700 0 0 {name=MDOA_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 4700 0 0 {name=l251 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1120 4670 0 1 {name=l252 sig_type=std_logic lab=DOA2}
-C {lab_pin.sym} 1120 4730 0 1 {name=l253 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 1120 4700 0 1 {name=l254 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 4700 0 0 {name=MDOA_5 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 4700 0 0 {name=l255 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1320 4670 0 1 {name=l256 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1320 4730 0 1 {name=l257 sig_type=std_logic lab=DOA3}
-C {lab_pin.sym} 1320 4700 0 1 {name=l258 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 4700 0 0 {name=MDOA_6 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 4700 0 0 {name=l259 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1520 4670 0 1 {name=l260 sig_type=std_logic lab=DOA3}
-C {lab_pin.sym} 1520 4730 0 1 {name=l261 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 1520 4700 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 4700 0 0 {name=MDOA_7 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 4700 0 0 {name=l263 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1720 4670 0 1 {name=l264 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1720 4730 0 1 {name=l265 sig_type=std_logic lab=DOA4}
-C {lab_pin.sym} 1720 4700 0 1 {name=l266 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 4700 0 0 {name=MDOA_8 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 4700 0 0 {name=l267 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1920 4670 0 1 {name=l268 sig_type=std_logic lab=DOA4}
-C {lab_pin.sym} 1920 4730 0 1 {name=l269 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 1920 4700 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 4700 0 0 {name=MDOA_9 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 4700 0 0 {name=l271 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2120 4670 0 1 {name=l272 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2120 4730 0 1 {name=l273 sig_type=std_logic lab=DOA5}
-C {lab_pin.sym} 2120 4700 0 1 {name=l274 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 4700 0 0 {name=MDOA_10 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 4700 0 0 {name=l275 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2320 4670 0 1 {name=l276 sig_type=std_logic lab=DOA5}
-C {lab_pin.sym} 2320 4730 0 1 {name=l277 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 2320 4700 0 1 {name=l278 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 4700 0 0 {name=MDOA_11 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 4700 0 0 {name=l279 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2520 4670 0 1 {name=l280 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2520 4730 0 1 {name=l281 sig_type=std_logic lab=DOA6}
-C {lab_pin.sym} 2520 4700 0 1 {name=l282 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 4700 0 0 {name=MDOA_12 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 4700 0 0 {name=l283 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2720 4670 0 1 {name=l284 sig_type=std_logic lab=DOA6}
-C {lab_pin.sym} 2720 4730 0 1 {name=l285 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 2720 4700 0 1 {name=l286 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 4700 0 0 {name=MDOA_13 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 4700 0 0 {name=l287 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2920 4670 0 1 {name=l288 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2920 4730 0 1 {name=l289 sig_type=std_logic lab=DOA7}
-C {lab_pin.sym} 2920 4700 0 1 {name=l290 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 4700 0 0 {name=MDOA_14 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 4700 0 0 {name=l291 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3120 4670 0 1 {name=l292 sig_type=std_logic lab=DOA7}
-C {lab_pin.sym} 3120 4730 0 1 {name=l293 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 3120 4700 0 1 {name=l294 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 4700 0 0 {name=MDOA_15 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 4700 0 0 {name=l295 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3320 4670 0 1 {name=l296 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3320 4730 0 1 {name=l297 sig_type=std_logic lab=DOA8}
-C {lab_pin.sym} 3320 4700 0 1 {name=l298 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 4700 0 0 {name=MDOA_16 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 4700 0 0 {name=l299 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3520 4670 0 1 {name=l300 sig_type=std_logic lab=DOA8}
-C {lab_pin.sym} 3520 4730 0 1 {name=l301 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 3520 4700 0 1 {name=l302 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 4700 0 0 {name=MDOA_17 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 4700 0 0 {name=l303 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3720 4670 0 1 {name=l304 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3720 4730 0 1 {name=l305 sig_type=std_logic lab=DOA9}
-C {lab_pin.sym} 3720 4700 0 1 {name=l306 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 4700 0 0 {name=MDOA_18 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 4700 0 0 {name=l307 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3920 4670 0 1 {name=l308 sig_type=std_logic lab=DOA9}
-C {lab_pin.sym} 3920 4730 0 1 {name=l309 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 3920 4700 0 1 {name=l310 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 4700 0 0 {name=MDOA_19 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 4700 0 0 {name=l311 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 4120 4670 0 1 {name=l312 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 4120 4730 0 1 {name=l313 sig_type=std_logic lab=DOA10}
-C {lab_pin.sym} 4120 4700 0 1 {name=l314 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 4700 0 0 {name=MDOA_20 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 4700 0 0 {name=l315 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 4320 4670 0 1 {name=l316 sig_type=std_logic lab=DOA10}
-C {lab_pin.sym} 4320 4730 0 1 {name=l317 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 4320 4700 0 1 {name=l318 sig_type=std_logic lab=VSS}
-T {MCOA, output share of C: five times MC, ten stacks of two 0.32 by 8 um units as MDOA is (COA1 to COA10 between), interleaved with MCOB. Its gate load on VCA adds about 2 degrees of lag at 250 kHz} 440 5010 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 5100 0 0 {name=MCOA l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 5100 0 0 {name=l319 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 520 5070 0 1 {name=l320 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 520 5130 0 1 {name=l321 sig_type=std_logic lab=COA1}
-C {lab_pin.sym} 520 5100 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 5100 0 0 {name=MCOA_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 5100 0 0 {name=l323 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 720 5070 0 1 {name=l324 sig_type=std_logic lab=COA1}
-C {lab_pin.sym} 720 5130 0 1 {name=l325 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 5100 0 1 {name=l326 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 5100 0 0 {name=MCOA_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 5100 0 0 {name=l327 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 920 5070 0 1 {name=l328 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 920 5130 0 1 {name=l329 sig_type=std_logic lab=COA2}
-C {lab_pin.sym} 920 5100 0 1 {name=l330 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5100 0 0 {name=MCOA_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 5100 0 0 {name=l331 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1120 5070 0 1 {name=l332 sig_type=std_logic lab=COA2}
-C {lab_pin.sym} 1120 5130 0 1 {name=l333 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 5100 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 5100 0 0 {name=MCOA_5 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 5100 0 0 {name=l335 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1320 5070 0 1 {name=l336 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1320 5130 0 1 {name=l337 sig_type=std_logic lab=COA3}
-C {lab_pin.sym} 1320 5100 0 1 {name=l338 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5100 0 0 {name=MCOA_6 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 5100 0 0 {name=l339 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1520 5070 0 1 {name=l340 sig_type=std_logic lab=COA3}
-C {lab_pin.sym} 1520 5130 0 1 {name=l341 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 5100 0 1 {name=l342 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 5100 0 0 {name=MCOA_7 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 5100 0 0 {name=l343 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1720 5070 0 1 {name=l344 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1720 5130 0 1 {name=l345 sig_type=std_logic lab=COA4}
-C {lab_pin.sym} 1720 5100 0 1 {name=l346 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 5100 0 0 {name=MCOA_8 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 5100 0 0 {name=l347 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 1920 5070 0 1 {name=l348 sig_type=std_logic lab=COA4}
-C {lab_pin.sym} 1920 5130 0 1 {name=l349 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 5100 0 1 {name=l350 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 5100 0 0 {name=MCOA_9 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 5100 0 0 {name=l351 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 2120 5070 0 1 {name=l352 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2120 5130 0 1 {name=l353 sig_type=std_logic lab=COA5}
-C {lab_pin.sym} 2120 5100 0 1 {name=l354 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 5100 0 0 {name=MCOA_10 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 5100 0 0 {name=l355 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 2320 5070 0 1 {name=l356 sig_type=std_logic lab=COA5}
-C {lab_pin.sym} 2320 5130 0 1 {name=l357 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 5100 0 1 {name=l358 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 5100 0 0 {name=MCOA_11 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 5100 0 0 {name=l359 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 2520 5070 0 1 {name=l360 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2520 5130 0 1 {name=l361 sig_type=std_logic lab=COA6}
-C {lab_pin.sym} 2520 5100 0 1 {name=l362 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 5100 0 0 {name=MCOA_12 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 5100 0 0 {name=l363 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 2720 5070 0 1 {name=l364 sig_type=std_logic lab=COA6}
-C {lab_pin.sym} 2720 5130 0 1 {name=l365 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 5100 0 1 {name=l366 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5100 0 0 {name=MCOA_13 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 5100 0 0 {name=l367 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 2920 5070 0 1 {name=l368 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 2920 5130 0 1 {name=l369 sig_type=std_logic lab=COA7}
-C {lab_pin.sym} 2920 5100 0 1 {name=l370 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 5100 0 0 {name=MCOA_14 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 5100 0 0 {name=l371 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 3120 5070 0 1 {name=l372 sig_type=std_logic lab=COA7}
-C {lab_pin.sym} 3120 5130 0 1 {name=l373 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3120 5100 0 1 {name=l374 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 5100 0 0 {name=MCOA_15 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 5100 0 0 {name=l375 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 3320 5070 0 1 {name=l376 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3320 5130 0 1 {name=l377 sig_type=std_logic lab=COA8}
-C {lab_pin.sym} 3320 5100 0 1 {name=l378 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 5100 0 0 {name=MCOA_16 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 5100 0 0 {name=l379 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 3520 5070 0 1 {name=l380 sig_type=std_logic lab=COA8}
-C {lab_pin.sym} 3520 5130 0 1 {name=l381 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 5100 0 1 {name=l382 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 5100 0 0 {name=MCOA_17 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 5100 0 0 {name=l383 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 3720 5070 0 1 {name=l384 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 3720 5130 0 1 {name=l385 sig_type=std_logic lab=COA9}
-C {lab_pin.sym} 3720 5100 0 1 {name=l386 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 5100 0 0 {name=MCOA_18 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 5100 0 0 {name=l387 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 3920 5070 0 1 {name=l388 sig_type=std_logic lab=COA9}
-C {lab_pin.sym} 3920 5130 0 1 {name=l389 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 5100 0 1 {name=l390 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 5100 0 0 {name=MCOA_19 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 5100 0 0 {name=l391 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 4120 5070 0 1 {name=l392 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 4120 5130 0 1 {name=l393 sig_type=std_logic lab=COA10}
-C {lab_pin.sym} 4120 5100 0 1 {name=l394 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 5100 0 0 {name=MCOA_20 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 5100 0 0 {name=l395 sig_type=std_logic lab=VCA}
-C {lab_pin.sym} 4320 5070 0 1 {name=l396 sig_type=std_logic lab=COA10}
-C {lab_pin.sym} 4320 5130 0 1 {name=l397 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4320 5100 0 1 {name=l398 sig_type=std_logic lab=VSS}
-T {MDOB, output share of D: as MDOA, interleaved with MDOA (DOB1 to DOB10 between)} 440 5410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 5500 0 0 {name=MDOB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 5500 0 0 {name=l399 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 520 5470 0 1 {name=l400 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 520 5530 0 1 {name=l401 sig_type=std_logic lab=DOB1}
-C {lab_pin.sym} 520 5500 0 1 {name=l402 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 5500 0 0 {name=MDOB_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 5500 0 0 {name=l403 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 720 5470 0 1 {name=l404 sig_type=std_logic lab=DOB1}
-C {lab_pin.sym} 720 5530 0 1 {name=l405 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 720 5500 0 1 {name=l406 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 5500 0 0 {name=MDOB_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 5500 0 0 {name=l407 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 920 5470 0 1 {name=l408 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 920 5530 0 1 {name=l409 sig_type=std_logic lab=DOB2}
-C {lab_pin.sym} 920 5500 0 1 {name=l410 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5500 0 0 {name=MDOB_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 5500 0 0 {name=l411 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1120 5470 0 1 {name=l412 sig_type=std_logic lab=DOB2}
-C {lab_pin.sym} 1120 5530 0 1 {name=l413 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1120 5500 0 1 {name=l414 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 5500 0 0 {name=MDOB_5 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 5500 0 0 {name=l415 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1320 5470 0 1 {name=l416 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1320 5530 0 1 {name=l417 sig_type=std_logic lab=DOB3}
-C {lab_pin.sym} 1320 5500 0 1 {name=l418 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5500 0 0 {name=MDOB_6 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 5500 0 0 {name=l419 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1520 5470 0 1 {name=l420 sig_type=std_logic lab=DOB3}
-C {lab_pin.sym} 1520 5530 0 1 {name=l421 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1520 5500 0 1 {name=l422 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 5500 0 0 {name=MDOB_7 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 5500 0 0 {name=l423 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1720 5470 0 1 {name=l424 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1720 5530 0 1 {name=l425 sig_type=std_logic lab=DOB4}
-C {lab_pin.sym} 1720 5500 0 1 {name=l426 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 5500 0 0 {name=MDOB_8 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 5500 0 0 {name=l427 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 1920 5470 0 1 {name=l428 sig_type=std_logic lab=DOB4}
-C {lab_pin.sym} 1920 5530 0 1 {name=l429 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 1920 5500 0 1 {name=l430 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 5500 0 0 {name=MDOB_9 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 5500 0 0 {name=l431 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2120 5470 0 1 {name=l432 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2120 5530 0 1 {name=l433 sig_type=std_logic lab=DOB5}
-C {lab_pin.sym} 2120 5500 0 1 {name=l434 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 5500 0 0 {name=MDOB_10 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 5500 0 0 {name=l435 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2320 5470 0 1 {name=l436 sig_type=std_logic lab=DOB5}
-C {lab_pin.sym} 2320 5530 0 1 {name=l437 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 2320 5500 0 1 {name=l438 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 5500 0 0 {name=MDOB_11 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 5500 0 0 {name=l439 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2520 5470 0 1 {name=l440 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2520 5530 0 1 {name=l441 sig_type=std_logic lab=DOB6}
-C {lab_pin.sym} 2520 5500 0 1 {name=l442 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 5500 0 0 {name=MDOB_12 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 5500 0 0 {name=l443 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2720 5470 0 1 {name=l444 sig_type=std_logic lab=DOB6}
-C {lab_pin.sym} 2720 5530 0 1 {name=l445 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 2720 5500 0 1 {name=l446 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5500 0 0 {name=MDOB_13 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 5500 0 0 {name=l447 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 2920 5470 0 1 {name=l448 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2920 5530 0 1 {name=l449 sig_type=std_logic lab=DOB7}
-C {lab_pin.sym} 2920 5500 0 1 {name=l450 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 5500 0 0 {name=MDOB_14 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 5500 0 0 {name=l451 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3120 5470 0 1 {name=l452 sig_type=std_logic lab=DOB7}
-C {lab_pin.sym} 3120 5530 0 1 {name=l453 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 3120 5500 0 1 {name=l454 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 5500 0 0 {name=MDOB_15 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 5500 0 0 {name=l455 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3320 5470 0 1 {name=l456 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3320 5530 0 1 {name=l457 sig_type=std_logic lab=DOB8}
-C {lab_pin.sym} 3320 5500 0 1 {name=l458 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 5500 0 0 {name=MDOB_16 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 5500 0 0 {name=l459 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3520 5470 0 1 {name=l460 sig_type=std_logic lab=DOB8}
-C {lab_pin.sym} 3520 5530 0 1 {name=l461 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 3520 5500 0 1 {name=l462 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 5500 0 0 {name=MDOB_17 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 5500 0 0 {name=l463 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3720 5470 0 1 {name=l464 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3720 5530 0 1 {name=l465 sig_type=std_logic lab=DOB9}
-C {lab_pin.sym} 3720 5500 0 1 {name=l466 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 5500 0 0 {name=MDOB_18 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 5500 0 0 {name=l467 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 3920 5470 0 1 {name=l468 sig_type=std_logic lab=DOB9}
-C {lab_pin.sym} 3920 5530 0 1 {name=l469 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 3920 5500 0 1 {name=l470 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 5500 0 0 {name=MDOB_19 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 5500 0 0 {name=l471 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 4120 5470 0 1 {name=l472 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 4120 5530 0 1 {name=l473 sig_type=std_logic lab=DOB10}
-C {lab_pin.sym} 4120 5500 0 1 {name=l474 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 5500 0 0 {name=MDOB_20 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 5500 0 0 {name=l475 sig_type=std_logic lab=IZ}
-C {lab_pin.sym} 4320 5470 0 1 {name=l476 sig_type=std_logic lab=DOB10}
-C {lab_pin.sym} 4320 5530 0 1 {name=l477 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 4320 5500 0 1 {name=l478 sig_type=std_logic lab=VSS}
-T {MCOB, output share of C: as MCOA, interleaved with MCOA (COB1 to COB10 between)} 440 5810 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 5900 0 0 {name=MCOB l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 5900 0 0 {name=l479 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 520 5870 0 1 {name=l480 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 520 5930 0 1 {name=l481 sig_type=std_logic lab=COB1}
-C {lab_pin.sym} 520 5900 0 1 {name=l482 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 5900 0 0 {name=MCOB_2 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 680 5900 0 0 {name=l483 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 720 5870 0 1 {name=l484 sig_type=std_logic lab=COB1}
-C {lab_pin.sym} 720 5930 0 1 {name=l485 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 720 5900 0 1 {name=l486 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 5900 0 0 {name=MCOB_3 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 5900 0 0 {name=l487 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 920 5870 0 1 {name=l488 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 920 5930 0 1 {name=l489 sig_type=std_logic lab=COB2}
-C {lab_pin.sym} 920 5900 0 1 {name=l490 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 5900 0 0 {name=MCOB_4 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 5900 0 0 {name=l491 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1120 5870 0 1 {name=l492 sig_type=std_logic lab=COB2}
-C {lab_pin.sym} 1120 5930 0 1 {name=l493 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 5900 0 1 {name=l494 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 5900 0 0 {name=MCOB_5 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 5900 0 0 {name=l495 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1320 5870 0 1 {name=l496 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1320 5930 0 1 {name=l497 sig_type=std_logic lab=COB3}
-C {lab_pin.sym} 1320 5900 0 1 {name=l498 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 5900 0 0 {name=MCOB_6 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 5900 0 0 {name=l499 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1520 5870 0 1 {name=l500 sig_type=std_logic lab=COB3}
-C {lab_pin.sym} 1520 5930 0 1 {name=l501 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 5900 0 1 {name=l502 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 5900 0 0 {name=MCOB_7 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 5900 0 0 {name=l503 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1720 5870 0 1 {name=l504 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 1720 5930 0 1 {name=l505 sig_type=std_logic lab=COB4}
-C {lab_pin.sym} 1720 5900 0 1 {name=l506 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 5900 0 0 {name=MCOB_8 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 5900 0 0 {name=l507 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 1920 5870 0 1 {name=l508 sig_type=std_logic lab=COB4}
-C {lab_pin.sym} 1920 5930 0 1 {name=l509 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 5900 0 1 {name=l510 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 5900 0 0 {name=MCOB_9 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2080 5900 0 0 {name=l511 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 2120 5870 0 1 {name=l512 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2120 5930 0 1 {name=l513 sig_type=std_logic lab=COB5}
-C {lab_pin.sym} 2120 5900 0 1 {name=l514 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 5900 0 0 {name=MCOB_10 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2280 5900 0 0 {name=l515 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 2320 5870 0 1 {name=l516 sig_type=std_logic lab=COB5}
-C {lab_pin.sym} 2320 5930 0 1 {name=l517 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2320 5900 0 1 {name=l518 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 5900 0 0 {name=MCOB_11 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 5900 0 0 {name=l519 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 2520 5870 0 1 {name=l520 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2520 5930 0 1 {name=l521 sig_type=std_logic lab=COB6}
-C {lab_pin.sym} 2520 5900 0 1 {name=l522 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 5900 0 0 {name=MCOB_12 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2680 5900 0 0 {name=l523 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 2720 5870 0 1 {name=l524 sig_type=std_logic lab=COB6}
-C {lab_pin.sym} 2720 5930 0 1 {name=l525 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 5900 0 1 {name=l526 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 5900 0 0 {name=MCOB_13 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 5900 0 0 {name=l527 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 2920 5870 0 1 {name=l528 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 2920 5930 0 1 {name=l529 sig_type=std_logic lab=COB7}
-C {lab_pin.sym} 2920 5900 0 1 {name=l530 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 5900 0 0 {name=MCOB_14 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3080 5900 0 0 {name=l531 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 3120 5870 0 1 {name=l532 sig_type=std_logic lab=COB7}
-C {lab_pin.sym} 3120 5930 0 1 {name=l533 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3120 5900 0 1 {name=l534 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 5900 0 0 {name=MCOB_15 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 5900 0 0 {name=l535 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 3320 5870 0 1 {name=l536 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3320 5930 0 1 {name=l537 sig_type=std_logic lab=COB8}
-C {lab_pin.sym} 3320 5900 0 1 {name=l538 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 5900 0 0 {name=MCOB_16 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 5900 0 0 {name=l539 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 3520 5870 0 1 {name=l540 sig_type=std_logic lab=COB8}
-C {lab_pin.sym} 3520 5930 0 1 {name=l541 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3520 5900 0 1 {name=l542 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 5900 0 0 {name=MCOB_17 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 5900 0 0 {name=l543 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 3720 5870 0 1 {name=l544 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 3720 5930 0 1 {name=l545 sig_type=std_logic lab=COB9}
-C {lab_pin.sym} 3720 5900 0 1 {name=l546 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 5900 0 0 {name=MCOB_18 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 5900 0 0 {name=l547 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 3920 5870 0 1 {name=l548 sig_type=std_logic lab=COB9}
-C {lab_pin.sym} 3920 5930 0 1 {name=l549 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3920 5900 0 1 {name=l550 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4100 5900 0 0 {name=MCOB_19 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4080 5900 0 0 {name=l551 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 4120 5870 0 1 {name=l552 sig_type=std_logic lab=OUTN}
-C {lab_pin.sym} 4120 5930 0 1 {name=l553 sig_type=std_logic lab=COB10}
-C {lab_pin.sym} 4120 5900 0 1 {name=l554 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 4300 5900 0 0 {name=MCOB_20 l=8u w=0.32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 4280 5900 0 0 {name=l555 sig_type=std_logic lab=VCB}
-C {lab_pin.sym} 4320 5870 0 1 {name=l556 sig_type=std_logic lab=COB10}
-C {lab_pin.sym} 4320 5930 0 1 {name=l557 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4320 5900 0 1 {name=l558 sig_type=std_logic lab=VSS}

@@ -56,12 +56,12 @@ Xdut inp inn io1m io2m pre rel rng vddc next fb det pin vddc vss integrator
 * drawn as interleaved units, although a DC sweep of IO2 from 5 uA walks
 * through the running state there without a break.
 .param ns_vg={vdd-1.03} ns_bank={vdd-1.03} ns_vch={vdd-1.03} ns_mdn={vdd-0.78} ns_vpre={vdd-1.09}
-+ ns_iz=1.81 ns_isq=0.63
++ ns_iz=1.81 ns_isq=0.63 ns_io2=0.56
 .nodeset v(xdut.vg)={ns_vg} v(xdut.bank)={ns_bank} v(xdut.vch)={ns_vch}
 + v(xdut.mdn)={ns_mdn} v(xdut.vpre)={ns_vpre} v(xdut.iz)={ns_iz} v(xdut.isq)={ns_isq}
 + v(xdut.rngn)={vdd} v(xdut.reln)=0
 + v(filtered)={target} v(sensed)={target} v(inp)=0.653 v(inn)=0.652 v(io1)=1.13 v(io1m)=1.13
-+ v(io2)=0.56 v(io2m)=0.56 v(pre)=0.96 v(next)=0.652 v(fb)=0.914 v(det)=0.914 v(pin)=0.918 v(pinl)=0.918
++ v(io2)={ns_io2} v(io2m)={ns_io2} v(pre)=0.96 v(next)=0.652 v(fb)=0.914 v(det)=0.914 v(pin)=0.918 v(pinl)=0.918
 * inner nets as extracted
 .nodeset v(xdut.x1_v2)=1.13 v(xdut.x1_x)=0.30 v(xdut.x1_nc)=0.65
 + v(xdut.x2_vca)=1.30 v(xdut.x2_vcb)=1.29 v(xdut.x2_nea)=1.75 v(xdut.x2_neb)=1.79
@@ -111,10 +111,16 @@ foreach range 1 0
     * can land in the latch. A point whose ac analysis latched is solved again,
     * first from the state of the last op that ran, then from the nodesets as
     * written; if all three tries latch, its K is no number and the figures
-    * below are not printed, so the bench fails.
+    * below are not printed, so the bench fails. The retries start the IO2 pin
+    * at its voltage in the last op, which its input diode sets in the latch
+    * as well. At ss_cold the point of range 1 latched from 0.56 V and ran from
+    * the 0.74 V of its own latched op.
     let running = 0
     let attempt = 0
     repeat 3
+      if attempt > 0
+        alterparam ns_io2 = $seen_io2
+      end
       if attempt = 1
         if $?start_vg
           echo "range $range io2 $current: latched, solved again from the last running point"
@@ -125,6 +131,8 @@ foreach range 1 0
           alterparam ns_vpre = $start_vpre
           alterparam ns_iz = $start_iz
           alterparam ns_isq = $start_isq
+        else
+          echo "range $range io2 $current: latched, solved again with the IO2 pin as in that op"
         end
       end
       if attempt = 2
@@ -139,6 +147,8 @@ foreach range 1 0
       end
       reset
       op
+      let seen = v(io2)
+      set seen_io2 = "$&seen"
       if attempt = 0
         if $?vg_written = 0
           let written = v(vdd) - 1.03

@@ -9,3 +9,9 @@ What works is a start near the running state for the nodes that the Newton path 
 With the nodesets, integrator_k gives values at every corner on both netlists, and the figures of the points that converged before are unchanged to the printed digits (tt range 1: K 48.797 kHz/uA, excess phase -0.9529 degrees, before and after). Runs: `signoff sim signoff/integrator.toml integrator_k --corner C` with and without `--schematic`, and `signoff run signoff/integrator.toml`. The tests of the diagnosis were hand runs of the deck as signoff writes it, limited to the 1 uA point.
 
 The latch is the cell's real zero state, the one the preset (IPRE, REL) guards against in the oscillator, so a bench that asks for an operating point with REL released is always one Newton path away from it. If the deck latches again after a change to the cell, take the new running state from a DC sweep of IO2 and update these values.
+
+## The IO2 pin at ss_cold
+
+Once MDO and MCO were split into two stacks a half (see the note on stack centroids), the first point of the bench (range 1, IO2 = 5 uA) latched at ss_cold on the extracted cell, and no earlier point was there to retry from. The schematic converged, and hand runs of the deck showed that the running state exists on the extracted netlist too: started from the schematic's operating point it converged at once. Setting the inner nets of the multiplier, the square-root cell or the stack middles to their ss_cold values did not help, and neither did the running state of the 1 uA point. Only the IO2 pin mattered. Its nodeset of 0.56 V is the input diode at 1 uA and tt, while at 5 uA and ss_cold the pin sits at 0.737 V, and with that value alone the point ran.
+
+The diode sets the pin voltage whatever state the cell is in, so the latched op already holds the right value. The deck now records v(io2) after every op and starts the IO2 pin there on each retry. In the run below the ss_cold point latched once and ran on the retry, and tt and ff_hot ran at the first try as before. Runs: hand runs of the ss_cold deck as signoff writes it, then `signoff sim signoff/integrator.toml integrator_k --corner ss_cold --samples 0` and `signoff run signoff/integrator.toml -j 2` on the redrawn stacks.

@@ -64,10 +64,14 @@ set sizes(muldiv) {
     XMPDA    p 6      6    1   NDA   NDA   VDD
     XMPCA    p 6      6    1   VCA   NDA   VDD
     XMPEA    p 1      10   1   NEA   NZ    VDD
-    XMDOA    n 1.58   4    1   OUTP  IZ    DOA1
-    XMDOA_2  n 1.58   4    1   DOA1  IZ    XA
-    XMCOA    n 1.52   4    1   OUTP  VCA   COA1
-    XMCOA_2  n 1.52   4    1   COA1  VCA   VSS
+    XMDOA    n 0.825  4    1   OUTP  IZ    DOA1
+    XMDOA_2  n 0.825  4    1   DOA1  IZ    XA
+    XMDOA_3  n 0.825  4    1   OUTP  IZ    DOA2
+    XMDOA_4  n 0.825  4    1   DOA2  IZ    XA
+    XMCOA    n 0.795  4    1   OUTP  VCA   COA1
+    XMCOA_2  n 0.795  4    1   COA1  VCA   VSS
+    XMCOA_3  n 0.795  4    1   OUTP  VCA   COA2
+    XMCOA_4  n 0.795  4    1   COA2  VCA   VSS
     XMPSA    p 10     10   10  OUTP  NZ    VDD
     XMJAP    n 10     4    1   JA    INP   VSS
     XMJAO    n 10     4    1   JA    IO2   VSS
@@ -89,10 +93,14 @@ set sizes(muldiv) {
     XMPDB    p 6      6    1   NDB   NDB   VDD
     XMPCB    p 6      6    1   VCB   NDB   VDD
     XMPEB    p 1      10   1   NEB   NZ    VDD
-    XMDOB    n 1.58   4    1   OUTN  IZ    DOB1
-    XMDOB_2  n 1.58   4    1   DOB1  IZ    XB
-    XMCOB    n 1.52   4    1   OUTN  VCB   COB1
-    XMCOB_2  n 1.52   4    1   COB1  VCB   VSS
+    XMDOB    n 0.825  4    1   OUTN  IZ    DOB1
+    XMDOB_2  n 0.825  4    1   DOB1  IZ    XB
+    XMDOB_3  n 0.825  4    1   OUTN  IZ    DOB2
+    XMDOB_4  n 0.825  4    1   DOB2  IZ    XB
+    XMCOB    n 0.795  4    1   OUTN  VCB   COB1
+    XMCOB_2  n 0.795  4    1   COB1  VCB   VSS
+    XMCOB_3  n 0.795  4    1   OUTN  VCB   COB2
+    XMCOB_4  n 0.795  4    1   COB2  VCB   VSS
     XMPSB    p 10     10   10  OUTN  NZ    VDD
     XMJBP    n 10     4    1   JB    INN   VSS
     XMJBO    n 10     4    1   JB    IO2   VSS
@@ -115,13 +123,20 @@ array set unit_count {
     XMSQ 2  XMNX 2  XMFB 2  XMDT 2  XMPN 4
 }
 
-# Lower units of the series stacks, drawn with source and drain exchanged (the
-# kit device is symmetric, and LVS permutes the two). The node between the
-# units of a stack then meets both units on their source side, in one channel,
-# and needs no spine.
-set source_up {
-    x2/XMCA_2 x2/XMCA_4 x2/XMDA_2 x2/XMDA_4 x2/XMTA_2 x2/XMDOA_2 x2/XMCOA_2
-    x2/XMCB_2 x2/XMCB_4 x2/XMDB_2 x2/XMDB_4 x2/XMTB_2 x2/XMDOB_2 x2/XMCOB_2
+# MATCHED STACKS
+# Each half of a matched device is one or more stacks of two units in series
+# with one gate. Stack k is the upper unit NAME_(2k-1), NAME itself for k = 1,
+# over the lower unit NAME_(2k), as the schematic names them. A group lists
+# its devices as A B pairs from the ends of its rows inwards, and every device
+# of a group centres on the group's middle (see stack_row), so a ratio within
+# the group shares its centroid. Each half needs one stack or an even number
+# of them. MT keeps one stack a half: two stacks of 0.3 by 4 um units put four
+# times the gate area on NEA, which cost 1 to 2.6 dB of THD at the ff_hot
+# range ends.
+set matched_groups {
+    T {x2/XMTA x2/XMTB}
+    C {x2/XMCOA x2/XMCOB x2/XMCA x2/XMCB}
+    D {x2/XMDOA x2/XMDOB x2/XMDA x2/XMDB}
 }
 
 # capacitors: name  top plate  bottom plate  w = l (um)
@@ -149,27 +164,35 @@ set resistors {
 # either side of the spine field: p rows on the left, n rows on the right. The
 # letter names the column, and a row may hold units of either type: the square-
 # root cell's tail diode and copies stand on the left, below its PMOS mirror,
-# which evens the heights of the two columns. A name takes the next unit of that device, "dummy" a shorted unit sized like
-# its neighbour, "dummy:NAME" a shorted unit sized like the units of NAME, and
-# "space:W" leaves W um of the row empty. Units left out of every row get rows
-# of their own at the bottom.
+# which evens the heights of the two columns. A name takes the next unit of
+# that device, "dummy" a shorted unit sized like its neighbour, "dummy:NAME" a
+# shorted unit sized like the units of NAME, "space:W" leaves W um of the row
+# empty, and "group:NAME:ROW" puts one row of a matched group (see MATCHED
+# STACKS). Units left out of every row get rows of their own at the bottom.
 #
 # A row of kind n_flipped (or p_flipped) is wired upside down: drains and gates
 # leave it downwards, and sources and bodies upwards. Its drain and gate channel
 # then lies against that of the next row of its column, and a net that the two
 # channels alone hold is joined across them by a short Metal3 link instead of a
-# spine. The multiplier's squaring sets use such a pair, so that everything on
-# its diode and tail nodes (VCA, NDA, NEA and their twins), whose wire adds
-# excess phase to the integrator, stays within the two rows.
+# spine. The multiplier's E loop and squaring sets use such a pair, so that
+# everything on its diode and tail nodes (VCA, NDA, NEA, XA and their twins),
+# whose wire adds excess phase to the integrator, stays within the two rows.
 #
-# Matched groups are interleaved with a dummy at each end of the group: the
-# squaring devices MC and MD, four units of each half, as two-dimensional
-# common centroids over the pair (A B B A over B A A B), and the two units of
-# each half of ME, MT, MDO and MCO, and of the square-root loop's M1 and M4,
-# as A B B A in one row. The units of a series stack stand in one row, so the
-# node between them stays in its source channel. The injection copies feed the
-# cascode sources, which are low impedance, so they stay with their input
-# diodes, each A copy above or below its B partner.
+# The stacks of the multiplier stand in three matched groups over that pair:
+# MT alone, MCO with MC and MDO with MD, so that each output share and its
+# squaring diode share a centroid. Each row of a group reads, with a dummy at
+# either end and lower units outside:
+#   C   MCOA MCA MCB MCOB         row 1  COA1 CA1 | CB2 COB2
+#                                 row 2  COB1 CB1 | CA2 COA2
+#   D   as C with MDO and MD
+# where A1 is the first stack of the A half, drawn lower then upper unit, and
+# the right half of a row is the mirror of its left. The units of a stack
+# stand side by side, so the node between them stays in its source channel.
+# MT, with one stack a half, is A B B A in row 1.
+# ME's two parallel units per half are A B B A in one row, as are the square-
+# root loop's M1 and M4. The injection copies feed the cascode sources, which
+# are low impedance, so they stay with their input diodes, each A copy above or
+# below its B partner.
 set rows {
     p {dummy XMPN XMSQ XMNX XMFB XMDT XMPN dummy}
     p {dummy XMPN XMDT XMFB XMNX XMSQ XMPN dummy}
@@ -186,21 +209,19 @@ set rows {
        x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n_flipped {
-       dummy:x2/XMTA x2/XMTA x2/XMTB x2/XMTB_2 x2/XMTA_2 dummy:x2/XMTA
+       group:T:1
        x2/XMPEA x2/XMPEB
        dummy:x2/XMEA x2/XMEA x2/XMEB x2/XMEB_2 x2/XMEA_2 dummy:x2/XMEA
-       space:3.06
-       dummy:x2/XMCA x2/XMCA x2/XMCB x2/XMCB_2 x2/XMCA_2 dummy:x2/XMCA
+       group:C:1
        x2/XMPCA x2/XMPCB
-       dummy:x2/XMDA x2/XMDA x2/XMDB x2/XMDB_2 x2/XMDA_2 dummy:x2/XMDA
+       group:D:1
        x2/XMF}
     n {
-       dummy:x2/XMDOA x2/XMDOA x2/XMDOB x2/XMDOB_2 x2/XMDOA_2 dummy:x2/XMDOA
-       dummy:x2/XMCOA x2/XMCOA x2/XMCOB x2/XMCOB_2 x2/XMCOA_2 dummy:x2/XMCOA
+       group:T:2
+       group:C:2
        x2/XMKAN x2/XMKBN
-       dummy:x2/XMCA x2/XMCB_3 x2/XMCA_3 x2/XMCA_4 x2/XMCB_4 dummy:x2/XMCA
        x2/XMPDA x2/XMPDB
-       dummy:x2/XMDA x2/XMDB_3 x2/XMDA_3 x2/XMDA_4 x2/XMDB_4 dummy:x2/XMDA
+       group:D:2
        x2/XMKAP x2/XMKBP x2/XMZC}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBN x2/XMIO x2/XMIN x2/XMIP dummy}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJBP x2/XMJBO x2/XMJAN x2/XMIO x2/XMIN x2/XMIP dummy}
@@ -214,8 +235,9 @@ set labelled {VG mdn isq iz vch bank vpre rngn reln}
 # opposite sides of every channel and of the spine field, with the other nets
 # between them: 13 fF between the high-impedance nodes NEA and NEB alone added
 # 1.9 degrees of excess phase at IO2 = 1 uA.
-set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA x2_CA1 x2_CA2 x2_DA1 x2_DA2 x2_TA1 x2_DOA1 x2_COA1}
-set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB x2_CB1 x2_CB2 x2_DB1 x2_DB2 x2_TB1 x2_DOB1 x2_COB1}
+# The nodes inside the matched stacks join their sides as the stacks are read.
+set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA}
+set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
@@ -242,10 +264,9 @@ proc square {layer x y half} {
 # NETLIST OF UNITS
 set devices {}
 proc add_device {name type w l ng drain gate source} {
-    global devices device unit_count source_up
+    global devices device unit_count
     set units [expr {[info exists unit_count($name)] ? $unit_count($name) : $ng}]
     set unit_w [expr {round(200.0 * $w / $units) / 200.0}]
-    if {$name in $source_up} {lassign [list $source $drain] drain source}
     dict set device($name) type $type
     dict set device($name) w $unit_w
     dict set device($name) l $l
@@ -281,6 +302,107 @@ foreach {name end1 end2 w l} $resistors {
     lappend devices $name
 }
 
+# Stacks of a matched device, each as {upper lower}
+proc unit_name {name index} {
+    return [expr {$index == 1 ? $name : "${name}_$index"}]
+}
+
+proc stacks {name} {
+    global device
+    set result {}
+    for {set k 1} {[info exists device([unit_name $name [expr {2 * $k - 1}]])]} {incr k} {
+        set upper [unit_name $name [expr {2 * $k - 1}]]
+        set lower [unit_name $name [expr {2 * $k}]]
+        if {![info exists device($lower)]} {
+            puts stderr "the stack of $upper has no lower unit $lower"
+            break
+        }
+        lappend result [list $upper $lower]
+    }
+    return $result
+}
+
+# Lower units are drawn with source and drain exchanged (the kit device is
+# symmetric, and LVS permutes the two). The node between the units of a stack
+# then meets both units on their source side, in one channel, and needs no
+# spine.
+set stack_nodes {a {} b {}}
+dict for {group pairs} $matched_groups {
+    foreach {name_a name_b} $pairs {
+        foreach name [list $name_a $name_b] half {a b} {
+            foreach stack [stacks $name] {
+                lassign $stack upper lower
+                lassign [dict get $device($lower) nets] drain gate source
+                dict set device($lower) nets [list $source $gate $drain]
+                set node [lindex [dict get $device($upper) nets] 2]
+                dict lappend stack_nodes $half $node
+                lappend side_$half $node
+            }
+        }
+    }
+}
+
+# Tokens of one row of a matched group, from an alignment mark and a dummy to
+# a dummy. Row 1 holds the first half of each A device's stacks on the left
+# and the second half of its B partner's on the right, mirrored about the
+# middle; row 2 holds the rest with A and B exchanged, at the same columns.
+# Every stack stands lower unit outside, upper unit inside, so the upper units
+# of each device and its lower units centre on the group's middle in both
+# directions. A group with one stack a half can't be centred so, and is drawn
+# A upper, B upper, B lower, A lower in row 1, which leaves the weighted
+# centroids about 0.4 pitch apart.
+proc stack_row {group row} {
+    global matched_groups
+    set pairs [dict get $matched_groups $group]
+    set end dummy:[lindex $pairs 0]
+
+    # one stack a half: A B B A in row 1 alone, upper units first
+    set single 1
+    foreach name $pairs {
+        if {[llength [stacks $name]] != 1} {set single 0}
+    }
+    if {$single} {
+        if {$row != 1} {return {}}
+        set left {}
+        set right {}
+        foreach {name_a name_b} $pairs {
+            lassign [lindex [stacks $name_a] 0] upper_a lower_a
+            lassign [lindex [stacks $name_b] 0] upper_b lower_b
+            lappend left $upper_a $upper_b
+            set right [linsert $right 0 $lower_b $lower_a]
+        }
+        return [list $end {*}$left {*}$right $end]
+    }
+
+    set left {}
+    set right {}
+    foreach {name_a name_b} $pairs {
+        set stacks_a [stacks $name_a]
+        set stacks_b [stacks $name_b]
+        set count [llength $stacks_a]
+        if {$count != [llength $stacks_b] || $count % 2 != 0} {
+            puts stderr "group $group: $name_a and $name_b need one stack each or the same even number"
+        }
+        set half [expr {$count / 2}]
+        if {$row == 1} {
+            set stacks_left [lrange $stacks_a 0 [expr {$half - 1}]]
+            set stacks_right [lrange $stacks_b $half end]
+        } else {
+            set stacks_left [lrange $stacks_b 0 [expr {$half - 1}]]
+            set stacks_right [lrange $stacks_a $half end]
+        }
+        foreach stack $stacks_left {
+            lassign $stack upper lower
+            lappend left $lower $upper
+        }
+        foreach stack $stacks_right {
+            lassign $stack upper lower
+            set right [linsert $right 0 $upper $lower]
+        }
+    }
+    return [list align:$group $end {*}$left {*}$right $end]
+}
+
 # rows: unit records {device type w l drain gate source}
 proc take_unit {name} {
     global device
@@ -302,8 +424,17 @@ set row_units {}
 foreach {kind tokens} $rows {
     set type [string index $kind 0]
     set flipped [string match *_flipped $kind]
-    set units {}
+    set expanded {}
     foreach token $tokens {
+        if {[string match group:* $token]} {
+            lassign [split $token :] - group row
+            lappend expanded {*}[stack_row $group $row]
+        } else {
+            lappend expanded $token
+        }
+    }
+    set units {}
+    foreach token $expanded {
         if {$token eq "dummy"} {
             lappend units dummy
         } elseif {[string match dummy:* $token]} {
@@ -313,6 +444,8 @@ foreach {kind tokens} $rows {
             lappend units [list dummy [dict get $record type] [dict get $record w] [dict get $record l] $rail $rail $rail]
         } elseif {[string match space:* $token]} {
             lappend units [list space gap [string range $token 6 end] 0 {} {} {}]
+        } elseif {[string match align:* $token]} {
+            lappend units [list [string range $token 6 end] align 0 0 {} {} {}]
         } else {
             set unit [take_unit $token]
             if {$unit ne {}} {lappend units $unit}
@@ -348,7 +481,7 @@ foreach row $row_units {
         if {$unit eq "dummy"} {
             foreach j [list [expr {$i + 1}] [expr {$i - 1}] [expr {$i + 2}] [expr {$i - 2}]] {
                 set near [lindex $units $j]
-                if {$near ne "" && $near ne "dummy" && [lindex $near 1] ni {r gap}} break
+                if {$near ne "" && $near ne "dummy" && [lindex $near 1] ni {r gap align}} break
             }
             set near_type [lindex $near 1]
             set rail [expr {$near_type eq "p" ? "VDD" : "VSS"}]
@@ -400,7 +533,7 @@ units microns
 foreach row $sized_rows {
     foreach unit [lindex $row 2] {
         lassign $unit name type w l
-        if {$type ne "gap"} {kit_cell $type $w $l}
+        if {$type ni {gap align}} {kit_cell $type $w $l}
     }
 }
 load integrator
@@ -418,7 +551,7 @@ proc row_width {units} {
     set previous ""
     foreach unit $units {
         lassign $unit name type w l
-        if {$type eq "gap"} {
+        if {$type in {gap align}} {
             set width [expr {$width + $w}]
             continue
         }
@@ -436,11 +569,43 @@ proc row_height {units} {
     set height 0
     foreach unit $units {
         lassign $unit name type w l
-        if {$type eq "gap"} continue
+        if {$type in {gap align}} continue
         lassign [dict get [kit_cell $type $w $l] bbox] x1 y1 x2 y2
         set height [expr {max($height, $y2 - $y1)}]
     }
     return $height
+}
+
+# ALIGNMENT
+# Both rows of a matched group start it at the same x, so that each column of
+# the group holds one device. Every mark becomes the empty space that brings
+# its group to the farthest start among the rows that hold it. Rows of the
+# left column end at the spine field, so marks there are not aligned.
+set labels {}
+foreach row $sized_rows {
+    foreach unit [lindex $row 2] {
+        if {[lindex $unit 1] eq "align" && [lindex $unit 0] ni $labels} {lappend labels [lindex $unit 0]}
+    }
+}
+foreach label $labels {
+    set marks {}
+    set target 0.0
+    for {set r 0} {$r < [llength $sized_rows]} {incr r} {
+        lassign [lindex $sized_rows $r] type flipped units
+        for {set i 0} {$i < [llength $units]} {incr i} {
+            lassign [lindex $units $i] name utype
+            if {$utype ne "align" || $name ne $label} continue
+            set next [lrange $units [expr {$i + 1}] [expr {$i + 1}]]
+            set x [expr {[row_width [concat [lrange $units 0 [expr {$i - 1}]] $next]] - [row_width $next]}]
+            if {$type eq "p"} {set x 0.0}
+            lappend marks [list $r $i $x]
+            set target [expr {max($target, $x)}]
+        }
+    }
+    foreach mark $marks {
+        lassign $mark r i x
+        lset sized_rows $r 2 $i [list space gap [expr {$target - $x}] 0 {} {} {}]
+    }
 }
 
 proc ordered {nets} {
@@ -464,10 +629,7 @@ proc ordered {nets} {
 # channel couple through twice the spacing. Rails need none, and nor do the
 # nodes inside the series stacks of the multiplier, which no other device
 # touches: coupling to them loads a neighbour as a rail would.
-set quiet {
-    VDD VSS x2_CA1 x2_CA2 x2_DA1 x2_DA2 x2_TA1 x2_DOA1 x2_COA1
-    x2_CB1 x2_CB2 x2_DB1 x2_DB2 x2_TB1 x2_DOB1 x2_COB1
-}
+set quiet [concat VDD VSS [dict get $stack_nodes a] [dict get $stack_nodes b]]
 proc slot {net} {
     global quiet
     return [expr {$net in $quiet ? 1 : 2}]

@@ -138,30 +138,30 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOB: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOA split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOB's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 520 3730 0 1 {name=l193 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 3700 0 1 {name=l194 sig_type=std_logic lab=VSS}
-T {MDOA, lower unit (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MDOA, lower unit of the first stack (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOA is so the C and D shares keep their ratio, interleaved with MCOB} 1400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOA is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 940 3730 0 1 {name=l197 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 3700 0 1 {name=l198 sig_type=std_logic lab=VSS}
-T {MCOA, lower unit (COA1 between)} 980 3640 0 0 0.2 0.2 {}
+T {MCOA, lower unit of the first stack (COA1 between)} 980 3640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1760 1300 0 0 {name=MPSA l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1740 1300 0 0 {name=l61 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1780 1270 0 1 {name=l62 sig_type=std_logic lab=OUTP}
@@ -288,30 +288,30 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two 1.58 by 4 um units in series, interleaved with MDOA: 0.815 um units in parallel drive 5% less in the kit model and 4 um units in series 4% more, and with MCOB split the same way series units leave the gain error at 1.9% (0.9% whole), units in parallel 5.5%} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=1.58u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOA's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 1360 4330 0 1 {name=l233 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1360 4300 0 1 {name=l234 sig_type=std_logic lab=VSS}
-T {MDOB, lower unit (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MDOB, lower unit of the first stack (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two 1.52 by 4 um units in series, split as MDOB is so the C and D shares keep their ratio, interleaved with MCOA} 980 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOB is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 1780 4330 0 1 {name=l237 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1780 4300 0 1 {name=l238 sig_type=std_logic lab=VSS}
-T {MCOB, lower unit (COB1 between)} 1820 4240 0 0 0.2 0.2 {}
+T {MCOB, lower unit of the first stack (COB1 between)} 1820 4240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 2500 0 0 {name=MPSB l=10u w=10u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 2500 0 0 {name=l121 sig_type=std_logic lab=NZ}
 C {lab_pin.sym} 1360 2470 0 1 {name=l122 sig_type=std_logic lab=OUTN}
@@ -370,3 +370,51 @@ C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=C7 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 920 270 0 0 {name=l157 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 920 330 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {sqrt(C) + sqrt(D) = sqrt(E) + sqrt(F) with C - D = k (Io2 +- (INP - INN)), k = 1/4, so OUTP - OUTN = M (Sa - Sb) = Io2 (INP - INN) / Iz with S = C + D} 500 200 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4900 0 0 {name=MDOA_3 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 4900 0 0 {name=l255 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 520 4870 0 1 {name=l256 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 520 4930 0 1 {name=l257 sig_type=std_logic lab=DOA2}
+C {lab_pin.sym} 520 4900 0 1 {name=l258 sig_type=std_logic lab=VSS}
+T {MDOA, upper unit of the second stack} 560 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 4900 0 0 {name=MDOA_4 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 4900 0 0 {name=l259 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 940 4870 0 1 {name=l260 sig_type=std_logic lab=DOA2}
+C {lab_pin.sym} 940 4930 0 1 {name=l261 sig_type=std_logic lab=XA}
+C {lab_pin.sym} 940 4900 0 1 {name=l262 sig_type=std_logic lab=VSS}
+T {MDOA, lower unit of the second stack (DOA2 between)} 980 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4900 0 0 {name=MDOB_3 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 4900 0 0 {name=l263 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1360 4870 0 1 {name=l264 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1360 4930 0 1 {name=l265 sig_type=std_logic lab=DOB2}
+C {lab_pin.sym} 1360 4900 0 1 {name=l266 sig_type=std_logic lab=VSS}
+T {MDOB, upper unit of the second stack} 1400 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4900 0 0 {name=MDOB_4 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 4900 0 0 {name=l267 sig_type=std_logic lab=IZ}
+C {lab_pin.sym} 1780 4870 0 1 {name=l268 sig_type=std_logic lab=DOB2}
+C {lab_pin.sym} 1780 4930 0 1 {name=l269 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 1780 4900 0 1 {name=l270 sig_type=std_logic lab=VSS}
+T {MDOB, lower unit of the second stack (DOB2 between)} 1820 4840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 5200 0 0 {name=MCOA_3 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 5200 0 0 {name=l271 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 520 5170 0 1 {name=l272 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 520 5230 0 1 {name=l273 sig_type=std_logic lab=COA2}
+C {lab_pin.sym} 520 5200 0 1 {name=l274 sig_type=std_logic lab=VSS}
+T {MCOA, upper unit of the second stack} 560 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 5200 0 0 {name=MCOA_4 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 5200 0 0 {name=l275 sig_type=std_logic lab=VCA}
+C {lab_pin.sym} 940 5170 0 1 {name=l276 sig_type=std_logic lab=COA2}
+C {lab_pin.sym} 940 5230 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 5200 0 1 {name=l278 sig_type=std_logic lab=VSS}
+T {MCOA, lower unit of the second stack (COA2 between)} 980 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 5200 0 0 {name=MCOB_3 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 5200 0 0 {name=l279 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1360 5170 0 1 {name=l280 sig_type=std_logic lab=OUTN}
+C {lab_pin.sym} 1360 5230 0 1 {name=l281 sig_type=std_logic lab=COB2}
+C {lab_pin.sym} 1360 5200 0 1 {name=l282 sig_type=std_logic lab=VSS}
+T {MCOB, upper unit of the second stack} 1400 5140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 5200 0 0 {name=MCOB_4 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 5200 0 0 {name=l283 sig_type=std_logic lab=VCB}
+C {lab_pin.sym} 1780 5170 0 1 {name=l284 sig_type=std_logic lab=COB2}
+C {lab_pin.sym} 1780 5230 0 1 {name=l285 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 5200 0 1 {name=l286 sig_type=std_logic lab=VSS}
+T {MCOB, lower unit of the second stack (COB2 between)} 1820 5140 0 0 0.2 0.2 {}

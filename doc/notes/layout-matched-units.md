@@ -15,7 +15,7 @@ The multiplier/divider's A and B twins (MCA/MCB, MDA/MDB, MEA/MEB, MTA/MTB, MDOA
 
 The electrical size (W/L) of every device is unchanged, and the schematic says beside each unit why it is sized so. The drain-side unit of each stack keeps the device's name (XMDA, XMCOA, ...), so the headroom probes of the block benches read the unit that saturates.
 
-MDO and MCO were later narrowed to 1.58 and 1.52 um units, which flattens the gain at low Io2 over Iz (see the note on THD at the bottom of the ranges at low Io2).
+MDO and MCO were later narrowed to 1.58 and 1.52 um units, which flattens the gain at low Io2 over Iz (see the note on THD at the bottom of the ranges at low Io2). MDO and MCO were later split again into two stacks a half, so that their upper units can share a centroid with those of MD and MC (see the note on stack centroids).
 
 The kit model does not treat a stack of shorter units as one longer device. A direct DC comparison (sg13_hv_nmos, tt, VDS = 1.5 V, VGS 0.8 to 2 V; the 2 x 2 column at VDS 0.5, 1 and 2 V) gives, against the whole device:
 
@@ -80,6 +80,6 @@ At ss_cold the transfer error goes from 1.66 to 1.14% and at ff_hot from 1.59 to
 
 The square-root loop row reads M3 M2, dummy, M1 M4 MO1 M4 M1, dummy, M2 M3, so M1, M4 and the output copy MO1 share one centroid.
 
-The multiplier's squaring sets stand in a pair of rows. The upper row is flipped (drains and gates leave it downwards), so the two drain and gate channels lie against each other, and VCA, NDA and their twins, which the two rows alone hold, cross between them on short Metal3 links instead of spines. NEA and NEB stay within the upper row. MC and MD are two-dimensional common centroids, A B B A in the upper row over B A A B in the lower, at the same columns; ME, MT (upper row), MDO and MCO (lower row) are A B B A. Every group has a dummy of its own unit size at each end. The two units of each series stack stand in one row, the lower one drawn with source and drain exchanged, so the node between them meets only the row's source channel and needs no spine; these middle nodes take a single track slot, like the rails.
+The multiplier's squaring sets stand in a pair of rows. The upper row is flipped (drains and gates leave it downwards), so the two drain and gate channels lie against each other, and VCA, NDA and their twins, which the two rows alone hold, cross between them on short Metal3 links instead of spines. NEA and NEB stay within the upper row. MC and MD are two-dimensional common centroids, A B B A in the upper row over B A A B in the lower, at the same columns; ME, MT (upper row), MDO and MCO (lower row) are A B B A. This order was later replaced by groups in which the upper units and the lower units each form a common centroid (see the note on stack centroids). Every group has a dummy of its own unit size at each end. The two units of each series stack stand in one row, the lower one drawn with source and drain exchanged, so the node between them meets only the row's source channel and needs no spine; these middle nodes take a single track slot, like the rails.
 
 The pair of rows made the right column 40 um taller at first; the middle nodes' single slots and moving the square-root cell's tail row (MC, MCT) to the left column, below its PMOS mirror, brought the two columns to 177 and 179 um. The cell is now 437.7 um by 341.3 um (149,396 um2, 5% more than before) with 2.38 pF of extracted wiring (2.07 pF before). The wiring on the sensitive nodes grew: VCA and VCB 49 and 53 fF (19 and 24 before), NDA and NDB 29 and 31 fF (20 and 24), NEA and NEB 12 and 13 fF (6 and 8), XA and XB 59 and 43 fF (19 and 41), IZ 191 fF (111). The excess phase at the top of the high range moved from -0.38 to -0.95 degrees at tt and from -0.89 to -1.49 degrees at ff_hot, within the 3 degree limit (see layout-integrator.md for the run). XA's extra wire over XB's is the first thing to take back if the excess phase needs room.

@@ -60,7 +60,7 @@ X14 dn vdd vdd vss harness io2=3u iz=5u
 set num_threads=1
 set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
 set grid = ( 1 2 3 4 5 6 7 8 9 )
-set nmos = ( mf mzc mip min mio mca mda mdoa mcoa mjap mjao mjan mkap mkan mcb mdb mdob mcob mjbp mjbo mjbn mkbp mkbn )
+set nmos = ( mf mzc mip min mio mca mda mdoa mcoa mjap mjao mjan mkap mkan mcb mdb mdob mcob mjbp mjbo mjbn mkbp mkbn mkd )
 set pmos = ( mpz mpda mpca mpsa mpdb mpcb mpsb )
 set eloopn = ( mea meb mta mtb mla mlb mlia mlib mld )
 set eloopp = ( mpea mpeb mpl )

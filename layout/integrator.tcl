@@ -289,14 +289,16 @@ set rows {
        dummy:x2/XMEA x2/XMEA x2/XMEB x2/XMEB_2 x2/XMEA_2 dummy:x2/XMEA
        x2/XMPEB x2/XMTB x2/XMLB x2/XMLIB dummy
        group:C:1
-       x2/XMPCA x2/XMPCB
-       group:D:1
-       x2/XMF}
+       x2/XMPCA x2/XMPCB}
     n {
        dummy x2/XMLD dummy
        group:C:2
-       x2/XMKAN x2/XMKBN
+       x2/XMKAN x2/XMKBN}
+    n_flipped {
        x2/XMPDA x2/XMPDB
+       group:D:1
+       x2/XMF}
+    n {
        group:D:2
        x2/XMKAP x2/XMKBP x2/XMZC}
     n {dummy x2/XMIP x2/XMIN x2/XMIO x2/XMJAP x2/XMJAO x2/XMJBN x2/XMIO x2/XMIN x2/XMIP dummy}
@@ -583,7 +585,7 @@ foreach row $row_units {
 # multiplier's diode nodes carry several such gates. The generator's botc 0
 # breaks the implant rules (pSD.i, pSD.j), so both heads stay.
 proc gate_head {l} {
-    set cover [expr {min(100, int(round(160.0 / $l)))}]
+    set cover [expr {min(100, int(round(80.0 / $l)))}]
     return [list polycov $cover viagate $cover]
 }
 

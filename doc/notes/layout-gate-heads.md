@@ -5,5 +5,3 @@ The kit generator contacts the gate over the whole length of both poly heads by 
 With the contacts cut to about 1.6 um of each head (polycov and viagate at 160/L percent), the same unit carries 2.8 fF. The diode nodes dropped by 3 to 6 fF each, and the excess phase at the top of the high range moved from -1.92 to -1.84 degrees (integrator_k deck at tt on the extracted cell, run by hand with the servo clamped, see the note on the range 1 operating point).
 
 The generator's botc 0, which leaves out the lower head contact, saves a further 0.5 fF, but it misplaces the implants around every unit (pSD.i, pSD.i1, pSD.j and pSD.j1 in the kit deck), so both heads stay.
-
-With ten stacks of these units a half in MCO and MDO, the contacts were cut again to about 0.8 um of each head (80/L percent). VCA and VCB dropped from 136 and 151 fF to 127 and 141 fF, IZ from 409 to 390 fF, and the excess_phase row at ff_hot from 4.57 to 4.42 degrees (`signoff run signoff/integrator.toml -j 2`, extracted, on the drawing of the note on stack centroids before and after the change). The kit's DRC deck stays clean.

@@ -1,5 +1,7 @@
 # muldiv: gate bias of the injection cascodes
 
+This was a step of a rework of the multiplier/divider that was set aside after it was drawn (doc/notes/muldiv-rework-attempts.md). The design keeps the E loop of a2616cc and its output shares, split into two stacks a half on common centroids (doc/notes/layout-stack-centroids.md).
+
 The injection cascodes MKAP, MKAN, MKBP and MKBN now take their gate from NK, a diode MKD (10/1 um) stacked on the follower bias diode MLD and fed by MPL, the 0.2 Iz copy from NZ. NK sits one VGS of MKD above LD, so the cascode sources KA, JA, KB and JB sit near V(LD), within 50 mV of the input diodes' own voltage, and about 0.3 V below VC at IO2 = 1 uA. MKD draws no current of its own, and NK falls to VSS with Iz, so the injection is off in shutdown as before.
 
 | device | drain, gate, source | size | role |

@@ -1,5 +1,7 @@
 # muldiv: follower between the E loop and its shunt
 
+This was a step of a rework of the multiplier/divider that was set aside after it was drawn (doc/notes/muldiv-rework-attempts.md). The design keeps the E loop of a2616cc and its output shares, split into two stacks a half on common centroids (doc/notes/layout-stack-centroids.md).
+
 In each half of the multiplier/divider the shunt MT now takes its gate from a source follower on NE, the drain of ME. NE therefore holds only ME and MPE, and sits one VGS of the follower above the gate of MT, about two thresholds above VSS. Both gate-source drops follow the threshold of ME over process and temperature, so NE tracks VC - VT(ME) and every device of the loop stays saturated at the three corners and at both crossings. The follower's bias is a copy of Iz taken from NZ, so it is off whenever the integrator is shut down. A cap_cmim on NE is the dominant pole of the loop.
 
 | device | drain, gate, source | size | role |

@@ -1,5 +1,7 @@
 # muldiv: output shares of the diode unit
 
+This was a step of a rework of the multiplier/divider that was set aside after it was drawn (doc/notes/muldiv-rework-attempts.md). The design keeps the E loop of a2616cc and its output shares, split into two stacks a half on common centroids (doc/notes/layout-stack-centroids.md).
+
 We built the output shares MCO and MDO of the same 0.32 by 8 um unit as the diodes MC and MD they copy, ten stacks of two units each, so that each share is exactly five times its diode with no width offset, and narrowed MF to 0.55 um (0.59 before) so that the gain at the trim point stays where it was. The schematic of this attempt is that of commit 7b41e64, which was reverted after it, so the design is still that of a2616cc. The fall of the divider's gain with Iz at low Io2 came from the shares' own geometry, and part of it was hidden by a rise that comes from the E loop. The shares alone do not improve THD: on today's E loop every range end and 150 kHz read worse, so the attempt waits for the E loop's level shift and for a cure of its load on IZ.
 
 ## Cause

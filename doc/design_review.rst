@@ -203,3 +203,33 @@ A review of the design after the specification was met read the plan's section o
      - A clean clone took 44 minutes of CI on one machine and 80 on another, against an aim of 30, before the next deliveries add their runs.
      - The benches raise EN at 5 us out of shutdown and stop once their windows are simulated, the benches that read no THD take 105 steps a cycle at their nominal frequency (at least 100 at every corner), the model's points run once, and the oscillator configuration uses KLU beside the drawn integrator's configuration. The CI run of b1bc842 took 23 minutes 53 seconds and 165 CPU minutes on 8 cores. Each cut was compared with 150 steps a cycle, and the figures past the bands against the run of 529ff83 follow design changes (doc/notes/ci-time.md).
      - the CI run named in the README, with the run-seconds of every bench in doc/records/
+
+Cases of the fifth review
+-------------------------
+
+A reading of the landed shutdown and range-end work found the multiplier/divider to limit THD at the slow-hot crossing, at the bottom of the ranges and with mismatch, and found its stacked pairs drawn off-centre. The rows below follow D1, D2 and D4 of that round. The schematic figures come from ``signoff sim`` runs of single benches named in the notes, and the figures of the design from the whole sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - E1
+     - high
+     - At slow process, 85 C and 3.0 V the E loop's node NE is both ME's drain and the gate of the shunt MT, whose drive rises until MPE leaves saturation, and the bottom of both ranges reads -25 dB.
+     - MT driven through a follower on NE with 150 fF of cap_cmim as the loop's dominant pole kept every device of the loop 0.15 V in saturation at the corners and both crossings, and with the output shares of E2 the slow-hot bottom read -42.8 dB on the schematic. Drawn, that rework missed the top of the high range at ff_hot (-32.6 dB), so it was set aside and the row stays pending (doc/notes/muldiv-rework-attempts.md).
+     - thd_ends_slow_hot (pending); muldiv_transfer's saturation margins; muldiv_headroom (pending)
+   * - E2
+     - high
+     - The gain at low Io2 rests on a 4% width offset between the output shares, and mismatch between the divider's halves gives a second harmonic that no row judged.
+     - Cause found: the shares' own geometry (0.32/8 um diodes against 1.5/4 um shares) makes their copy ratios move with current, and the E loop's triode shunt added a rise with Iz that partly cancelled it. Shares of the diodes' unit remove the fall on the schematic but were set aside with E1. Two rows now judge THD over the 8 samples. An offset of 5% at IO2 = 1 uA needs about ten times the gate area of ME and MCO, both on VC, which the excess-phase budget does not allow (doc/notes/muldiv-share-units.md).
+     - thd_ends_mismatch (tt and ss_cold) and thd_mismatch (tt), 8 samples; doc/notes/bench-thd-mismatch.md
+   * - E4
+     - medium
+     - The stacked pairs MT, MDO and MCO were drawn A upper, B upper, B lower, A lower, so a gradient is cut by about 80%, not cancelled.
+     - MDO and MCO are two stacks a half, drawn with MD and MC in groups whose upper units form one two-dimensional common centroid and whose lower units another, so the ratios MCO to MC and MDO to MD share their centroid. MT stays one stack a half, because its split at the narrowest width put four times the gate area on NE and cost 1 to 2.6 dB at ff_hot (doc/notes/layout-stack-centroids.md).
+     - DRC, LVS and F3 of the integrator's configuration; excess_phase; amplitude_mismatch and quadrature_mismatch

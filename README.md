@@ -105,7 +105,7 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | excess_phase (deg) | integrator_k | at most 3 | 0.41 | 1.404 | 0.4424 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. In the CI run of b1bc842 (integrators extracted) every thd_ends row is met, at worst -35.28 dB (top of the high range at ff_hot), after narrower output shares in the multiplier/divider (doc/notes/thd-ends-low-io2.md). thd_ends_slow_hot reads -25.36 dB and stands on the pending list with its attempts (doc/notes/thd-ends-slow-hot.md), so that run ended SIGNOFF OPEN for the oscillator.
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of b1bc842 (integrators extracted) every thd_ends row is met, at worst -35.28 dB (top of the high range at ff_hot), after narrower output shares in the multiplier/divider (doc/notes/thd-ends-low-io2.md). thd_ends_slow_hot reads -25.36 dB and stands on the pending list with its attempts (doc/notes/thd-ends-slow-hot.md), so that run ended SIGNOFF OPEN for the oscillator.
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 
@@ -177,7 +177,7 @@ Run the project's tests and then the whole sign-off of both configurations (sign
 
     make check
 
-CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_b1bc842.md, with its log, run-seconds and a comparison with the run of 529ff83 by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
+CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_b1bc842.md, with its log, run-seconds and a comparison with the run of 529ff83 by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
 
 ## Planted faults
 

@@ -23,44 +23,36 @@ def generate(folder, tt, ss_cold):
     return done, out.read_text() if out.exists() else ""
 
 
+def run_case(first, second):
+    """Generates from two logs with the given lines, first given as tt."""
+    with tempfile.TemporaryDirectory() as folder:
+        return generate(folder, write_log(folder, "first", first), write_log(folder, "second", second))
+
+
 class BottomIo2(unittest.TestCase):
     def test_short_run_and_landing(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tt = write_log(folder, "tt", [SHORT.format(bottom="9.99508E-07"), LANDED.format(bottom="9.63167E-07")])
-            ss = write_log(folder, "ss", [SHORT.format(bottom="1.2E-06")])
-            done, text = generate(folder, tt, ss)
-            self.assertEqual(done.returncode, 0, done.stderr)
-            self.assertIn(".param io2_tt=0.9632u io2_ss_cold=1.2000u", text)
+        done, text = run_case([SHORT.format(bottom="9.99508E-07"), LANDED.format(bottom="9.63167E-07")],
+                              [SHORT.format(bottom="1.2E-06")])
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn(".param io2_tt=0.9632u io2_ss_cold=1.2000u", text)
 
     def test_corners_in_order(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tt = write_log(folder, "tt", [SHORT.format(bottom="1.4E-06")])
-            ss = write_log(folder, "ss", [SHORT.format(bottom="0.8E-06")])
-            done, text = generate(folder, ss, tt)
-            self.assertIn(".param io2_tt=0.8000u io2_ss_cold=1.4000u", text)
+        done, text = run_case([SHORT.format(bottom="0.8E-06")], [SHORT.format(bottom="1.4E-06")])
+        self.assertIn(".param io2_tt=0.8000u io2_ss_cold=1.4000u", text)
 
     def test_missing_short_run_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tt = write_log(folder, "tt", [LANDED.format(bottom="9.6E-07")])
-            ss = write_log(folder, "ss", [SHORT.format(bottom="1.2E-06")])
-            done, text = generate(folder, tt, ss)
-            self.assertNotEqual(done.returncode, 0)
-            self.assertEqual(text, "")
+        done, text = run_case([LANDED.format(bottom="9.6E-07")], [SHORT.format(bottom="1.2E-06")])
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(text, "")
 
     def test_garbled_value_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tt = write_log(folder, "tt", [SHORT.format(bottom="9.6E-0x7")])
-            ss = write_log(folder, "ss", [SHORT.format(bottom="1.2E-06")])
-            done, _ = generate(folder, tt, ss)
-            self.assertNotEqual(done.returncode, 0)
-            self.assertIn("not a number", done.stderr)
+        done, _ = run_case([SHORT.format(bottom="9.6E-0x7")], [SHORT.format(bottom="1.2E-06")])
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not a number", done.stderr)
 
     def test_factor_of_a_million_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            tt = write_log(folder, "tt", [SHORT.format(bottom="0.96")])
-            ss = write_log(folder, "ss", [SHORT.format(bottom="1.2E-06")])
-            done, _ = generate(folder, tt, ss)
-            self.assertNotEqual(done.returncode, 0)
+        done, _ = run_case([SHORT.format(bottom="0.96")], [SHORT.format(bottom="1.2E-06")])
+        self.assertNotEqual(done.returncode, 0)
 
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:

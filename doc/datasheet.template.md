@@ -9,7 +9,7 @@ The figures in this list are from the sign-off run named above: transistors with
 - Sine and cosine output currents of 10 uA DC plus a peak equal to IREF (5 uA nominal), in quadrature
 - Two ranges, 10 to 50 kHz and 50 to 250 kHz, with frequency linear in the tuning current IO2
 - Amplitude set by the reference current through an amplitude loop, within {{amplitude.max:.1f}}% of IREF over the corners
-- THD at 150 kHz of {{thd.typ:.1f}} dB at tt and at most {{thd.worst:.1f}} dB over the corners
+- THD at 150 kHz of {{thd_mismatch.typ:.1f}} dB typical (the median of the mismatch samples at tt), {{thd.typ:.1f}} dB for the part without mismatch and at most {{thd.worst:.1f}} dB over the corners
 - Start-up from the EN edge within {{startup.worst:.1f}} cycles, with no initial conditions
 - Five-pin binary trim of IO2, {{procedure.ratio_min}} to {{procedure.ratio_max}} times the pin current, set from two frequency measurements
 - {{supply.typ:.0f}} uA from a 3.0 to 3.6 V supply at 250 kHz, -20 to 85 C
@@ -77,7 +77,7 @@ The sign-off benches drive the part as follows:
 
 ## Electrical characteristics
 
-Typ is the value at tt, taken from the worse range where a row runs in both, and is blank for a row that runs only at a crossing or only on mismatch samples. Min and max are taken over every corner, range and mismatch sample that the run holds for the row, and the worst-at column names the corner that gave the worst value (the largest, except where the limit is a minimum). Status compares every value of the row with its limit in the sign-off configuration, and stretch rows gate nothing. The source column reads as follows:
+Typ is the value at tt, taken from the worse range where a row runs in both, the median of the samples at tt for a row that runs on mismatch samples, and blank for a row that runs only at a crossing. Min and max are taken over every corner, range and mismatch sample that the run holds for the row, and the worst-at column names the corner that gave the worst value (the largest, except where the limit is a minimum). Status compares every value of the row with its limit in the sign-off configuration, and stretch rows gate nothing. The source column reads as follows:
 
 - extracted integrators, schematic blocks: transient runs of the whole IP from the EN edge (or the supply ramp), with both integrators extracted from the layout (capacitance only) and the bias, invmirror, fbmul and ampdet as schematics with junction areas and estimated wire loads.
 - extracted: the drawn integrator alone, extracted from the layout (capacitance only).

@@ -221,15 +221,15 @@ A reading of the landed shutdown and range-end work found the multiplier/divider
    * - E1
      - high
      - At slow process, 85 C and 3.0 V the E loop's node NE is both ME's drain and the gate of the shunt MT, whose drive rises until MPE leaves saturation, and the bottom of both ranges reads -25 dB.
-     - MT driven through a follower on NE with 150 fF of cap_cmim as the loop's dominant pole kept every device of the loop 0.15 V in saturation at the corners and both crossings, and with the output shares of E2 the slow-hot bottom read -42.8 dB on the schematic. Drawn, that rework missed the top of the high range at ff_hot (-32.6 dB), so it was set aside and the row stays pending (doc/notes/muldiv-rework-attempts.md).
+     - MT driven through a follower on NE with 150 fF of cap_cmim as the loop's dominant pole kept every device of the loop 0.15 V in saturation at the corners and both crossings, and with the output shares of E2 the slow-hot bottom read -42.8 dB on the schematic. Drawn, that rework missed the top of the high range at ff_hot (-32.6 dB), so it was set aside and the row stays pending at -19.7 dB in the CI run of 140272a (doc/notes/muldiv-rework-attempts.md).
      - thd_ends_slow_hot (pending); muldiv_transfer's saturation margins; muldiv_headroom (pending)
    * - E2
      - high
      - The gain at low Io2 rests on a 4% width offset between the output shares, and mismatch between the divider's halves gives a second harmonic that no row judged.
-     - Cause found: the shares' own geometry (0.32/8 um diodes against 1.5/4 um shares) makes their copy ratios move with current, and the E loop's triode shunt added a rise with Iz that partly cancelled it. Shares of the diodes' unit remove the fall on the schematic but were set aside with E1. Two rows now judge THD over the 8 samples. An offset of 5% at IO2 = 1 uA needs about ten times the gate area of ME and MCO, both on VC, which the excess-phase budget does not allow (doc/notes/muldiv-share-units.md).
+     - Cause found: the shares' own geometry (0.32/8 um diodes against 1.5/4 um shares) makes their copy ratios move with current, and the E loop's triode shunt added a rise with Iz that partly cancelled it. Shares of the diodes' unit remove the fall on the schematic but were set aside with E1. Two rows now judge THD over the 8 samples. In the CI run of 140272a they read -25.8 dB at the bottom of the high range (ss_cold) and -32.4 dB at 150 kHz (median -39.5 dB), and stand pending. An offset of 5% at IO2 = 1 uA needs about ten times the gate area of ME and MCO, both on VC, which the excess-phase budget does not allow (doc/notes/muldiv-share-units.md).
      - thd_ends_mismatch (tt and ss_cold) and thd_mismatch (tt), 8 samples; doc/notes/bench-thd-mismatch.md
    * - E4
      - medium
      - The stacked pairs MT, MDO and MCO were drawn A upper, B upper, B lower, A lower, so a gradient is cut by about 80%, not cancelled.
-     - MDO and MCO are two stacks a half, drawn with MD and MC in groups whose upper units form one two-dimensional common centroid and whose lower units another, so the ratios MCO to MC and MDO to MD share their centroid. MT stays one stack a half, because its split at the narrowest width put four times the gate area on NE and cost 1 to 2.6 dB at ff_hot (doc/notes/layout-stack-centroids.md).
+     - MDO and MCO are two stacks a half, drawn with MD and MC in groups whose upper units form one two-dimensional common centroid and whose lower units another, so the ratios MCO to MC and MDO to MD share their centroid. MT stays one stack a half, because its split at the narrowest width put four times the gate area on NE and cost 1 to 2.6 dB at ff_hot (doc/notes/layout-stack-centroids.md). In the CI run of 140272a the cell is DRC clean and LVS matched, F3 is caught, the excess phase is at most 1.27 degrees, amplitude_mismatch 5.89% and quadrature_mismatch 1.20 degrees.
      - DRC, LVS and F3 of the integrator's configuration; excess_phase; amplitude_mismatch and quadrature_mismatch

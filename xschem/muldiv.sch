@@ -143,7 +143,7 @@ C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOB's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 980 1240 0 0 0.2 0.2 {}
+T {output share of D, about 5 times MD in drive (2 x 0.825/8 against 0.64/16 um, less the narrow-width loss of the kit model), so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.964 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOB's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 980 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
@@ -155,7 +155,7 @@ C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOA is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
+T {output share of C, 3.6% narrower than MDO (0.795 against 0.825 um units) for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and this offset cuts that fall to about 7%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOA is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, 4.9 times MD, so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.962 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOA's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 560 2440 0 0 0.2 0.2 {}
+T {output share of D, about 5 times MD in drive (2 x 0.825/8 against 0.64/16 um, less the narrow-width loss of the kit model), so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.964 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOA's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 560 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 3.8% narrower than MDO for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and 3.8% cuts that fall to 6%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOB is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
+T {output share of C, 3.6% narrower than MDO (0.795 against 0.825 um units) for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and this offset cuts that fall to about 7%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOB is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}

@@ -17,3 +17,15 @@ The design of eb04809 with the integrator extracted (`signoff sim`, samples 8, r
 | thd_mismatch | tt | -33.47, -43.27, -38.70, -35.07, -42.98, -36.03, -32.53, -33.60 | -46.44 |
 
 At the bottom of the high range seven samples of eight miss -34 dB, and at 150 kHz three do. The median at 150 kHz is -35.6 dB, 11 dB under the nominal part. The samples at the bottom land from 42.3 to 50.9 kHz, so the mismatch moves K at IO2 = 1 uA by up to 15%.
+
+## On the design
+
+The CI run of 140272a (integrators extracted, output shares in two stacks a half on common centroids, `.ci/run`):
+
+| row | corner | samples 1 to 8 (dB) | nominal |
+|---|---|---|---|
+| thd_ends_mismatch | tt | -29.93, -36.40, -33.29, -38.20, -34.73, -29.40, -31.14, -29.38 | -40.27 (thd_ends bottom, range 1, `signoff sim` on the same design, integrators extracted) |
+| thd_ends_mismatch | ss_cold | -25.80, -32.61, -29.89, -34.90, -31.61, -27.19, -27.77, -26.31 | -36.56 (thd_ends bottom, range 1) |
+| thd_mismatch | tt | -39.67, -43.12, -39.31, -41.20, -39.78, -32.86, -39.02, -32.43 | -45.89 |
+
+Twelve of the sixteen bottom samples and two of the eight at 150 kHz miss -34 dB, and the median at 150 kHz is -39.5 dB, so the datasheet gives that as the typical THD. Both rows are on the pending list. The bottom samples land from 41.2 to 60.6 kHz at ss_cold and from 42.0 to 59.8 kHz at tt, far more than a few percent: the mismatch moves the divider's gain at IO2 = 1 uA by up to 20%. The row therefore judges each sample near, not at, 50 kHz, and a sample that lands low runs at a lower frequency but the same internal Io2, which is what sets the distortion. The waveforms of tt sample 1 and ss_cold sample 1 were looked at: the envelope settles by cycle 16 and the judged window holds the last 15 of 36 cycles.

@@ -156,7 +156,7 @@ def start_and_idle(folder, header, netlist, ib_gain):
 
     power_up runs in the low range, whose 105 points a cycle are the cheaper ones, and stops once the
     release is past; its release and presets match the high range's within 1%."""
-    window = {".param tstop={1u + 50/fexp}": f".param tstop={1e-6 + POWER_UP_WINDOW:.6g}"}
+    window = {".param tstop={tramp + 50/fexp}": f".param tstop={1e-6 + POWER_UP_WINDOW:.6g}"}
     start = bench_figures("power_up", folder, header, netlist, settings=(".param range=0",), replace=window)
     off = bench_figures("en_low", folder, header, netlist)
     running = bench_figures("supply", folder, header, netlist)

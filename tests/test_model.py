@@ -207,13 +207,13 @@ class Figures(unittest.TestCase):
         self.assertEqual(bench.parse_figures(text), {"release_us": 35.0, "idd_ua": -0.25})
 
     def test_deck_lines(self):
-        window = {".param tstop={1u + 50/fexp}": ".param tstop=6.1e-05"}
+        window = {".param tstop={tramp + 50/fexp}": ".param tstop=6.1e-05"}
         text = bench.deck_text("power_up", "HEADER", "CELLS", (".param range=0",), window)
         lines = text.splitlines()
         self.assertEqual(lines[1:4], [".include HEADER", ".include CELLS", ".param range=0"])
         self.assertIn(f".include {ROOT / 'spice/araso.spice'}", lines)
         self.assertIn(".param tstop=6.1e-05", lines)
-        self.assertNotIn(".param tstop={1u + 50/fexp}", lines)
+        self.assertNotIn(".param tstop={tramp + 50/fexp}", lines)
         with self.assertRaises(RuntimeError):
             bench.deck_text("power_up", "HEADER", "CELLS", replace={".param nothing=1": ""})
 

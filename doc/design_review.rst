@@ -233,3 +233,21 @@ A reading of the landed shutdown and range-end work found the multiplier/divider
      - The stacked pairs MT, MDO and MCO were drawn A upper, B upper, B lower, A lower, so a gradient is cut by about 80%, not cancelled.
      - MDO and MCO are two stacks a half, drawn with MD and MC in groups whose upper units form one two-dimensional common centroid and whose lower units another, so the ratios MCO to MC and MDO to MD share their centroid. MT stays one stack a half, because its split at the narrowest width put four times the gate area on NE and cost 1 to 2.6 dB at ff_hot (doc/notes/layout-stack-centroids.md). In the CI run of 140272a the cell is DRC clean and LVS matched, F3 is caught, the excess phase is at most 1.27 degrees, amplitude_mismatch 5.89% and quadrature_mismatch 1.20 degrees.
      - DRC, LVS and F3 of the integrator's configuration; excess_phase; amplitude_mismatch and quadrature_mismatch
+
+Later cases
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - EN tied high through a 1 ms supply ramp, or a 1.5 V dip while running: release before the presets, then silence.
+     - A supply monitor gates ENI: a low supply presets as EN low does.
+     - power_up_slow, supply_dip rows

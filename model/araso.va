@@ -7,6 +7,7 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     inout VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
     electrical VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, IOUT_SIN, IOUT_COS;
     electrical cosine, sine, integral, clock;  // i1/IB, i2/IB, PI integral, us since the EN edge
+    electrical good;                           // supply monitor, 1 once the supply has passed supply_on
 
     // INTEGRATOR CONSTANT
     parameter real k_hi = 48.3e9 from (0:inf);      // Hz/A at io2_ref, high range
@@ -37,6 +38,10 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real gmax = 0.2 from (0:1);
     parameter real amplitude = 0.5 from (0:1);      // settled peak of i over IB
     parameter real integral_max = 0.8 from (0:inf); // CTRLP swing times the fbmul gain
+
+    // SUPPLY MONITOR: the IP runs as with EN low below these
+    parameter real supply_on = 2.7 from (0:inf);    // rising supply that enables it
+    parameter real supply_off = 2.6 from (0:inf);   // falling supply that shuts it down
 
     // PRESETS AND RELEASE, FROM THE EN EDGE
     parameter real preset_cos = 0.42;
@@ -71,7 +76,7 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         // SUPPLY AND CMOS INPUTS
         vdd = V(VDD, VSS);
         up = switched(vdd - 1.5, 0.1);
-        en = up * switched(V(EN, VSS) - vdd / 2, vlogic);
+        en = switched(V(good) - 0.5, 0.02) * switched(V(EN, VSS) - vdd / 2, vlogic);
         rng = switched(V(RANGE, VSS) - vdd / 2, vlogic);
         bit0 = switched(V(TRIM0, VSS) - vdd / 2, vlogic);
         bit1 = switched(V(TRIM1, VSS) - vdd / 2, vlogic);
@@ -125,6 +130,9 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         excess = softplus(z - integral_max, 0.01) - softplus(-z - integral_max, 0.01);
 
         // STATE EQUATIONS, SCALED TO 1 PF ON THE INTERNAL NODES
+        // The monitor is a latch: set above supply_on, cleared below supply_off, held between.
+        I(good) <+ 1e-12 * (ddt(V(good)) - ((1 - V(good)) * switched(vdd - supply_on, 0.002)
+                                            - V(good) * switched(supply_off - vdd, 0.002)) / 100e-9);
         I(clock) <+ 1e-12 * (ddt(V(clock)) - 1e6 * en * switched(hold - since, 0.1) + (1 - en) * since / 10e-9);
         I(integral) <+ 1e-12 * (ddt(V(integral)) - rel * wn * (ki * e - 10 * excess) + (1 - rel) * z / 50e-9);
         I(cosine) <+ 1e-12 * (ddt(V(cosine)) - rel * w0 * (-x2 + g * x1) - (1 - rel) * (target_cos - x1) / 50e-9);

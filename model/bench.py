@@ -142,6 +142,8 @@ def parameters(folder, header, netlist, card=True):
         "io2_gain_ref": need(bias, "bias_check", "io2_gain_5u"),
         "io1_gain": need(bias, "bias_check", "io1_gain"),
         "ib_gain": need(bias, "bias_check", "ib_gain"),
+        "supply_on": need(bias, "bias_check", "supply_on_v"),
+        "supply_off": need(bias, "bias_check", "supply_off_v"),
         "trim_base": base,
         **{f"trim_bit{bit}": weight for bit, weight in enumerate(weights)},
         "out_gain": OUT_GAIN,
@@ -265,6 +267,8 @@ def main():
         return
 
     params, osdi = write_model(folder, values)
+    print(f"supply_on_v = {values['supply_on']:.4g}")
+    print(f"supply_off_v = {values['supply_off']:.4g}")
     print(f"release_us = {values['release_time'] * 1e6:.4g}")
     print(f"preset_us = {values['preset_time'] * 1e6:.4g}")
     print(f"preset_sin = {values['preset_sin']:.4g}")

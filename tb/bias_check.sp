@@ -198,21 +198,36 @@ let change = 100 * (high / $low_ipre2 - 1)
 echo "supply_step_ipre2_pct = $&change"
 
 * TRIM RATIO PER CODE
-* Operating points at the corner's supply with EN high and IO2 = 3 uA, the
-* Io2 copy over the current that reaches the IO2 pin. The pin sources of EN
-* and the trim bits take DC values here, which the transients above ignore.
-alter vdd dc = vsup
+* The Io2 copy over the current that reaches the IO2 pin at each code, with
+* IO2 = 3 uA, 14 us after the supply and EN rise together. An operating
+* point is not used, because the supply monitor's latch can stop it and
+* ngspice then falls back to a transient one that reads the PWL sources at
+* t = 0.
 alter iio2 dc = 3u
-alter ven dc = vsup
+alter @vdd[pwl] = [ 0 0 1u $&vsup ]
+alter @ven[pwl] = [ 0 0 1u $&vsup ]
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alter vt0 dc = vsup * ($code - 2 * floor($code / 2))
   alter vt1 dc = vsup * (floor($code / 2) - 2 * floor($code / 4))
   alter vt2 dc = vsup * (floor($code / 4) - 2 * floor($code / 8))
   alter vt3 dc = vsup * (floor($code / 8) - 2 * floor($code / 16))
   alter vt4 dc = vsup * floor($code / 16)
-  op
-  let ratio = i(v.xl11.vs) / abs(i(vio2))
+  tran 20n 15u
+  meas tran copy find i(v.xl11.vs) at=14u
+  meas tran pin find i(vio2) at=14u
+  let ratio = copy / abs(pin)
   echo "trim_ratio_$code = $&ratio"
 end
+
+* SUPPLY MONITOR
+* VDD rises from 1.5 to 3.6 V and falls back at 5 mV/us with EN held high;
+* ENI follows the monitor, so its edges give the two thresholds.
+alter @vdd[pwl] = [ 0 1.5 420u 3.6 840u 1.5 ]
+tran 0.05u 840u 0 0.05u
+let middle = v(eni) - v(vdd) / 2
+meas tran on_v find v(vdd) when middle=0 rise=1
+meas tran off_v find v(vdd) when middle=0 fall=1
+echo "supply_on_v = $&on_v"
+echo "supply_off_v = $&off_v"
 .endc
 .end

@@ -27,7 +27,7 @@ pre_osdi {osdi}
 .endc
 .model araso_params araso k_hi={k_hi} k_lo={k_lo} k_io2=0 io1_ref=5e-6 amplitude={amplitude} {card}
 .include {root}/model/araso_pins.spice
-Vdd VDD 0 3.3
+Vdd VDD 0 {supply}
 Viref VDD nref 0
 Iiref nref IREF 5u
 Vio2 VDD nio2 0
@@ -62,7 +62,8 @@ class Model(unittest.TestCase):
         if done.returncode != 0:
             raise RuntimeError(f"openvaf failed: {done.stdout}{done.stderr}")
 
-    def simulate(self, name, io2=3e-6, range_=1, code=12, cycles=40, disable=False, card="", tstop=None):
+    def simulate(self, name, io2=3e-6, range_=1, code=12, cycles=40, disable=False, card="", tstop=None,
+                 supply="3.3"):
         expected = (K_HI if range_ else K_LO) * io2 * (28 + code) / 40
         ten = 10e-6
         tstop = tstop or ten + cycles / expected
@@ -72,7 +73,7 @@ class Model(unittest.TestCase):
         text = DECK.format(osdi=self.osdi, k_hi=K_HI, k_lo=K_LO, amplitude=AMPLITUDE, card=card, root=ROOT, io2=io2,
                            ten=ten, ten_edge=ten + 10e-9, toff=toff, toff_edge=toff + 10e-9,
                            range_v=3.3 * range_, trim=bits, tmax=1 / (150 * expected),
-                           tstop=tstop, record=record)
+                           tstop=tstop, record=record, supply=supply)
         (self.folder / f"{name}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, capture_output=True, text=True)
         self.assertEqual(done.returncode, 0, done.stdout[-2000:])
@@ -136,6 +137,31 @@ class Model(unittest.TestCase):
         moved = next(time for time, value in zip(table["time"], table["i(vcos)"])
                      if time > ten + PRESET_TIME and abs(value / preset_cos - 1) > 0.01)
         self.assertAlmostEqual((moved - ten) / RELEASE, 1, delta=0.03)
+
+    def test_supply_dip_shuts_down_and_restarts(self):
+        # running from 44 us, VDD at 1.5 V from 61 to 70 us: off in the dip, presets again from the return
+        card = (f"release_time={RELEASE} preset_time={PRESET_TIME} preset_cos={PRESET_COS} "
+                f"preset_sin={PRESET_SIN}")
+        supply = "pwl(0 3.3 60u 3.3 61u 1.5 70u 1.5 71u 3.3)"
+        record = self.simulate("dip", card=card, tstop=130e-6, supply=supply)
+        table = read(record)
+        self.assertGreater(max(value for time, value in zip(table["time"], table["i(vcos)"]) if 45e-6 < time < 60e-6),
+                           12e-6)
+        self.assertLess(abs(at(table, "i(vcos)", 69e-6)), 1e-9)
+        preset_cos = 10e-6 * (1 + PRESET_COS)
+        self.assertTrue(math.isclose(at(table, "i(vcos)", 71e-6 + RELEASE - 1e-6), preset_cos, rel_tol=0.005))
+
+    def test_supply_below_the_rising_threshold_keeps_it_off(self):
+        # 2.65 V lies between supply_off (2.6) and supply_on (2.7): reached from below, the IP stays off
+        record = self.simulate("short", tstop=120e-6, supply="pwl(0 0 1u 2.65)")
+        table = read(record)
+        self.assertLess(max(abs(value) for value in table["i(vcos)"][-50:]), 1e-9)
+
+    def test_supply_above_the_falling_threshold_keeps_it_running(self):
+        # the same 2.65 V reached from above: the IP keeps running
+        record = self.simulate("sag", tstop=120e-6, supply="pwl(0 3.3 60u 3.3 61u 2.65)")
+        table = read(record)
+        self.assertGreater(max(table["i(vcos)"][-200:]) - min(table["i(vcos)"][-200:]), 5e-6)
 
 
 def read(record):

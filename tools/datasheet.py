@@ -38,6 +38,8 @@ KNOWN = {
         "model_kp": ("model", "Model AGC proportional gain kp", "from the block benches", None),
         "model_ki_hi": ("model", "Model AGC integral gain ki, range 1", "per nominal w0, from the block benches", None),
         "model_ki_lo": ("model", "Model AGC integral gain ki, range 0", "per nominal w0, from the block benches", None),
+        "model_supply_on": ("model", "Model supply monitor, rising threshold", "from bias_check on the bias schematic, EN high", None),
+        "model_supply_off": ("model", "Model supply monitor, falling threshold", "from bias_check on the bias schematic, EN high", None),
         "model_k_reach": ("model", "Trim code needed by the model's K", "150 kHz at IO2 = 3 uA, range 1", None),
         "amplitude": ("amplitude", "Peak amplitude error against IREF", "untrimmed, IO2 = 1, 3, 5 uA, either output", "high"),
         "amplitude_mismatch": ("amplitude", "Peak amplitude error with mismatch", "range 1 top, fixed-seed samples", "high"),

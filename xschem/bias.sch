@@ -201,7 +201,7 @@ C {lab_pin.sym} 1620 1170 0 1 {name=l109 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 1580 1200 0 0 {name=l110 sig_type=std_logic lab=ENN}
 C {lab_pin.sym} 1620 1230 0 1 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 1200 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {holds the ramp at VSS while EN is low} 1540 1250 0 0 0.2 0.2 {}
+T {holds the ramp at VSS while EN is low or the supply is short} 1540 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=MDH l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 1 {name=l113 sig_type=std_logic lab=DLY}
 C {lab_pin.sym} 1980 1200 0 0 {name=l114 sig_type=std_logic lab=XQN}
@@ -243,23 +243,23 @@ C {lab_pin.sym} 2020 1500 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MPE1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 1800 0 0 {name=l140 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 20 1830 0 1 {name=l141 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 20 1830 0 1 {name=l141 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 20 1800 0 1 {name=l142 sig_type=std_logic lab=VDD}
 T {logic inverter, minimum length} -60 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 1800 0 0 {name=MNE1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l143 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 420 1770 0 1 {name=l143 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 380 1800 0 0 {name=l144 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 420 1830 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1800 0 1 {name=l146 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1800 0 0 {name=MPE2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l147 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 1800 0 0 {name=l148 sig_type=std_logic lab=ENN}
-C {lab_pin.sym} 820 1830 0 1 {name=l149 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 780 1800 0 0 {name=l148 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 1830 0 1 {name=l149 sig_type=std_logic lab=ENP}
 C {lab_pin.sym} 820 1800 0 1 {name=l150 sig_type=std_logic lab=VDD}
-T {logic inverter, minimum length} 740 1850 0 0 0.2 0.2 {}
+T {EN buffered for the supply monitor, which runs whatever the supply} 740 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1800 0 0 {name=MNE2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l151 sig_type=std_logic lab=ENI}
-C {lab_pin.sym} 1180 1800 0 0 {name=l152 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 1220 1770 0 1 {name=l151 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 1180 1800 0 0 {name=l152 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 1220 1830 0 1 {name=l153 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l154 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1800 0 0 {name=MPG1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -530,3 +530,139 @@ C {lab_pin.sym} 1180 4500 0 0 {name=l913 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1220 4530 0 1 {name=l914 sig_type=std_logic lab=XR}
 C {lab_pin.sym} 1220 4500 0 1 {name=l915 sig_type=std_logic lab=VDD}
 T {resets the replica to VDD while EN is low, so it slews with the presets after every EN edge} 1140 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 4800 0 0 {name=MSA l=10u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 4770 0 1 {name=l916 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 4800 0 0 {name=l917 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 20 4830 0 1 {name=l918 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 20 4800 0 1 {name=l919 sig_type=std_logic lab=VDD}
+T {supply monitor, two stacked PMOS drops at IREF/8. 0.7/10 puts the rising threshold at 2.67 V at tt and 2.85 V slow and hot, above the supply where the loop dies} -60 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 4800 0 0 {name=MSB l=10u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 4770 0 1 {name=l920 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 380 4800 0 0 {name=l921 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 420 4830 0 1 {name=l922 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 420 4800 0 1 {name=l923 sig_type=std_logic lab=SA}
+T {lower drop, well on its own source} 340 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 4800 0 0 {name=MSW l=10u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 4770 0 1 {name=l924 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 780 4800 0 0 {name=l925 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 820 4830 0 1 {name=l926 sig_type=std_logic lab=NSW}
+C {lab_pin.sym} 820 4800 0 1 {name=l927 sig_type=std_logic lab=VSS}
+T {IREF/8 through the stack} 740 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 4800 0 0 {name=MSWE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 4770 0 1 {name=l928 sig_type=std_logic lab=NSW}
+C {lab_pin.sym} 1180 4800 0 0 {name=l929 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 1220 4830 0 1 {name=l930 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 4800 0 1 {name=l931 sig_type=std_logic lab=VSS}
+T {off with EN low} 1140 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 4800 0 0 {name=MSC l=10u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 4770 0 1 {name=l932 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 4800 0 0 {name=l933 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 1620 4830 0 1 {name=l934 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1620 4800 0 1 {name=l935 sig_type=std_logic lab=VDD}
+T {copy of the stack current} 1540 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 4800 0 0 {name=MSN l=10u w=3.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4770 0 1 {name=l936 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1980 4800 0 0 {name=l937 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 2020 4830 0 1 {name=l938 sig_type=std_logic lab=NSE}
+C {lab_pin.sym} 2020 4800 0 1 {name=l939 sig_type=std_logic lab=VSS}
+T {0.65 of IREF/8, so SD falls once the stack carries less} 1940 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 5100 0 0 {name=MSH l=10u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5070 0 1 {name=l940 sig_type=std_logic lab=SD}
+C {lab_pin.sym} -20 5100 0 0 {name=l941 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 20 5130 0 1 {name=l942 sig_type=std_logic lab=NSH}
+C {lab_pin.sym} 20 5100 0 1 {name=l943 sig_type=std_logic lab=VSS}
+T {0.05 of IREF/8 more until the supply is good, about 0.1 V of hysteresis} -60 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 5100 0 0 {name=MSHS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 5070 0 1 {name=l944 sig_type=std_logic lab=NSH}
+C {lab_pin.sym} 380 5100 0 0 {name=l945 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 420 5130 0 1 {name=l946 sig_type=std_logic lab=NSE}
+C {lab_pin.sym} 420 5100 0 1 {name=l947 sig_type=std_logic lab=VSS}
+T {hysteresis switch} 340 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 5100 0 0 {name=MSNE l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 5070 0 1 {name=l948 sig_type=std_logic lab=NSE}
+C {lab_pin.sym} 780 5100 0 0 {name=l949 sig_type=std_logic lab=ENP}
+C {lab_pin.sym} 820 5130 0 1 {name=l950 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 5100 0 1 {name=l951 sig_type=std_logic lab=VSS}
+T {off with EN low} 740 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5100 0 0 {name=MSR l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5070 0 1 {name=l952 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1180 5100 0 0 {name=l953 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1220 5130 0 1 {name=l954 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 5100 0 1 {name=l955 sig_type=std_logic lab=VSS}
+T {holds SD low with EN low} 1140 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 5100 0 0 {name=CSD model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 5070 0 0 {name=l956 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1600 5130 0 0 {name=l957 sig_type=std_logic lab=VSS}
+T {SD wire} 1540 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5100 0 0 {name=MPS1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5070 0 1 {name=l958 sig_type=std_logic lab=NSP}
+C {lab_pin.sym} 1980 5100 0 0 {name=l959 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 2020 5130 0 1 {name=l960 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 2020 5100 0 1 {name=l961 sig_type=std_logic lab=VDD}
+T {Schmitt trigger. Enabling the bias kicks IREF, and a plain inverter on SD chattered for 0.4 us} 1940 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5400 0 0 {name=MPS2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5370 0 1 {name=l962 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 5400 0 0 {name=l963 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 20 5430 0 1 {name=l964 sig_type=std_logic lab=NSP}
+C {lab_pin.sym} 20 5400 0 1 {name=l965 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 5400 0 0 {name=MPS3 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 5370 0 1 {name=l966 sig_type=std_logic lab=NSP}
+C {lab_pin.sym} 380 5400 0 0 {name=l967 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 420 5430 0 1 {name=l968 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 5400 0 1 {name=l969 sig_type=std_logic lab=VDD}
+T {feedback, 2 um long, since a 0.5 um snap stalled ngspice at ff and -20 C} 340 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 5400 0 0 {name=MNS1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 5370 0 1 {name=l970 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 780 5400 0 0 {name=l971 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 820 5430 0 1 {name=l972 sig_type=std_logic lab=NSN}
+C {lab_pin.sym} 820 5400 0 1 {name=l973 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5400 0 0 {name=MNS2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5370 0 1 {name=l974 sig_type=std_logic lab=NSN}
+C {lab_pin.sym} 1180 5400 0 0 {name=l975 sig_type=std_logic lab=SD}
+C {lab_pin.sym} 1220 5430 0 1 {name=l976 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 5400 0 1 {name=l977 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 5400 0 0 {name=MNS3 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 5370 0 1 {name=l978 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 5400 0 0 {name=l979 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 1620 5430 0 1 {name=l980 sig_type=std_logic lab=NSN}
+C {lab_pin.sym} 1620 5400 0 1 {name=l981 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 5400 0 0 {name=CPK model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2000 5370 0 0 {name=l982 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 2000 5430 0 0 {name=l983 sig_type=std_logic lab=VSS}
+T {POKB wire} 1940 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 5700 0 0 {name=MPN1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5670 0 1 {name=l984 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 5700 0 0 {name=l985 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 5730 0 1 {name=l986 sig_type=std_logic lab=NNR}
+C {lab_pin.sym} 20 5700 0 1 {name=l987 sig_type=std_logic lab=VDD}
+T {NOR gives ENI, EN high with the supply good. 2 um long, so the bias turns on over about 100 ns and kicks IREF less} -60 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 5700 0 0 {name=MPN2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 5670 0 1 {name=l988 sig_type=std_logic lab=NNR}
+C {lab_pin.sym} 380 5700 0 0 {name=l989 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 420 5730 0 1 {name=l990 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 420 5700 0 1 {name=l991 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 5700 0 0 {name=MNN1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 5670 0 1 {name=l992 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 780 5700 0 0 {name=l993 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 5730 0 1 {name=l994 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 5700 0 1 {name=l995 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 5700 0 0 {name=MNN2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5670 0 1 {name=l996 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1180 5700 0 0 {name=l997 sig_type=std_logic lab=POKB}
+C {lab_pin.sym} 1220 5730 0 1 {name=l998 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 5700 0 1 {name=l999 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 5700 0 0 {name=CENI model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1600 5670 0 0 {name=l1000 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 1600 5730 0 0 {name=l1001 sig_type=std_logic lab=VSS}
+T {ENI line across the block and to both integrators} 1540 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 5700 0 0 {name=MPE3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5670 0 1 {name=l1002 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 5700 0 0 {name=l1003 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 2020 5730 0 1 {name=l1004 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} 2020 5700 0 1 {name=l1005 sig_type=std_logic lab=VDD}
+T {logic inverter, minimum length} 1940 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 6000 0 0 {name=MNE3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5970 0 1 {name=l1006 sig_type=std_logic lab=ENN}
+C {lab_pin.sym} -20 6000 0 0 {name=l1007 sig_type=std_logic lab=ENI}
+C {lab_pin.sym} 20 6030 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 6000 0 1 {name=l1009 sig_type=std_logic lab=VSS}

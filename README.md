@@ -107,7 +107,7 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | excess_phase (deg) | integrator_k | at most 3 | 0.2522 | 1.271 | 0.6148 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, and the power_up rows a power-up with EN strapped to VDD, where the release waits for the presets. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 140272a (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -25.8 dB at the bottom of the high range (ss_cold) and -32.4 dB at 150 kHz, with a median of -39.5 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 140272a (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -25.8 dB at the bottom of the high range (ss_cold) and -32.4 dB at 150 kHz, with a median of -39.5 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 
@@ -119,7 +119,7 @@ model/araso.va models the IP as event-free state equations for OpenVAF, with the
     e = (i1^2 + i2^2) / Aset^2 - 1,    g = gmax tanh((-kp e - ki wn integral(e) dt) / gmax)
     w0 = 2 pi K(Io2) Io2 sqrt(Io1ref / Io1),    Io2 = IO2 gain(IO2) r(code) / r(12)
 
-EN, RANGE and the trim bits are smooth switches at VDD/2, and r(code) is a base plus the five bit weights. With EN low the states sit at -1, so the outputs are off, and the supply draws idd_off. After the EN edge each state slews to its preset, reached at preset_time, and the loop is released at release_time. The outputs are 2 IB (1 + i).
+EN, RANGE and the trim bits are smooth switches at VDD/2, and r(code) is a base plus the five bit weights. A latch on the supply, set above supply_on and cleared below supply_off, gates EN as the bias's supply monitor does. With EN low the states sit at -1, so the outputs are off, and the supply draws idd_off. After the EN edge each state slews to its preset, reached at preset_time, and the loop is released at release_time. The outputs are 2 IB (1 + i).
 
 The model bench (`model`, model/bench.py) runs these benches at the corner through the sign-off header and netlist, writes the model card, compiles the model, and compares the model with the transistors:
 
@@ -127,7 +127,7 @@ The model bench (`model`, model/bench.py) runs these benches at the corner throu
 |---|---|
 | integrator_k | K in both ranges at IO2 = 1, 3 and 5 uA, per uA at the IO2 port and at each point's own frequency |
 | ampdet_gain, fbmul_transfer | kp, ki, gmax, the set amplitude and the integral's limit |
-| bias_check | Io2, Io1 and IB over their pin currents; the trim's base and bit weights, fitted to the Io2 copy at all 32 codes |
+| bias_check | Io2, Io1 and IB over their pin currents; the trim's base and bit weights, fitted to the Io2 copy at all 32 codes; the supply monitor's rising and falling thresholds |
 | power_up (low range, stopped after the release) | release_time, preset_time, preset_sin, preset_cos |
 | en_low, supply | idd_off, and idd_run less the mean output currents |
 
@@ -145,7 +145,9 @@ The trim sweep scales the model's frequency table by the offset, since the model
 
 ## EN low and the supply
 
-With EN low the IP shuts down. The bias gates its preset line and the release replica, each integrator holds its preset node and gate node at VDD, and so every state copy, preset, squarer, multiplier and the release circuit is off. Only the IO2 and IREF input diodes keep sinking the pin currents. After the EN edge the presets pull the gate nodes from VDD to their preset voltages, and the release waits for a replica of the slower preset, so the start-up rows count the preset's slew from the EN edge. The en_low rows above come from the en_low bench, which raises EN, lets the loop run for more than ten cycles and averages the currents 30 to 40 us after EN falls. The design is described in doc/notes/shutdown.md.
+With EN low the IP shuts down. The bias gates its preset line and the release replica, each integrator holds its preset node and gate node at VDD, and so every state copy, preset, squarer, multiplier and the release circuit is off. Only the IO2 and IREF input diodes keep sinking the pin currents. After the EN edge the presets pull the gate nodes from VDD to their preset voltages, and the release waits for a replica of the slower preset, so the start-up rows count the preset's slew from the EN edge. A supply monitor in the bias holds the IP in the same shutdown while EN is high and the supply is short. It compares the current of two stacked PMOS diodes at IREF/8 with a fixed share of it, so it trips where the stacks of the IP run out of headroom, and it draws nothing with EN low. Its thresholds are printed by the model bench (model_supply_on and model_supply_off in the table above, from bias_check). When the supply passes the rising threshold the presets and the release run as after an EN edge, and a supply that falls below the falling threshold shuts the IP down and presets it again. Without the monitor the release could come before the presets had finished, and a state current of zero stops its integrator for good (doc/notes/bias-supply-monitor.md).
+
+The en_low rows above come from the en_low bench, which raises EN, lets the loop run for more than ten cycles and averages the currents 30 to 40 us after EN falls. The design is described in doc/notes/shutdown.md.
 
 The frequency moves by about 1% when the supply steps from 3.0 to 3.6 V at one trim code (supply_sensitivity, a stretch row, in the run above; transistors with the integrators extracted). K follows 1/sqrt(Io1), and Io1 is a copy of IREF, so the frequency also moves with the reference current.
 

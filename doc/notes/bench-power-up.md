@@ -8,4 +8,4 @@ The failed operating point was seen in the startup bench (`signoff sim`, ss_cold
 
 ## EN strapped to the supply
 
-The fixture raises EN at 40 us, long after the presets have settled, so it cannot show a release that comes too early. The power_up bench has its own sources: EN is strapped to VDD through the 1 kohm pin resistor and follows the 1 us supply ramp, and RANGE and TRIM ramp with the supply. tools/post_power_up.tcl finds the end of the ramp as the first sample where EN is within 1% of its final level and counts cycles and overshoot from there. The rows power_up_startup and power_up_overshoot judge both ranges at every corner.
+The fixture raises EN at 40 us, long after the presets have settled, so it cannot show a release that comes too early. The power_up bench has its own sources: EN is strapped to VDD through the 1 kohm pin resistor and follows the 1 us supply ramp, and RANGE and TRIM ramp with the supply. tools/post_power_up.tcl finds the end of the ramp as the first sample where EN is within 1% of its final level and counts cycles and overshoot from there. The rows power_up_startup and power_up_overshoot judge both ranges at every corner with a ramp of 1 us. power_up_slow_startup and power_up_slow_amplitude run the same deck with a ramp of 1 ms in the high range, so the supply is still rising when the presets and the release run. The supply_dip bench keeps the fixture's driven EN and puts the dip in series with the IP's supply only, so EN and the pin sources hold their levels through it.

@@ -9,7 +9,7 @@ EN low now turns everything off except the IO2 and IREF input diodes, which keep
 - Each integrator holds its preset node at VDD through XMPU, gated by ENI, which the bias now exports. The preset switch MSP is closed while REL is low, so the gate node VG follows, and so does the bank in either range. Every state copy is then off, which turns off the square-root cell, the divider's inputs, the feedback multipliers and the detector's inputs.
 - The detector and the feedback multipliers were already off, since their bias comes from the gated IB line.
 
-After the EN edge the presets pull each gate node from VDD to its preset voltage, which takes most of the time to the release. With EN following the supply ramp the sequence is the same as before, since the replica was then also starting from VDD.
+After the EN edge the presets pull each gate node from VDD to its preset voltage, which takes most of the time to the release. With EN following the supply ramp the sequence starts once the supply monitor finds the supply good, and a supply that falls below the monitor's threshold shuts the IP down as EN low does (doc/notes/bias-supply-monitor.md).
 
 ## Figures
 

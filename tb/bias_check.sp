@@ -220,10 +220,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * SUPPLY MONITOR
-* VDD rises from 1.5 to 3.6 V and falls back at 5 mV/us with EN held high;
+* VDD rises from 1.5 to 3.6 V and falls back at 5 mV/us with EN held high.
 * ENI follows the monitor, so its edges give the two thresholds.
 alter @vdd[pwl] = [ 0 1.5 420u 3.6 840u 1.5 ]
-tran 0.05u 840u 0 0.05u
+tran 0.1u 840u 0 0.1u
 let middle = v(eni) - v(vdd) / 2
 meas tran on_v find v(vdd) when middle=0 rise=1
 meas tran off_v find v(vdd) when middle=0 fall=1

@@ -47,6 +47,21 @@ class Datasheet(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
 
 
+class Where(unittest.TestCase):
+    def setUp(self):
+        sys.path.insert(0, str(ROOT / "tools"))
+        import datasheet
+        self.datasheet = datasheet
+
+    def test_scale_suffix_is_read(self):
+        place = self.datasheet.parse_where("tt range=1 tramp=1m", ["tt"], "here")
+        self.assertEqual(place["at"], {"range": "1", "tramp": "1m"})
+
+    def test_other_letters_fail(self):
+        with self.assertRaises(self.datasheet.Failure):
+            self.datasheet.parse_where("tt tramp=1ms", ["tt"], "here")
+
+
 class Median(unittest.TestCase):
     def summary(self, values):
         sys.path.insert(0, str(ROOT / "tools"))

@@ -158,7 +158,7 @@ def parse_where(text, corners, origin):
         token = rest.pop(0)
         if token == "sample" and rest and rest[0].isdigit():
             place["sample"] = int(rest.pop(0))
-        elif re.fullmatch(r"[a-z_]+=[-+0-9.eE]+", token):
+        elif re.fullmatch(r"[a-z_]+=[-+0-9.eE]+(meg|[fpnumk])?", token):
             key, value = token.split("=")
             place["at"][key] = value
         else:
@@ -247,6 +247,10 @@ def place_text(entry):
             parts.append(f"{value} C")
         elif key == "vdd":
             parts.append(f"{value} V")
+        elif key == "tramp":
+            parts.append(f"{value[:-1]} ms ramp" if value.endswith("m") else f"{value} s ramp")
+        elif key == "phase":
+            parts.append(f"phase {value}")
         else:
             parts.append(f"{key} = {value}")
     if entry["sample"] is not None:

@@ -42,72 +42,77 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv), named in the paragraph that opens the table. The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. The source column says what each row simulates: the transistors with both integrators extracted and the other blocks as schematics, the drawn integrator extracted, or the model. Rows that stand unmet are in `signoff/pending` with their reasons.
 
 <!-- results table: written by make datasheet (tools/datasheet.py) -->
-These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 140272a, with a copy of shared/ beside it, CI=true and an empty HOME. The integrator configuration ended SIGNOFF PASS (DRC, LVS, pex, spec, faults, lock). The oscillator configuration ended SIGNOFF OPEN (spec 29 of 32 items in 1723 s, faults 2 of 2 in 114 s, lock), because thd_ends_slow_hot, thd_ends_mismatch and thd_mismatch stand on the pending list. The tests read 140 passed, 0 failed. The run took 32 minutes 27 seconds of wall time and 228 minutes of CPU (13626 s user, 43 s system) on 8 cores with nothing else running.
+These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 3c8d4d0, with a copy of shared/ beside it, CI=true and an empty HOME. The integrator configuration ended SIGNOFF PASS (DRC, LVS, pex, spec, faults, lock). The oscillator configuration ended SIGNOFF OPEN (spec 33 of 36 items in 3432 s, faults 2 of 2 in 223 s, lock), because thd_ends_slow_hot, thd_ends_mismatch and thd_mismatch stand on the pending list. The tests read 152 passed, 0 failed. The run took 63 minutes 18 seconds of wall time and 458 minutes of CPU (27406 s user, 77 s system) on 8 cores with nothing else running.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| startup (cycles) | startup | at most 40 | 10.89 | 13.24 | 9.266 | met | extracted integrators, schematic blocks |
+| startup (cycles) | startup | at most 40 | 10.98 | 13.34 | 9.359 | met | extracted integrators, schematic blocks |
 | thd (dB) | thd | at most -34 | -45.89 | -47.55 | -40.47 | met | extracted integrators, schematic blocks |
 | trim (%) | trim | at most 2 | 1.181 | 1.769 | 0.958 | met | extracted integrators, schematic blocks |
 | linearity_typ (%) | tuning5 | at most 5 | 1.682 |  |  | met | extracted integrators, schematic blocks |
 | linearity (%) | tuning3 | at most 5 | 1.207 | 1.798 | 0.7272 | met | extracted integrators, schematic blocks |
-| amplitude (%) | tuning3 | at most 10 | 0.7143 | 2.633 | 1.218 | met | extracted integrators, schematic blocks |
-| supply (uA) | supply | at most 350 | 320 |  |  | met | extracted integrators, schematic blocks |
+| amplitude (%) | tuning3 | at most 10 | 0.715 | 2.632 | 1.218 | met | extracted integrators, schematic blocks |
+| supply (uA) | supply | at most 350 | 320.9 |  |  | met | extracted integrators, schematic blocks |
 | model (%) | model | at most 4 | 1.355 | 1.551 | 1.695 | met | model |
-| function_typ (%) | tuning5 | at most 1 | 0.1102 |  |  | met | extracted integrators, schematic blocks |
-| function (%) | tuning3 | at most 1 | 0.02262 | 0.03307 | 0.07022 | met | extracted integrators, schematic blocks |
-| agc_stability (%) | startup | at most 10 | 0.01271 | 0.01834 | 4.597 | met | extracted integrators, schematic blocks |
-| amplitude_mismatch (%) | startup | at most 10 | 5.887 |  |  | met | extracted integrators, schematic blocks |
+| function_typ (%) | tuning5 | at most 1 | 0.09679 |  |  | met | extracted integrators, schematic blocks |
+| function (%) | tuning3 | at most 1 | 0.02469 | 0.03288 | 0.07504 | met | extracted integrators, schematic blocks |
+| agc_stability (%) | startup | at most 10 | 0.01476 | 0.01845 | 4.57 | met | extracted integrators, schematic blocks |
+| amplitude_mismatch (%) | startup | at most 10 | 8.159 |  |  | met | extracted integrators, schematic blocks |
 | thd_typ (dB) | thd | at most -42 | -45.89 |  |  | met (stretch) | extracted integrators, schematic blocks |
 | quadrature (deg) | startup | at most 2 | 0.5882 | 0.5806 | 0.6207 | met (stretch) | extracted integrators, schematic blocks |
-| quadrature_mismatch (deg) | startup | at most 2 | 1.201 |  |  | met (stretch) | extracted integrators, schematic blocks |
+| quadrature_mismatch (deg) | startup | at most 2 | 1.292 |  |  | met (stretch) | extracted integrators, schematic blocks |
 | trim_before (%) | trim |  | 1.23 | 6.612 | 5.568 | printed | extracted integrators, schematic blocks |
-| thd_ends_mismatch (dB) | thd_bottom | at most -34 | -29.38 | -25.8 |  | missed | extracted integrators, schematic blocks |
-| thd_mismatch (dB) | thd | at most -34 | -32.43 |  |  | missed | extracted integrators, schematic blocks |
+| power_up_slow_startup (cycles) | power_up | at most 40 | 0.7349 | 0.9693 | 0.5922 | met | extracted integrators, schematic blocks |
+| power_up_slow_amplitude (%) | power_up | at most 10 | 0.7081 | 2.674 | 0.4748 | met | extracted integrators, schematic blocks |
+| thd_ends (dB) | thd_ends | at most -34 | -38.18 | -36.56 | -35.2 | met | extracted integrators, schematic blocks |
+| thd_ends_slow_hot (dB) | thd_ends | at most -34 |  | -19.73 |  | missed | extracted integrators, schematic blocks |
+| thd_ends_fast_cold (dB) | thd_ends | at most -34 |  |  | -37.75 | met | extracted integrators, schematic blocks |
+| disturbance_overshoot (%) | disturbance | at most 10 | 0.2216 | 0.135 | 0.7332 | met | extracted integrators, schematic blocks |
+| disturbance_settling (cycles) | disturbance | at most 40 | 16.99 | 15.57 | 19.22 | met | extracted integrators, schematic blocks |
+| pulse_restart_cycles (cycles) | disturbance | at most 40 | 10.98 | 13.34 | 9.36 | met | extracted integrators, schematic blocks |
+| pulse_restart_overshoot (%) | disturbance | at most 10 | 0.01804 | 0.1626 | 4.143 | met | extracted integrators, schematic blocks |
+| thd_mismatch (dB) | thd | at most -34 | -31.15 |  |  | missed | extracted integrators, schematic blocks |
+| supply_dip_amplitude (%) | supply_dip | at most 10 | 0.7081 | 2.672 | 0.4805 | met | extracted integrators, schematic blocks |
+| supply_dip_recovery (cycles) | supply_dip | at most 40 | 10.88 | 13.29 | 9.224 | met | extracted integrators, schematic blocks |
 | thd_span (dB) | tuning3 | at most -34 | -37.98 | -37.3 | -35.83 | met | extracted integrators, schematic blocks |
-| range_switch_amplitude (%) | range_switch | at most 10 | 0.5237 | 2.685 | 0.7092 | met | extracted integrators, schematic blocks |
-| range_switch_recovery (cycles) | range_switch | at most 40 | 1.026 | 0.9309 | 0.9846 | met | extracted integrators, schematic blocks |
+| range_switch_amplitude (%) | range_switch | at most 10 | 0.5932 | 2.627 | 0.6858 | met | extracted integrators, schematic blocks |
+| range_switch_recovery (cycles) | range_switch | at most 40 | 1.036 | 0.9385 | 1.748 | met | extracted integrators, schematic blocks |
 | supply_sensitivity (%) | supply_step | at most 1 | 0.9427 | 1.041 | 0.8632 | missed (stretch) | extracted integrators, schematic blocks |
-| supply_amplitude (%) | supply_step |  | 1.185 | 1.741 | 0.5488 | printed | extracted integrators, schematic blocks |
-| en_low_supply (uA) | en_low | at most 1 | 0.04555 | 0.03863 | 0.064 | met | extracted integrators, schematic blocks |
-| en_low_output_sin (uA) | en_low | at most 0.01 | 7.285e-05 | 6.507e-05 | 0.0001377 | met | extracted integrators, schematic blocks |
-| en_low_output_cos (uA) | en_low | at most 0.01 | 7.317e-05 | 6.535e-05 | 0.0001381 | met | extracted integrators, schematic blocks |
-| power_up_overshoot (%) | power_up | at most 10 | 0.01516 | 0.01531 | 4.606 | met | extracted integrators, schematic blocks |
-| power_up_startup (cycles) | power_up | at most 40 | 10.42 | 12.8 | 8.778 | met | extracted integrators, schematic blocks |
+| supply_amplitude (%) | supply_step |  | 1.18 | 1.742 | 0.5467 | printed | extracted integrators, schematic blocks |
+| en_low_supply (uA) | en_low | at most 1 | 0.04562 | 0.03871 | 0.06415 | met | extracted integrators, schematic blocks |
+| en_low_output_sin (uA) | en_low | at most 0.01 | 7.288e-05 | 6.509e-05 | 0.0001377 | met | extracted integrators, schematic blocks |
+| en_low_output_cos (uA) | en_low | at most 0.01 | 7.319e-05 | 6.534e-05 | 0.0001381 | met | extracted integrators, schematic blocks |
+| power_up_overshoot (%) | power_up | at most 10 | 0.01558 | 0.01531 | 4.573 | met | extracted integrators, schematic blocks |
+| power_up_startup (cycles) | power_up | at most 40 | 10.94 | 13.34 | 9.288 | met | extracted integrators, schematic blocks |
 | trim_slow_hot (%) | trim | at most 2 |  | 1.475 |  | met | extracted integrators, schematic blocks |
 | trim_fast_cold (%) | trim | at most 2 |  |  | 0.51 | met | extracted integrators, schematic blocks |
 | model_k_reach | model_params | 0 to 31 | 11.41 | 9.399 | 14.46 | met | model |
-| model_amplitude (%) | model |  | 1.651 | 0.8285 | 3.409 | printed | model |
+| model_amplitude (%) | model |  | 1.652 | 0.8804 | 3.334 | printed | model |
 | model_k_hi (kHz/uA) | model |  | 48.8 | 51.3 | 45.64 | printed | model |
 | model_k_lo (kHz/uA) | model |  | 9.745 | 10.2 | 9.194 | printed | model |
 | model_kp | model |  | 0.1033 | 0.1458 | 0.06671 | printed | model |
 | model_ki_hi | model |  | 0.00242 | 0.003238 | 0.001494 | printed | model |
 | model_ki_lo | model |  | 0.002554 | 0.003269 | 0.001628 | printed | model |
-| model_trim_fit (%) | model_params |  | 0.0103 | 0.0171 | 0.0101 | printed | model |
-| model_release (us) | model |  | 34.11 | 38.02 | 30.27 | printed | model |
-| model_preset_time (us) | model |  | 22.74 | 26.87 | 19.03 | printed | model |
-| model_preset_sin | model |  | 0.03111 | 0.02797 | 0.03247 | printed | model |
-| model_preset_cos | model |  | 0.4061 | 0.4006 | 0.4099 | printed | model |
-| model_idd_run (uA) | model |  | 299.3 | 296.2 | 301.9 | printed | model |
-| model_idd_off (uA) | model |  | 0.04555 | 0.03863 | 0.064 | printed | model |
-| supply_bias (uA) | supply |  | 71.87 |  |  | printed | extracted integrators, schematic blocks |
-| supply_integrators (uA) | supply |  | 199.6 |  |  | printed | extracted integrators, schematic blocks |
+| model_trim_fit (%) | model_params |  | 0.0103 | 0.0171 | 0.01 | printed | model |
+| model_supply_on (V) | model |  | 2.673 | 2.765 | 2.581 | printed | model |
+| model_supply_off (V) | model |  | 2.587 | 2.687 | 2.484 | printed | model |
+| model_release (us) | model |  | 36.19 | 40.08 | 32.47 | printed | model |
+| model_preset_time (us) | model |  | 24.9 | 29 | 21.07 | printed | model |
+| model_preset_sin | model |  | 0.03098 | 0.02771 | 0.03257 | printed | model |
+| model_preset_cos | model |  | 0.406 | 0.4004 | 0.4099 | printed | model |
+| model_idd_run (uA) | model |  | 300.3 | 296.9 | 303 | printed | model |
+| model_idd_off (uA) | model |  | 0.04562 | 0.03871 | 0.06415 | printed | model |
+| supply_bias (uA) | supply |  | 72.88 |  |  | printed | extracted integrators, schematic blocks |
+| supply_integrators (uA) | supply |  | 199.5 |  |  | printed | extracted integrators, schematic blocks |
 | supply_invmirror (uA) | supply |  | 15.39 |  |  | printed | extracted integrators, schematic blocks |
 | supply_fbmul (uA) | supply |  | 4.069 |  |  | printed | extracted integrators, schematic blocks |
 | supply_ampdet (uA) | supply |  | 29.06 |  |  | printed | extracted integrators, schematic blocks |
-| disturbance_overshoot (%) | disturbance | at most 10 | 0.2377 | 0.1468 | 0.7234 | met | extracted integrators, schematic blocks |
-| disturbance_settling (cycles) | disturbance | at most 40 | 16.92 | 15.19 | 19.91 | met | extracted integrators, schematic blocks |
-| pulse_restart_cycles (cycles) | disturbance | at most 40 | 10.89 | 13.24 | 9.267 | met | extracted integrators, schematic blocks |
-| pulse_restart_overshoot (%) | disturbance | at most 10 | 0.01704 | 0.1513 | 4.145 | met | extracted integrators, schematic blocks |
-| thd_ends (dB) | thd_ends | at most -34 | -38.18 | -36.56 | -35.2 | met | extracted integrators, schematic blocks |
-| thd_ends_slow_hot (dB) | thd_ends | at most -34 |  | -19.73 |  | missed | extracted integrators, schematic blocks |
-| thd_ends_fast_cold (dB) | thd_ends | at most -34 |  |  | -37.75 | met | extracted integrators, schematic blocks |
 | drift_cold_pct (%) | drift |  | 21.16 |  |  | printed | extracted integrators, schematic blocks |
 | drift_hot_pct (%) | drift |  | -19.49 |  |  | printed | extracted integrators, schematic blocks |
 | excess_phase (deg) | integrator_k | at most 3 | 0.2522 | 1.271 | 0.6148 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 140272a (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -25.8 dB at the bottom of the high range (ss_cold) and -32.4 dB at 150 kHz, with a median of -39.5 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 3c8d4d0 (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -20.6 dB at the bottom of the high range (ss_cold), where one sample at tt gives no figure because its envelope settles too late for the judged window, and -31.2 dB at 150 kHz, with a median of -39.1 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). Since thd_ends_mismatch has a run without a figure, the table above has no entry for it. A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 
@@ -158,13 +163,13 @@ The supply bench runs the block level with an ammeter on each block's supply at 
 <!-- supply table: written by make datasheet (tools/datasheet.py) -->
 | block | planned (uA) | measured (uA) |
 |---|---|---|
-| bias: input mirrors, IB and Io1 references, presets | 55 | 71.9 |
-| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 199.6 |
+| bias: input mirrors, IB and Io1 references, presets | 55 | 72.9 |
+| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 199.5 |
 | invmirror | 15 | 15.4 |
 | two fbmul | 20 | 4.1 |
 | ampdet: two squarers and the PI control | 25 | 29.1 |
 | reserve | 65 |  |
-| total | 350 | 320.0 |
+| total | 350 | 320.9 |
 <!-- end of supply table -->
 
 The bias is over its share, mostly through the presets, which stay on while running because the idle bank is held at the preset replica's voltage in range 1.
@@ -181,7 +186,7 @@ Run the project's tests and then the whole sign-off of both configurations (sign
 
     make check
 
-CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_140272a.md, with its log, run-seconds and a comparison with the run of b1bc842 by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
+CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_3c8d4d0.md, with its log, run-seconds and a comparison with the run of 140272a by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
 
 ## Planted faults
 

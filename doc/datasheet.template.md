@@ -139,7 +139,9 @@ The frequency also follows the reference current. K is proportional to 1/sqrt(Io
 
 With EN low the IP shuts down. Every state copy, preset, squarer, multiplier and the release circuit is off, and only the IO2 and IREF input diodes keep sinking the pin currents, so the sources that feed them are never driven to VDD. The integrators' gate nodes are held at VDD, so both outputs carry no current. In the en_low bench of the sign-off run (transistors, integrators extracted, other blocks schematic), which takes EN low after the loop has run, the IP draws {{en_low_supply.typ:.3f}} uA at tt and at most {{en_low_supply.worst:.3f}} uA ({{en_low_supply.worst_at}}), and each output carries at most {{en_low_output_sin.worst:.2g}} uA.
 
-When EN is asserted, the bias currents turn on and the presets pull each gate node from VDD to its preset voltage. The capacitors are released only after a replica of the slower preset has settled, so the loop always starts from the same state, counted from the EN edge. The power-up rows show the same start with EN tied to VDD through the supply ramp, and the disturbance bench ends with a 3 us EN pulse while running.
+When EN is asserted, the bias currents turn on and the presets pull each gate node from VDD to its preset voltage. The capacitors are released only after a replica of the slower preset has settled, so the loop always starts from the same state, counted from the EN edge. The disturbance bench ends with a 3 us EN pulse while running.
+
+A supply monitor keeps the IP shut down, as with EN low, until the supply is good. With EN high it enables the IP when VDD rises past {{model_supply_on.typ:.2f}} V at tt ({{model_supply_on.min:.2f}} to {{model_supply_on.max:.2f}} V over the corners) and shuts it down when VDD falls below {{model_supply_off.typ:.2f}} V ({{model_supply_off.min:.2f}} to {{model_supply_off.max:.2f}} V), from bias_check on the bias schematic in the run named above. The highest rising threshold is at slow process, 85 C, where a `signoff sim` of bias_check outside that run read 2.85 V, 0.15 V under the lowest supply (doc/notes/bias-supply-monitor.md). A supply that returns then presets the states and starts the loop as an EN edge does. The power-up rows judge the start with EN tied to VDD through supply ramps of 1 us (both ranges) and 1 ms (range 1), and the supply-dip rows a dip of VDD to 1.5 V for 10 us while running with EN high, made at three phases a third of a period apart, counted from the supply's return.
 
 ## Trim procedure
 

@@ -29,3 +29,13 @@ The CI run of 140272a (integrators extracted, output shares in two stacks a half
 | thd_mismatch | tt | -39.67, -43.12, -39.31, -41.20, -39.78, -32.86, -39.02, -32.43 | -45.89 |
 
 Twelve of the sixteen bottom samples and two of the eight at 150 kHz miss -34 dB, and the median at 150 kHz is -39.5 dB, so the datasheet gives that as the typical THD. Both rows are on the pending list. The bottom samples land from 41.2 to 60.6 kHz at ss_cold and from 42.0 to 59.8 kHz at tt, far more than a few percent: the mismatch moves the divider's gain at IO2 = 1 uA by up to 20%. The row therefore judges each sample near, not at, 50 kHz, and a sample that lands low runs at a lower frequency but the same internal Io2, which is what sets the distortion. The waveforms of tt sample 1 and ss_cold sample 1 were looked at: the envelope settles by cycle 16 and the judged window holds the last 15 of 36 cycles.
+
+The supply monitor added devices to the bias, and with them every fixed-seed sample drew other mismatch. The CI run of 3c8d4d0 (same integrators, `.ci/run`) read:
+
+| row | corner | samples 1 to 8 (dB) |
+|---|---|---|
+| thd_ends_mismatch | tt | -35.28, -31.28, -37.64, -29.06, no figure, -32.50, -34.12, -24.01 |
+| thd_ends_mismatch | ss_cold | -28.22, -27.90, -35.43, -25.59, -26.98, -30.34, -30.14, -20.62 |
+| thd_mismatch | tt | -47.23, -31.15, -37.44, -40.68, -37.49, -40.82, -42.48, -37.39 |
+
+Eleven of the fifteen bottom figures and one of the eight at 150 kHz miss -34 dB, and the median at 150 kHz is -39.1 dB. In tt sample 5 the envelope falls to about a tenth of its set value after the release and settles only about 28 cycles in, which leaves fewer than the 15 judged cycles of the 36, so the run gives no figure and the row has no value in that run's table. That sample's waveform was looked at (thd_bottom.dat of the run).

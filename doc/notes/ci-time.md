@@ -1,5 +1,7 @@
 # CI time
 
+The CI run of 3c8d4d0 took 63 minutes 18 seconds of wall time and 458 minutes of CPU, 33 minutes over the aim, and a run of 172ae3d on the same circuit 61 minutes 56 seconds. The CPU time sets the wall time there: 458 minutes on 8 cores is 57 minutes at best, so the order of the rows moved the end by at most a few minutes. The supply monitor's rows add 9 supply_dip runs and 3 runs of power_up with a 1 ms ramp, about 3000 run-seconds, and the monitor makes every run about 8 to 10% slower. Most of the rest is the machine: every bench that ran before took 60 to 90% more run-seconds than in the run of 140272a on the same runs (doc/records/ci_3c8d4d0.md). No cut was made for it.
+
 The CI run of 140272a took 32 minutes 27 seconds of wall time and 228 minutes of CPU, 2.5 minutes over the aim. It added the rows with mismatch samples (thd_bottom at tt and ss_cold, 16 runs and 1107 run-seconds, and 8 runs of thd), and every bench that ran before took 15 to 35% more run-seconds than below on the same runs (doc/records/ci_140272a.md). Those rows are listed first among the project's rows so that their runs start early. The figures below are those of the run of b1bc842.
 
 `.ci/run` on a fresh clone of b1bc842 took 23 minutes 53 seconds of wall time and 165 minutes of CPU on 8 cores with nothing else running. The oscillator's spec item took 1246 s and its faults 115 s (doc/records/ci_b1bc842.log). Before the cuts below, a clean clone took 44 minutes on one machine and 80 on another, and the CI run of d9bbde9 took 58 minutes with a helper's simulations running beside it.

@@ -251,3 +251,8 @@ Later cases
      - EN tied high through a 1 ms supply ramp, or a 1.5 V dip while running: release before the presets, then silence.
      - A supply monitor gates ENI: a low supply presets as EN low does.
      - power_up_slow, supply_dip rows
+   * - F2
+     - high
+     - At 85 C and 3.0 V, MT drove MPE out of saturation and the range bottoms read -20 to -28 dB.
+     - MT driven through a follower, 150 fF on NE, MCO at 0.981 of MDO.
+     - thd_ends_*_hot, linearity_slow_hot rows

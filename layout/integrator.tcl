@@ -59,25 +59,26 @@ set sizes(muldiv) {
     XMDA_4   n 0.32   8    1   DA2   IZ    XA
     XMEA     n 1.125  2.5  1   NEA   VCA   XA
     XMEA_2   n 1.125  2.5  1   NEA   VCA   XA
-    XMTA     n 0.3    2    1   XA    NEA   TA1
-    XMTA_2   n 0.3    2    1   TA1   NEA   VSS
+    XMTA     n 2      0.5  1   XA    GA    VSS
     XMPDA    p 6      6    1   NDA   NDA   VDD
     XMPCA    p 6      6    1   VCA   NDA   VDD
     XMPEA    p 1      10   1   NEA   NZ    VDD
-    XMDOA    n 0.825  4    1   OUTP  IZ    DOA1
-    XMDOA_2  n 0.825  4    1   DOA1  IZ    XA
-    XMDOA_3  n 0.825  4    1   OUTP  IZ    DOA2
-    XMDOA_4  n 0.825  4    1   DOA2  IZ    XA
-    XMCOA    n 0.795  4    1   OUTP  VCA   COA1
-    XMCOA_2  n 0.795  4    1   COA1  VCA   VSS
-    XMCOA_3  n 0.795  4    1   OUTP  VCA   COA2
-    XMCOA_4  n 0.795  4    1   COA2  VCA   VSS
+    XMDOA    n 0.8    4    1   OUTP  IZ    DOA1
+    XMDOA_2  n 0.8    4    1   DOA1  IZ    XA
+    XMDOA_3  n 0.8    4    1   OUTP  IZ    DOA2
+    XMDOA_4  n 0.8    4    1   DOA2  IZ    XA
+    XMCOA    n 0.785  4    1   OUTP  VCA   COA1
+    XMCOA_2  n 0.785  4    1   COA1  VCA   VSS
+    XMCOA_3  n 0.785  4    1   OUTP  VCA   COA2
+    XMCOA_4  n 0.785  4    1   COA2  VCA   VSS
     XMPSA    p 10     10   10  OUTP  NZ    VDD
     XMJAP    n 10     4    1   JA    INP   VSS
     XMJAO    n 10     4    1   JA    IO2   VSS
     XMJAN    n 10     4    1   KA    INN   VSS
     XMKAP    n 10     2    1   NDA   IZ    JA
     XMKAN    n 10     2    1   VCA   IZ    KA
+    XMLA     n 1      2    1   VDD   NEA   GA
+    XMLIA    n 2      2    1   GA    LD    VSS
     XMCB     n 0.32   8    1   VCB   VCB   CB1
     XMCB_2   n 0.32   8    1   CB1   VCB   VSS
     XMCB_3   n 0.32   8    1   VCB   VCB   CB2
@@ -88,25 +89,28 @@ set sizes(muldiv) {
     XMDB_4   n 0.32   8    1   DB2   IZ    XB
     XMEB     n 1.125  2.5  1   NEB   VCB   XB
     XMEB_2   n 1.125  2.5  1   NEB   VCB   XB
-    XMTB     n 0.3    2    1   XB    NEB   TB1
-    XMTB_2   n 0.3    2    1   TB1   NEB   VSS
+    XMTB     n 2      0.5  1   XB    GB    VSS
     XMPDB    p 6      6    1   NDB   NDB   VDD
     XMPCB    p 6      6    1   VCB   NDB   VDD
     XMPEB    p 1      10   1   NEB   NZ    VDD
-    XMDOB    n 0.825  4    1   OUTN  IZ    DOB1
-    XMDOB_2  n 0.825  4    1   DOB1  IZ    XB
-    XMDOB_3  n 0.825  4    1   OUTN  IZ    DOB2
-    XMDOB_4  n 0.825  4    1   DOB2  IZ    XB
-    XMCOB    n 0.795  4    1   OUTN  VCB   COB1
-    XMCOB_2  n 0.795  4    1   COB1  VCB   VSS
-    XMCOB_3  n 0.795  4    1   OUTN  VCB   COB2
-    XMCOB_4  n 0.795  4    1   COB2  VCB   VSS
+    XMDOB    n 0.8    4    1   OUTN  IZ    DOB1
+    XMDOB_2  n 0.8    4    1   DOB1  IZ    XB
+    XMDOB_3  n 0.8    4    1   OUTN  IZ    DOB2
+    XMDOB_4  n 0.8    4    1   DOB2  IZ    XB
+    XMCOB    n 0.785  4    1   OUTN  VCB   COB1
+    XMCOB_2  n 0.785  4    1   COB1  VCB   VSS
+    XMCOB_3  n 0.785  4    1   OUTN  VCB   COB2
+    XMCOB_4  n 0.785  4    1   COB2  VCB   VSS
     XMPSB    p 10     10   10  OUTN  NZ    VDD
     XMJBP    n 10     4    1   JB    INN   VSS
     XMJBO    n 10     4    1   JB    IO2   VSS
     XMJBN    n 10     4    1   KB    INP   VSS
     XMKBP    n 10     2    1   NDB   IZ    JB
     XMKBN    n 10     2    1   VCB   IZ    KB
+    XMLB     n 1      2    1   VDD   NEB   GB
+    XMLIB    n 2      2    1   GB    LD    VSS
+    XMPL     p 2      10   2   LD    NZ    VDD
+    XMLD     n 2      2    1   LD    LD    VSS
 }
 
 # subcircuit instances and their port nets in the integrator
@@ -130,13 +134,20 @@ array set unit_count {
 # its devices as A B pairs from the ends of its rows inwards, and every device
 # of a group centres on the group's middle (see stack_row), so a ratio within
 # the group shares its centroid. Each half needs one stack or an even number
-# of them. MT keeps one stack a half: two stacks of 0.3 by 4 um units put four
-# times the gate area on NEA, which cost 1 to 2.6 dB of THD at the ff_hot
-# range ends.
+# of them.
 set matched_groups {
-    T {x2/XMTA x2/XMTB}
     C {x2/XMCOA x2/XMCOB x2/XMCA x2/XMCB}
     D {x2/XMDOA x2/XMDOB x2/XMDA x2/XMDB}
+}
+
+# Followers drawn with source and drain exchanged, so that GA meets MT's gate
+# and the sink's drain in one channel and stays within the pair of rows.
+set exchanged {x2/XMLA x2/XMLB}
+
+# E-loop capacitors: name  top plate  bottom plate  w = l (um)  units they cover
+set loop_capacitors {
+    x2/XCEA x2_NEA VSS 10 {x2/XMLIA x2/XMPEA}
+    x2/XCEB x2_NEB VSS 10 {x2/XMPEB x2/XMLIB}
 }
 
 # capacitors: name  top plate  bottom plate  w = l (um)
@@ -178,9 +189,9 @@ set resistors {
 # everything on its diode and tail nodes (VCA, NDA, NEA, XA and their twins),
 # whose wire adds excess phase to the integrator, stays within the two rows.
 #
-# The stacks of the multiplier stand in three matched groups over that pair:
-# MT alone, MCO with MC and MDO with MD, so that each output share and its
-# squaring diode share a centroid. Each row of a group reads, with a dummy at
+# The stacks of the multiplier stand in two matched groups over that pair,
+# MCO with MC and MDO with MD, so that each output share and its squaring
+# diode share a centroid. Each row of a group reads, with a dummy at
 # either end and lower units outside:
 #   C   MCOA MCA MCB MCOB         row 1  COA1 CA1 | CB2 COB2
 #                                 row 2  COB1 CB1 | CA2 COA2
@@ -188,7 +199,8 @@ set resistors {
 # where A1 is the first stack of the A half, drawn lower then upper unit, and
 # the right half of a row is the mirror of its left. The units of a stack
 # stand side by side, so the node between them stays in its source channel.
-# MT, with one stack a half, is A B B A in row 1.
+# The E loop of each half (sink MLI, follower ML, shunt MT, PE) stands either
+# side of ME in row 1, B as the mirror of A, under its capacitor CE.
 # ME's two parallel units per half are A B B A in one row, as are the square-
 # root loop's M1 and M4. The injection copies feed the cascode sources, which
 # are low impedance, so they stay with their input diodes, each A copy above or
@@ -202,22 +214,22 @@ set rows {
     p {dummy x1/XMCT x1/XMC x1/XMCT x1/XMCT x1/XMC x1/XMCT dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
-    p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
+    p {dummy x2/XMPSA x2/XMPSB x2/XMPL x2/XMPZ x2/XMPL x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     p {dummy x2/XMPSA x2/XMPSB x2/XMPZ x2/XMPSB x2/XMPSA dummy}
     n {dummy x1/XM3 x1/XM2 dummy:x1/XM1 x1/XM1 x1/XM4 x1/XMO1 x1/XM4_2 x1/XM1_2 dummy:x1/XM1
        x1/XM2 x1/XM3 dummy}
     n {dummy x1/XMI x1/XMIT x1/XMI x1/XMIT x1/XMOI x1/XMIT x1/XMI x1/XMIT x1/XMI dummy}
     n_flipped {
-       group:T:1
-       x2/XMPEA x2/XMPEB
+       dummy x2/XMLIA x2/XMLA x2/XMTA x2/XMPEA
        dummy:x2/XMEA x2/XMEA x2/XMEB x2/XMEB_2 x2/XMEA_2 dummy:x2/XMEA
+       x2/XMPEB x2/XMTB x2/XMLB x2/XMLIB dummy
        group:C:1
        x2/XMPCA x2/XMPCB
        group:D:1
        x2/XMF}
     n {
-       group:T:2
+       dummy x2/XMLD dummy
        group:C:2
        x2/XMKAN x2/XMKBN
        x2/XMPDA x2/XMPDB
@@ -236,8 +248,8 @@ set labelled {VG mdn isq iz vch bank vpre rngn reln}
 # between them: 13 fF between the high-impedance nodes NEA and NEB alone added
 # 1.9 degrees of excess phase at IO2 = 1 uA.
 # The nodes inside the matched stacks join their sides as the stacks are read.
-set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_JA x2_KA}
-set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_JB x2_KB}
+set side_a {INP VG x2_NDA x2_VCA x2_NEA x2_XA x2_GA x2_JA x2_KA}
+set side_b {INN mdn x2_NDB x2_VCB x2_NEB x2_XB x2_GB x2_JB x2_KB}
 
 # GRID AND PITCHES (um)
 set track_pitch 0.6
@@ -320,6 +332,11 @@ proc stacks {name} {
         lappend result [list $upper $lower]
     }
     return $result
+}
+
+foreach name $exchanged {
+    lassign [dict get $device($name) nets] drain gate source
+    dict set device($name) nets [list $source $gate $drain]
 }
 
 # Lower units are drawn with source and drain exchanged (the kit device is
@@ -526,6 +543,15 @@ proc kit_cell {type w l} {
     }
     set kit($key) $geometry
     return $geometry
+}
+
+proc cap_cell {w} {
+    global kit
+    if {![info exists kit(c/$w)]} {
+        set kit(c/$w) [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
+        load integrator
+    }
+    return $kit(c/$w)
 }
 
 load integrator -silent
@@ -767,6 +793,7 @@ proc stub {channel x y1 y2} {
 
 set cursor(left) 0.0
 set cursor(right) 0.0
+set placed [dict create]
 set row_index 0
 foreach row $sized_rows {
     lassign $row type flipped units
@@ -783,6 +810,7 @@ foreach row $sized_rows {
     set above $row_index/above
     set below $row_index/below
     set facing [expr {$flipped ? [list dg $below sb $above] : [list dg $above sb $below]}]
+    set row_facing($row_index) $facing
     set above_nets [dict get $channel_nets $above]
     set below_nets [dict get $channel_nets $below]
     set height [row_height $units]
@@ -828,6 +856,7 @@ foreach row $sized_rows {
         box values $x0 $y0 $x0 $y0
         getcell [dict get $geometry cell] child 0 0 parent $x0 $y0
         identify [string map {/ _} ${name}_[incr serial]_r$row_index]
+        dict lappend placed $name [list $row_index [expr {$x0 + $bx1}] [expr {$x0 + $bx2}]]
 
         # terminal points, relative to the unit centre; a flipped row takes
         # its gate from the lower head
@@ -970,6 +999,90 @@ foreach pair $links {
     }
 }
 
+# E-LOOP CAPACITORS
+# Each capacitor stands over the units of its half, its Metal5 plate on the
+# VSS track of the row's source channel and its TopMetal1 plate on its node's
+# track in the drain channel. The node's via stack goes down from the track,
+# away from the plate, and a TopMetal1 strap brings it back.
+proc clear_x {y from to centre} {
+    global stubs
+    set obstacles [concat {*}[dict values $stubs]]
+    set best ""
+    for {set x [snap $from]} {$x <= $to} {set x [snap [expr {$x + 0.05}]]} {
+        set clear 1
+        foreach obstacle $obstacles {
+            lassign $obstacle ox oy1 oy2
+            if {abs($x - $ox) < 0.5 && $oy1 < $y + 0.5 && $oy2 > $y - 0.5} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear && ($best eq "" || abs($x - $centre) < abs($best - $centre))} {set best $x}
+    }
+    return $best
+}
+
+proc track_via_stack {x y} {
+    square via2 $x $y 0.1
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via3 $x $y 0.1
+}
+
+foreach {name top bottom w over} $loop_capacitors {
+    set cell [cap_cell $w]
+    set half [expr {$w / 2.0 + 0.6}]
+    set spans {}
+    foreach unit $over {
+        lappend spans {*}[lrange [lindex [dict get $placed $unit] 0] 1 2]
+    }
+    set row [lindex [dict get $placed [lindex $over 0]] 0 0]
+    set cx [snap [expr {([tcl::mathfunc::min {*}$spans] + [tcl::mathfunc::max {*}$spans]) / 2.0}]]
+    set dg [dict get $row_facing($row) dg]
+    set sb [dict get $row_facing($row) sb]
+    set y_node [dict get $track_y "$dg $top"]
+    set y_rail [dict get $track_y "$sb $bottom"]
+    set toward [expr {$y_rail > $y_node ? 1 : -1}]
+    set cy [snap [expr {$y_node + $toward * ($half + 0.6)}]]
+    box values $cx $cy $cx $cy
+    getcell $cell child 0 0 parent $cx $cy
+    identify [string map {/ _} $name]
+
+    # top plate
+    set xs [dict get $reach "$dg $top"]
+    set x_node [clear_x $y_node [expr {max($cx - $w / 2.0 + 1.0, [tcl::mathfunc::min {*}$xs])}] \
+        [expr {min($cx + $w / 2.0 - 1.0, [tcl::mathfunc::max {*}$xs])}] $cx]
+    if {$x_node eq ""} {
+        set x_node [clear_x $y_node [expr {$cx - $w / 2.0 + 1.0}] [expr {$cx + $w / 2.0 - 1.0}] $cx]
+    }
+    if {$x_node eq ""} {
+        puts stderr "no room for the top plate contact of $name"
+        continue
+    }
+    track_via_stack $x_node $y_node
+    dict lappend reach "$dg $top" $x_node
+    set y_via4 [expr {$y_node - $toward * 1.0}]
+    set y_via5 [expr {$y_node - $toward * 2.3}]
+    rect metal4 [expr {$x_node - 0.15}] [expr {min($y_node, $y_via4) - 0.15}] [expr {$x_node + 0.15}] [expr {max($y_node, $y_via4) + 0.15}]
+    square via4 $x_node $y_via4 0.1
+    rect metal5 [expr {$x_node - 0.5}] [expr {min($y_via4, $y_via5) - 0.5}] [expr {$x_node + 0.5}] [expr {max($y_via4, $y_via5) + 0.3}]
+    square via5 $x_node $y_via5 0.31
+    rect metal6 [expr {$x_node - 1.0}] [expr {min($y_via5, $cy) - 1.0}] [expr {$x_node + 1.0}] [expr {max($y_via5, $cy) + 1.0}]
+
+    # bottom plate
+    set x_rail [clear_x $y_rail [expr {$cx - $half + 0.6}] [expr {$cx + $half - 0.6}] $cx]
+    if {$x_rail eq ""} {
+        puts stderr "no room for the bottom plate contact of $name"
+        continue
+    }
+    track_via_stack $x_rail $y_rail
+    set y_via4 [expr {$y_rail - $toward * 1.0}]
+    rect metal4 [expr {$x_rail - 0.15}] [expr {min($y_rail, $y_via4) - 0.15}] [expr {$x_rail + 0.15}] [expr {max($y_rail, $y_via4) + 0.15}]
+    square via4 $x_rail $y_via4 0.1
+    set y_plate [expr {$cy + $toward * $half}]
+    rect metal5 [expr {$x_rail - 0.5}] [expr {min($y_via4, $y_plate) - 0.3}] [expr {$x_rail + 0.5}] [expr {max($y_via4, $y_plate) + 0.3}]
+    puts "$name at [format %.2f $cx] [format %.2f $cy], top plate contact at x [format %.2f $x_node], bottom plate at x [format %.2f $x_rail]"
+}
+
 # TRACKS
 # Each track runs from its farthest stub or link to the spine of its net.
 dict for {key xs} $reach {
@@ -990,14 +1103,6 @@ dict for {key xs} $reach {
 # Plates abut, so the Metal5 bottom plates form one VDD sheet. TopMetal1 covers
 # each group whole, since adjacent plates are 1.6 um apart, under the TopMetal1
 # spacing.
-proc cap_cell {w} {
-    global kit
-    if {![info exists kit(c/$w)]} {
-        set kit(c/$w) [magic::gencell_makecell sg13g2::cap_cmim w $w l $w]
-        load integrator
-    }
-    return $kit(c/$w)
-}
 
 set band 16.0
 set y_cap_top [expr {$y_devices_bottom - $band}]

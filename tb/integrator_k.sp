@@ -66,10 +66,12 @@ Xdut inp inn io1m io2m pre rel rng vddc next fb det pin vddc vss integrator
 .nodeset v(xdut.x1_v2)=1.13 v(xdut.x1_x)=0.30 v(xdut.x1_nc)=0.65
 + v(xdut.x2_vca)=1.30 v(xdut.x2_vcb)=1.29 v(xdut.x2_nea)=1.75 v(xdut.x2_neb)=1.79
 + v(xdut.x2_xa)=0.49 v(xdut.x2_xb)=0.48 v(xdut.x2_ja)=0.93 v(xdut.x2_jb)=0.93 v(xdut.x2_ka)=0.93 v(xdut.x2_kb)=0.93
++ v(xdut.x2_ga)=0.76 v(xdut.x2_gb)=0.76 v(xdut.x2_ld)=0.79
 * inner nets in the schematic
 .nodeset v(xdut.x1.v2)=1.13 v(xdut.x1.x)=0.30 v(xdut.x1.nc)=0.65
 + v(xdut.x2.vca)=1.30 v(xdut.x2.vcb)=1.29 v(xdut.x2.nea)=1.75 v(xdut.x2.neb)=1.79
 + v(xdut.x2.xa)=0.49 v(xdut.x2.xb)=0.48 v(xdut.x2.ja)=0.93 v(xdut.x2.jb)=0.93 v(xdut.x2.ka)=0.93 v(xdut.x2.kb)=0.93
++ v(xdut.x2.ga)=0.76 v(xdut.x2.gb)=0.76 v(xdut.x2.ld)=0.79
 
 * LOADS: NEXT MULDIV INPUT, FBMUL AND SQUARER INPUTS, ELECTRODE MIRROR
 Xnext next next vss vss sg13_hv_nmos w=40u l=4u ng=4 m=1

@@ -60,9 +60,10 @@ X14 dn vdd vdd vss harness io2=3u iz=5u
 set num_threads=1
 set points = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 )
 set grid = ( 1 2 3 4 5 6 7 8 9 )
-set nmos = ( mf mzc mip min mio mca mda mea mdoa mcoa mjap mjao mjan mkap mkan mcb mdb meb mdob mcob mjbp mjbo mjbn mkbp mkbn )
-set tails = ( mta mtb )
-set pmos = ( mpz mpda mpca mpea mpsa mpdb mpcb mpeb mpsb )
+set nmos = ( mf mzc mip min mio mca mda mdoa mcoa mjap mjao mjan mkap mkan mcb mdb mdob mcob mjbp mjbo mjbn mkbp mkbn )
+set pmos = ( mpz mpda mpca mpsa mpdb mpcb mpsb )
+set eloopn = ( mea meb mta mtb mla mlb mlia mlib mld )
+set eloopp = ( mpea mpeb mpl )
 
 * ngspice takes a dot as part of a variable name, so every suffix after $n is a variable
 set mp = ".vmp"
@@ -155,17 +156,36 @@ echo "offset_in_io2_5_pct = $&offset_in_io2_5_pct"
 echo "gain_error_pct = $&gain_error_pct"
 
 * HEADROOM AT THE SIGNAL PEAKS (|INP - INN| UP TO 2.5 UA) AND OVER THE WIDE SWEEP
+* Every device here must be saturated. The E loop is judged on its own as well.
 foreach n $grid
-  foreach m $nmos $tails
+  foreach m $nmos $eloopn
     save @n.x$n$dut$m$nvds @n.x$n$dut$m$nvdss
   end
-  foreach m $pmos
+  foreach m $pmos $eloopp
     save @n.x$n$dut$m$pvds @n.x$n$dut$m$pvdss
   end
 end
 foreach span 2.5e-6 4e-6
   dc Vd -$span $span $span
   let margin = 10
+  foreach n $grid
+    foreach m $eloopn
+      let v = vecmin(@n.x$n$dut$m$nvds - @n.x$n$dut$m$nvdss)
+      if v < margin
+        let margin = v
+        set worst = "x$n $m"
+      end
+    end
+    foreach m $eloopp
+      let v = vecmin(abs(@n.x$n$dut$m$pvds) - abs(@n.x$n$dut$m$pvdss))
+      if v < margin
+        let margin = v
+        set worst = "x$n $m"
+      end
+    end
+  end
+  echo "least margin of the E loop over +-$span A: $&margin V at $worst"
+  let eloop = margin
   foreach n $grid
     foreach m $nmos
       let v = vecmin(@n.x$n$dut$m$nvds - @n.x$n$dut$m$nvdss)
@@ -182,24 +202,13 @@ foreach span 2.5e-6 4e-6
       end
     end
   end
-  echo "least margin over +-$span A without the shunt MT: $&margin V at $worst"
-  let core = margin
-  foreach n $grid
-    foreach m $tails
-      let v = vecmin(@n.x$n$dut$m$nvds - @n.x$n$dut$m$nvdss)
-      if v < margin
-        let margin = v
-        set worst = "x$n $m"
-      end
-    end
-  end
-  echo "least margin over +-$span A: $&margin V at $worst"
+  echo "least margin of every device over +-$span A: $&margin V at $worst"
   if $span < 3e-6
-    echo "margin_v = $&margin"
-    echo "margin_core_v = $&core"
+    echo "margin_sat_v = $&margin"
+    echo "margin_eloop_v = $&eloop"
   else
-    echo "margin_wide_v = $&margin"
-    echo "margin_core_wide_v = $&core"
+    echo "margin_sat_wide_v = $&margin"
+    echo "margin_eloop_wide_v = $&eloop"
   end
 end
 
@@ -216,15 +225,22 @@ echo "pole_ratio_hi = $&pole_ratio_hi"
 echo "pole_ratio_lo = $&pole_ratio_lo"
 
 * SUPPLY AT IO2 = 5 UA, IZ = 5 UA, AT REST AND OVER FOUR CYCLES OF THE 2.5 UA SINE
-save i(vddc)
+* The swing of the E loop's drain node at rest shows any ringing of that loop.
+save i(vddc) v(x5.xmd.nea) v(x5.xmd.neb)
 tran 10n 20u
 let idd = -i(vddc)
 meas tran supply_a avg idd from=2u to=4u
 meas tran supply_signal_a avg idd from=4u to=20u
+meas tran nea_max max v(x5.xmd.nea) from=2u to=4u
+meas tran nea_min min v(x5.xmd.nea) from=2u to=4u
+meas tran neb_max max v(x5.xmd.neb) from=2u to=4u
+meas tran neb_min min v(x5.xmd.neb) from=2u to=4u
 let supply_ua = supply_a * 1e6
 let supply_signal_ua = supply_signal_a * 1e6
+let eloop_rest_swing_mv = 1e3 * max(nea_max - nea_min, neb_max - neb_min)
 echo "supply_ua = $&supply_ua"
 echo "supply_signal_ua = $&supply_signal_ua"
+echo "eloop_rest_swing_mv = $&eloop_rest_swing_mv"
 
 * SUPPLY STEP 3.0 TO 3.6 V AT IO2 = 3 UA, IZ = 5 UA
 save i(v.x14$op) i(v.x14$on)

@@ -108,18 +108,12 @@ C {lab_pin.sym} 1360 3370 0 1 {name=l184 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 1360 3430 0 1 {name=l185 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 1360 3400 0 1 {name=l186 sig_type=std_logic lab=VSS}
 T {MEA, second unit in parallel} 1400 3340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=NEA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1000 0 0 {name=MTA l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1000 0 0 {name=l37 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 940 970 0 1 {name=l38 sig_type=std_logic lab=XA}
-C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=TA1}
+C {lab_pin.sym} 940 1030 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 1000 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTB; the stack moves the transfer by under 0.1%} 980 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 3400 0 0 {name=MTA_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 3400 0 0 {name=l187 sig_type=std_logic lab=NEA}
-C {lab_pin.sym} 1780 3370 0 1 {name=l188 sig_type=std_logic lab=TA1}
-C {lab_pin.sym} 1780 3430 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 3400 0 1 {name=l190 sig_type=std_logic lab=VSS}
-T {MTA, lower unit (TA1 between)} 1820 3340 0 0 0.2 0.2 {}
+T {shunt of the E loop, gate driven from NE through the follower ML. 2 by 0.5 um runs in weak inversion, so it stays saturated with X down to 0.3 V, and its short drain adds little to the pole at X} 980 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1340 1000 0 0 {name=MPDA l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1000 0 0 {name=l41 sig_type=std_logic lab=NDA}
 C {lab_pin.sym} 1360 970 0 1 {name=l42 sig_type=std_logic lab=NDA}
@@ -138,25 +132,25 @@ C {lab_pin.sym} 520 1270 0 1 {name=l50 sig_type=std_logic lab=NEA}
 C {lab_pin.sym} 520 1330 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1300 0 1 {name=l52 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 560 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 1300 0 0 {name=MDOA l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 1300 0 0 {name=l53 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 1270 0 1 {name=l54 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 940 1330 0 1 {name=l55 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 940 1300 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {output share of D, about 5 times MD in drive (2 x 0.825/8 against 0.64/16 um, less the narrow-width loss of the kit model), so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.964 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOB's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 980 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, about 5 times MD in drive (2 x 0.8/8 against 0.64/16 um, less the narrow-width loss of the kit model), which keeps the gain at the trim point (IO2 = 3 uA) where the trim span was set. Two stacks in parallel, each of two 0.8 by 4 um units in series, so that its upper units and its lower units share a centroid with the other half's and with MD's. Whole 1.6 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 980 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 3700 0 0 {name=MDOA_2 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3700 0 0 {name=l191 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 3670 0 1 {name=l192 sig_type=std_logic lab=DOA1}
 C {lab_pin.sym} 520 3730 0 1 {name=l193 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 520 3700 0 1 {name=l194 sig_type=std_logic lab=VSS}
 T {MDOA, lower unit of the first stack (DOA1 between)} 560 3640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 1300 0 0 {name=MCOA l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 3.6% narrower than MDO (0.795 against 0.825 um units) for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and this offset cuts that fall to about 7%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOA is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings. Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 940 3730 0 1 {name=l197 sig_type=std_logic lab=VSS}
@@ -258,18 +252,12 @@ C {lab_pin.sym} 520 4270 0 1 {name=l224 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 520 4330 0 1 {name=l225 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 520 4300 0 1 {name=l226 sig_type=std_logic lab=VSS}
 T {MEB, second unit in parallel} 560 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=NEB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2200 0 0 {name=MTB l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 2200 0 0 {name=l97 sig_type=std_logic lab=GB}
 C {lab_pin.sym} 520 2170 0 1 {name=l98 sig_type=std_logic lab=XB}
-C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 520 2230 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 2200 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {shunt of the E loop; narrow so its gate stays above VC - VT and ME saturated. Two 0.3 by 2 um units in series, as narrow as the kit allows, interleaved with MTA; the stack moves the transfer by under 0.1%} 560 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 4300 0 0 {name=MTB_2 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 900 4300 0 0 {name=l227 sig_type=std_logic lab=NEB}
-C {lab_pin.sym} 940 4270 0 1 {name=l228 sig_type=std_logic lab=TB1}
-C {lab_pin.sym} 940 4330 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 940 4300 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {MTB, lower unit (TB1 between)} 980 4240 0 0 0.2 0.2 {}
+T {shunt of the E loop, gate driven from NE through the follower ML. 2 by 0.5 um runs in weak inversion, so it stays saturated with X down to 0.3 V, and its short drain adds little to the pole at X} 560 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 920 2200 0 0 {name=MPDB l=6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 2200 0 0 {name=l101 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 940 2170 0 1 {name=l102 sig_type=std_logic lab=NDB}
@@ -288,25 +276,25 @@ C {lab_pin.sym} 1780 2170 0 1 {name=l110 sig_type=std_logic lab=NEB}
 C {lab_pin.sym} 1780 2230 0 1 {name=l111 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 2200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 T {E source, one finger of MPZ} 1820 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 2500 0 0 {name=MDOB l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 2500 0 0 {name=l113 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 2470 0 1 {name=l114 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 520 2530 0 1 {name=l115 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 520 2500 0 1 {name=l116 sig_type=std_logic lab=VSS}
-T {output share of D, about 5 times MD in drive (2 x 0.825/8 against 0.64/16 um, less the narrow-width loss of the kit model), so that the gain at the trim point (IO2 = 3 uA) is kept with MCO at 0.964 of MDO. Two stacks in parallel, each of two 0.825 by 4 um units in series, so that its upper units and its lower units share a centroid with MDOA's and with MD's. Half of 1.58 um (the same W/L as before) drives about 4% less in the kit model, which lowered the gain by 4% and raised its fall over Iz at IO2 = 1 uA from 6.8 to 7.8% (muldiv_transfer, tt); 0.825 um units keep the fall at 6.9% with the gain 1.4% higher. Whole 1.58 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 560 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of D, about 5 times MD in drive (2 x 0.8/8 against 0.64/16 um, less the narrow-width loss of the kit model), which keeps the gain at the trim point (IO2 = 3 uA) where the trim span was set. Two stacks in parallel, each of two 0.8 by 4 um units in series, so that its upper units and its lower units share a centroid with the other half's and with MD's. Whole 1.6 by 8 um units in that 2 x 2 would put four times the gate area on IZ (pole ratio 13)} 560 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4300 0 0 {name=MDOB_2 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4300 0 0 {name=l231 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4270 0 1 {name=l232 sig_type=std_logic lab=DOB1}
 C {lab_pin.sym} 1360 4330 0 1 {name=l233 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1360 4300 0 1 {name=l234 sig_type=std_logic lab=VSS}
 T {MDOB, lower unit of the first stack (DOB1 between)} 1400 4240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 2500 0 0 {name=MCOB l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 3.6% narrower than MDO (0.795 against 0.825 um units) for its higher drain voltage against MC. At 5% narrower the gain at IO2 = 1 uA fell by 10% from Iz = 3.5 to 6.1 uA, which set the THD at the bottom of the ranges, and this offset cuts that fall to about 7%. Two stacks in parallel, each of two 0.795 by 4 um units in series, split as MDOB is and widened with it so the C and D shares keep their ratio, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings. Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 1780 4330 0 1 {name=l237 sig_type=std_logic lab=VSS}
@@ -348,6 +336,50 @@ C {lab_pin.sym} 1780 2770 0 1 {name=l142 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 2830 0 1 {name=l143 sig_type=std_logic lab=KB}
 C {lab_pin.sym} 1780 2800 0 1 {name=l144 sig_type=std_logic lab=VSS}
 T {cascode, same drain voltage for every copy} 1820 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 5800 0 0 {name=MLA l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 5800 0 0 {name=l401 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 520 5770 0 1 {name=l402 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 5830 0 1 {name=l403 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 520 5800 0 1 {name=l404 sig_type=std_logic lab=VSS}
+T {level shift: NE sits one VGS of ML above the gate of MT, near two thresholds, and follows VC - VT(ME), so ME and MPE stay saturated at every corner and crossing. The 2 um length lifts NE by 80 mV for ME at ff_hot} 560 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 5800 0 0 {name=MLIA l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 5800 0 0 {name=l405 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 940 5770 0 1 {name=l406 sig_type=std_logic lab=GA}
+C {lab_pin.sym} 940 5830 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 5800 0 1 {name=l408 sig_type=std_logic lab=VSS}
+T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um unit as MLD} 980 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1340 5800 0 0 {name=CEA model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 1340 5770 0 0 {name=l409 sig_type=std_logic lab=NEA}
+C {lab_pin.sym} 1340 5830 0 0 {name=l410 sig_type=std_logic lab=VSS}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 21 MHz with 69 to 80 degrees of margin to the poles at X and at the gate of MT} 1400 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 5800 0 0 {name=MLB l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 5800 0 0 {name=l411 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 1780 5770 0 1 {name=l412 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1780 5830 0 1 {name=l413 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 1780 5800 0 1 {name=l414 sig_type=std_logic lab=VSS}
+T {level shift: NE sits one VGS of ML above the gate of MT, near two thresholds, and follows VC - VT(ME), so ME and MPE stay saturated at every corner and crossing. The 2 um length lifts NE by 80 mV for ME at ff_hot} 1820 5740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 6100 0 0 {name=MLIB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 6100 0 0 {name=l415 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 520 6070 0 1 {name=l416 sig_type=std_logic lab=GB}
+C {lab_pin.sym} 520 6130 0 1 {name=l417 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 6100 0 1 {name=l418 sig_type=std_logic lab=VSS}
+T {bias of ML, 0.2 Iz from MLD, so the follower is off with Iz. Same 2 by 2 um unit as MLD} 560 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 6100 0 0 {name=CEB model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 920 6070 0 0 {name=l419 sig_type=std_logic lab=NEB}
+C {lab_pin.sym} 920 6130 0 0 {name=l420 sig_type=std_logic lab=VSS}
+T {dominant pole of the E loop. 150 fF at NE sets its unity gain at 6 to 21 MHz with 69 to 80 degrees of margin to the poles at X and at the gate of MT} 980 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 6100 0 0 {name=MPL l=10u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 6100 0 0 {name=l421 sig_type=std_logic lab=NZ}
+C {lab_pin.sym} 1360 6070 0 1 {name=l422 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1360 6130 0 1 {name=l423 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1360 6100 0 1 {name=l424 sig_type=std_logic lab=VDD}
+T {follower bias, two fingers of MPZ (0.2 Iz)} 1400 6040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 6100 0 0 {name=MLD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 6100 0 0 {name=l425 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1780 6070 0 1 {name=l426 sig_type=std_logic lab=LD}
+C {lab_pin.sym} 1780 6130 0 1 {name=l427 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 6100 0 1 {name=l428 sig_type=std_logic lab=VSS}
+T {follower bias diode, 2 by 2 um near weak inversion, so the sinks below the gates of MT keep 0.3 V of margin} 1820 6040 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 200 300 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 200 270 0 0 {name=l145 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 200 330 0 0 {name=l146 sig_type=std_logic lab=VSS}
@@ -370,49 +402,49 @@ C {sg13g2_pr/cap_cpara.sym} 920 300 0 0 {name=C7 model=cparasitic C=10f spicepre
 C {lab_pin.sym} 920 270 0 0 {name=l157 sig_type=std_logic lab=NDB}
 C {lab_pin.sym} 920 330 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {sqrt(C) + sqrt(D) = sqrt(E) + sqrt(F) with C - D = k (Io2 +- (INP - INN)), k = 1/4, so OUTP - OUTN = M (Sa - Sb) = Io2 (INP - INN) / Iz with S = C + D} 500 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 4900 0 0 {name=MDOA_3 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 4900 0 0 {name=MDOA_3 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 4900 0 0 {name=l255 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 520 4870 0 1 {name=l256 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 520 4930 0 1 {name=l257 sig_type=std_logic lab=DOA2}
 C {lab_pin.sym} 520 4900 0 1 {name=l258 sig_type=std_logic lab=VSS}
 T {MDOA, upper unit of the second stack} 560 4840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 4900 0 0 {name=MDOA_4 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 4900 0 0 {name=MDOA_4 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 4900 0 0 {name=l259 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 940 4870 0 1 {name=l260 sig_type=std_logic lab=DOA2}
 C {lab_pin.sym} 940 4930 0 1 {name=l261 sig_type=std_logic lab=XA}
 C {lab_pin.sym} 940 4900 0 1 {name=l262 sig_type=std_logic lab=VSS}
 T {MDOA, lower unit of the second stack (DOA2 between)} 980 4840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4900 0 0 {name=MDOB_3 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 4900 0 0 {name=MDOB_3 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 4900 0 0 {name=l263 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1360 4870 0 1 {name=l264 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1360 4930 0 1 {name=l265 sig_type=std_logic lab=DOB2}
 C {lab_pin.sym} 1360 4900 0 1 {name=l266 sig_type=std_logic lab=VSS}
 T {MDOB, upper unit of the second stack} 1400 4840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4900 0 0 {name=MDOB_4 l=4u w=0.825u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4900 0 0 {name=MDOB_4 l=4u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4900 0 0 {name=l267 sig_type=std_logic lab=IZ}
 C {lab_pin.sym} 1780 4870 0 1 {name=l268 sig_type=std_logic lab=DOB2}
 C {lab_pin.sym} 1780 4930 0 1 {name=l269 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1780 4900 0 1 {name=l270 sig_type=std_logic lab=VSS}
 T {MDOB, lower unit of the second stack (DOB2 between)} 1820 4840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 5200 0 0 {name=MCOA_3 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 5200 0 0 {name=MCOA_3 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 5200 0 0 {name=l271 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 520 5170 0 1 {name=l272 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 520 5230 0 1 {name=l273 sig_type=std_logic lab=COA2}
 C {lab_pin.sym} 520 5200 0 1 {name=l274 sig_type=std_logic lab=VSS}
 T {MCOA, upper unit of the second stack} 560 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 920 5200 0 0 {name=MCOA_4 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 5200 0 0 {name=MCOA_4 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 5200 0 0 {name=l275 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 5170 0 1 {name=l276 sig_type=std_logic lab=COA2}
 C {lab_pin.sym} 940 5230 0 1 {name=l277 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 5200 0 1 {name=l278 sig_type=std_logic lab=VSS}
 T {MCOA, lower unit of the second stack (COA2 between)} 980 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 5200 0 0 {name=MCOB_3 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 5200 0 0 {name=MCOB_3 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 5200 0 0 {name=l279 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1360 5170 0 1 {name=l280 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1360 5230 0 1 {name=l281 sig_type=std_logic lab=COB2}
 C {lab_pin.sym} 1360 5200 0 1 {name=l282 sig_type=std_logic lab=VSS}
 T {MCOB, upper unit of the second stack} 1400 5140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 5200 0 0 {name=MCOB_4 l=4u w=0.795u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 5200 0 0 {name=MCOB_4 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 5200 0 0 {name=l283 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 5170 0 1 {name=l284 sig_type=std_logic lab=COB2}
 C {lab_pin.sym} 1780 5230 0 1 {name=l285 sig_type=std_logic lab=VSS}

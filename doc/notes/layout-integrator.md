@@ -16,11 +16,11 @@ Every device is drawn as units of one finger, each a kit device with its own gua
 | gate mirror XMMD, XMMC | MD MC MC MD, dummies at both ends | 7 um by 2 um |
 | square-root loop | M3 M2, then M1 M4 MO1 M4 M1 between dummies, then M2 M3, dummies at both ends | 6.75, 0.75 and 1.25 um by 4 um |
 | square-root input copies | MI MIT MI MIT MOI MIT MI MIT MI, dummies at both ends | 7.5 um by 1.5 um |
-| multiplier squaring sets | a flipped row over a plain one: MT, PEA PEB, ME, group C, PCA PCB, group D, F over KAN KBN, group C, PDA PDB, group D, KAP KBP, ZC | stacks of two units in series, two stacks a half: MC and MD 0.32/8, MDO 0.825/4, MCO 0.795/4; MT one stack of 0.3/2 units a half; ME 1.125/2.5 two in parallel |
+| multiplier squaring sets | a flipped row over a plain one: LIA LA TA PEA, ME, PEB TB LB LIB, group C, PCA PCB, group D, F over LD, group C, KAN KBN, PDA PDB, group D, KAP KBP, ZC | stacks of two units in series, two stacks a half: MC and MD 0.32/8, MDO 0.8/4, MCO 0.785/4; ME 1.125/2.5 two in parallel; MT 2/0.5, ML 1/2, MLI and MLD 2/2 |
 | multiplier input mirrors | two rows, MIP MIN MIO at both ends, JAP JAO JBN between in the upper row and JBP JBO JAN in the lower | 10 um by 4 um |
-| multiplier output sources | five rows of PSA PSB PZ PSB PSA, dummies at both ends | 1 um by 10 um |
+| multiplier output sources | five rows of PSA PSB PZ PSB PSA, the middle one with the follower bias PL either side of PZ, dummies at both ends | 1 um by 10 um |
 
-The A and B twins of the multiplier's squaring sets and the square-root loop's M1 and M4 are split into units in their schematics and interleaved, each group between dummies of its own unit size. The series stacks of MCO with MC and of MDO with MD stand in two groups over the pair of rows, each drawn so that its upper units and its lower units form two-dimensional common centroids (see the note on stack centroids). MT, with one stack a half, and ME, M1 and M4 are A B B A in one row. The note on matched units gives the first splits, why each is sized so, and the block figures before and after. The pair of rows holds everything that hangs on the diode and tail nodes (VCA, NDA, NEA, XA and their twins), because wire there adds excess phase (see the note on wiring capacitance). The injection copies XMJAP, XMJAO and XMJAN drain into the cascode sources JA and KA, which are low impedance, so they sit with the input diodes they copy, each above or below its partner of the other half. The output sources are common-centroid within each row. Units that no row names are placed in rows of their own at the bottom of their column, so a device added to a schematic table still reaches LVS.
+The A and B twins of the multiplier's squaring sets and the square-root loop's M1 and M4 are split into units in their schematics and interleaved, each group between dummies of its own unit size. The series stacks of MCO with MC and of MDO with MD stand in two groups over the pair of rows, each drawn so that its upper units and its lower units form two-dimensional common centroids (see the note on stack centroids). ME, M1 and M4 are A B B A in one row. The E loop of each half (MLI, ML, MT and PE) stands beside ME, B as the mirror of A, under its 10 by 10 um capacitor CE, and the follower bias diode MLD stands below it in the plain row. The note on matched units gives the first splits, why each is sized so, and the block figures before and after. The pair of rows holds everything that hangs on the diode and tail nodes (VCA, NDA, NEA, XA and their twins), because wire there adds excess phase (see the note on wiring capacitance). The injection copies XMJAP, XMJAO and XMJAN drain into the cascode sources JA and KA, which are low impedance, so they sit with the input diodes they copy, each above or below its partner of the other half. The output sources are common-centroid within each row. Units that no row names are placed in rows of their own at the bottom of their column, so a device added to a schematic table still reaches LVS.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # muldiv: follower between the E loop and its shunt
 
-This was a step of a rework of the multiplier/divider that was set aside after it was drawn (doc/notes/muldiv-rework-attempts.md). The design keeps the E loop of a2616cc and its output shares, split into two stacks a half on common centroids (doc/notes/layout-stack-centroids.md).
+The follower is part of the design. It was first a step of a rework that was set aside once drawn (doc/notes/muldiv-rework-attempts.md), and it came back alone, drawn beside ME, with the output shares of a2616cc in two stacks a half and their ratio set again (doc/notes/thd-ends-hot-low-supply.md). The figures below are those of the first step, on the schematic, with the old ratio of the shares.
 
 In each half of the multiplier/divider the shunt MT now takes its gate from a source follower on NE, the drain of ME. NE therefore holds only ME and MPE, and sits one VGS of the follower above the gate of MT, about two thresholds above VSS. Both gate-source drops follow the threshold of ME over process and temperature, so NE tracks VC - VT(ME) and every device of the loop stays saturated at the three corners and at both crossings. The follower's bias is a copy of Iz taken from NZ, so it is off whenever the integrator is shut down. A cap_cmim on NE is the dominant pole of the loop.
 
@@ -107,7 +107,4 @@ The ss_cold point of integrator_k found no running operating point at IO2 = 3 uA
 
 ## Open
 
-- The range bottoms at ss_cold and at the fast-cold crossing miss -34 dB until the fall of the divider's gain with Iz at low Io2 is removed (D2). This change alone must not be merged ahead of that work.
-- trim_slow_hot misses by 0.12% on the schematic, most likely from the same fall at low Io2 together with the 2% lower gain at the trim point.
 - MKAN and MKBN have less than 0.1 V at ff_hot and at slow-hot, before and after.
-- The new devices are not yet drawn in layout/integrator.tcl, so the oscillator benches without --schematic and the integrator's own sign-off run the old drawn cell.

@@ -1,6 +1,6 @@
 # muldiv: rework of the E loop and the output shares, tried and set aside
 
-The multiplier/divider limits THD at the bottom of the ranges at the slow-hot crossing (its E loop leaves saturation) and with mismatch (its gain at low Io2 rests on a width offset between the output shares). We reworked the block in three steps on the schematic, drew the result, and set it aside once the drawn cell was extracted. The design keeps the E loop of a2616cc and its output shares, split into two stacks a half and drawn with their stacks on common centroids (doc/notes/layout-stack-centroids.md). The steps are kept in the notes below and in the history of the project, so the work can be taken up again.
+The multiplier/divider limits THD at the bottom of the ranges at the slow-hot crossing (its E loop leaves saturation) and with mismatch (its gain at low Io2 rests on a width offset between the output shares). We reworked the block in three steps on the schematic, drew the result, and set it aside once the drawn cell was extracted. Step 1 is now in the design on its own, drawn beside ME, with the output shares of a2616cc in two stacks a half and their ratio set again (doc/notes/thd-ends-hot-low-supply.md). Steps 2 and 3 stay set aside, and are kept in the notes below and in the history of the project.
 
 | step | note | what it did, on the schematic |
 |---|---|---|
@@ -44,4 +44,4 @@ With step 3 added to the drawing (MKD beside MLD, RZ 21 um), integrator_k at ss_
 
 - The follower keeps the E loop saturated at every condition, and shares of the diode unit remove the fall at its cause. Both hold on the schematic.
 - Their cost is the gate area and wiring of 0.32/8 um units on VC and IZ. A drawn version needs either a shorter share unit whose diodes are built of the same unit, or a routing of VC and IZ that does not run the full length of both rows of a group.
-- A follower with the old shares needs the old width offset retuned (the fall doubles), which is the kind of cancellation the design review asked to remove.
+- A follower with the old shares needs the old width offset retuned (the fall doubles), which is the kind of cancellation the design review asked to remove. The design now does this, with MCO at 0.981 of MDO.

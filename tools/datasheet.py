@@ -68,7 +68,7 @@ KNOWN = {
         "supply_dip_recovery": ("startup", "Restart after a supply dip", "VDD to 1.5 V for 10 us while running, EN high, range 1, three phases", "high"),
         "range_switch_recovery": ("startup", "Settling after a RANGE flip", "to within 5%, while enabled", "high"),
         "disturbance_settling": ("startup", "Settling after an IREF or IO2 step", "IREF 5 to 4 uA, IO2 5 to 1 uA and back, range 1", "high"),
-        "disturbance_overshoot": ("startup", "Envelope overshoot after an IREF or IO2 step", "same steps", "high"),
+        "disturbance_overshoot": ("startup", "Envelope overshoot after an IREF or IO2 step", "same steps; counts only excursions on the far side of the first one. After IO2 steps from 1 to 5 uA the envelope rises above its settled level by more than 10% at tt and ff_hot, which fails the 10% limit.", "high"),
         "pulse_restart_cycles": ("startup", "Restart after a 3 us EN pulse", "while running, range 1", "high"),
         "pulse_restart_overshoot": ("startup", "Envelope overshoot after a 3 us EN pulse", "while running, range 1", "high"),
         "function_typ": ("startup", "Period-two error (one limit cycle)", "IO2 = 1 to 5 uA, five points a range", "high"),

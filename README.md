@@ -112,7 +112,7 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | excess_phase (deg) | integrator_k | at most 3 | 0.2522 | 1.271 | 0.6148 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 3c8d4d0 (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -20.6 dB at the bottom of the high range (ss_cold), where one sample at tt gives no figure because its envelope settles too late for the judged window, and -31.2 dB at 150 kHz, with a median of -39.1 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). Since thd_ends_mismatch has a run without a figure, the table above has no entry for it. A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. Their overshoot counts only excursions on the far side of the first one. After the IO2 step from 1 to 5 uA the envelope rises above its settled level by more than 10% at tt and ff_hot, which fails the 10% limit. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 3c8d4d0 (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -20.6 dB at the bottom of the high range (ss_cold), where one sample at tt gives no figure because its envelope settles too late for the judged window, and -31.2 dB at 150 kHz, with a median of -39.1 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). Since thd_ends_mismatch has a run without a figure, the table above has no entry for it. A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 

@@ -43,4 +43,4 @@ The worse output and the worst step give `settling_cycles` and `overshoot_pct`.
 | io2_down_dip_pct | 13.9 | 6.1 | 31.8 | |
 | CPU seconds | 441 | 559 | 320 | |
 
-The envelope is overdamped at every corner. No step overshoots by more than 0.6%, and the settling is set by the slow approach after IREF falls (at tt it still creeps from 4.10 to 4.05 uA between cycles 23 and 37). The largest feature is the dip after IREF rises: the envelope first falls to 36% of the new amplitude at ff_hot (56% at tt) and then rises without overshoot. No row judges it.
+By this measure no step overshoots by more than 0.6%. After the IO2 step up the envelope rises above its settled level by more than 10% at tt and ff_hot, which the measure does not count. The settling is set by the slow approach after IREF falls (at tt it still creeps from 4.10 to 4.05 uA between cycles 23 and 37). The largest feature is the dip after IREF rises: the envelope first falls to 36% of the new amplitude at ff_hot (56% at tt) and then rises without overshoot. No row judges it.

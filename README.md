@@ -42,54 +42,57 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 The table below is written by `make datasheet` from the values of the last whole sign-off run (doc/records/araso_values.csv and doc/records/integrator_values.csv), named in the paragraph that opens the table. The datasheet (doc/datasheet.md) gives the same run with min, typ and max, the conditions of each row and its plots. Every oscillator bench simulates both integrators as extracted from the drawn cell (capacitance only), and the bias, invmirror, fbmul and ampdet as schematics with the kit's junction areas and estimated wire loads. Each entry is the worst over both ranges, or over the 8 fixed-seed samples where the row says so. Every loop figure is from a transient started by the EN edge (or by the supply ramp, for the power_up rows), with no initial conditions. The model rows compare the Verilog-A model with the transistors at the same corner. The source column says what each row simulates: the transistors with both integrators extracted and the other blocks as schematics, the drawn integrator extracted, or the model. Rows that stand unmet are in `signoff/pending` with their reasons.
 
 <!-- results table: written by make datasheet (tools/datasheet.py) -->
-These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 3c8d4d0, with a copy of shared/ beside it, CI=true and an empty HOME. The integrator configuration ended SIGNOFF PASS (DRC, LVS, pex, spec, faults, lock). The oscillator configuration ended SIGNOFF OPEN (spec 33 of 36 items in 3432 s, faults 2 of 2 in 223 s, lock), because thd_ends_slow_hot, thd_ends_mismatch and thd_mismatch stand on the pending list. The tests read 152 passed, 0 failed. The run took 63 minutes 18 seconds of wall time and 458 minutes of CPU (27406 s user, 77 s system) on 8 cores with nothing else running.
+These values are spec/values.csv of `signoff run signoff/araso.toml` and `signoff run signoff/integrator.toml` in one run of `.ci/run` on a fresh clone of commit 3744083, with a copy of shared/ beside it, CI=true and an empty HOME. The integrator configuration ended SIGNOFF PASS (DRC, LVS, pex, spec, faults, lock). The oscillator configuration ended SIGNOFF OPEN (spec 38 of 39 items in 3180 s, faults 2 of 2 in 110 s, lock), because thd_ends_mismatch stands on the pending list. The tests read 154 passed, 0 failed. The run took 56 minutes 26 seconds of wall time on 8 cores.
 
 | row | bench | limit | tt | ss_cold | ff_hot | status | source |
 |---|---|---|---|---|---|---|---|
-| startup (cycles) | startup | at most 40 | 10.98 | 13.34 | 9.359 | met | extracted integrators, schematic blocks |
-| thd (dB) | thd | at most -34 | -45.89 | -47.55 | -40.47 | met | extracted integrators, schematic blocks |
-| trim (%) | trim | at most 2 | 1.181 | 1.769 | 0.958 | met | extracted integrators, schematic blocks |
-| linearity_typ (%) | tuning5 | at most 5 | 1.682 |  |  | met | extracted integrators, schematic blocks |
-| linearity (%) | tuning3 | at most 5 | 1.207 | 1.798 | 0.7272 | met | extracted integrators, schematic blocks |
-| amplitude (%) | tuning3 | at most 10 | 0.715 | 2.632 | 1.218 | met | extracted integrators, schematic blocks |
-| supply (uA) | supply | at most 350 | 320.9 |  |  | met | extracted integrators, schematic blocks |
-| model (%) | model | at most 4 | 1.355 | 1.551 | 1.695 | met | model |
-| function_typ (%) | tuning5 | at most 1 | 0.09679 |  |  | met | extracted integrators, schematic blocks |
-| function (%) | tuning3 | at most 1 | 0.02469 | 0.03288 | 0.07504 | met | extracted integrators, schematic blocks |
-| agc_stability (%) | startup | at most 10 | 0.01476 | 0.01845 | 4.57 | met | extracted integrators, schematic blocks |
-| amplitude_mismatch (%) | startup | at most 10 | 8.159 |  |  | met | extracted integrators, schematic blocks |
-| thd_typ (dB) | thd | at most -42 | -45.89 |  |  | met (stretch) | extracted integrators, schematic blocks |
-| quadrature (deg) | startup | at most 2 | 0.5882 | 0.5806 | 0.6207 | met (stretch) | extracted integrators, schematic blocks |
-| quadrature_mismatch (deg) | startup | at most 2 | 1.292 |  |  | met (stretch) | extracted integrators, schematic blocks |
-| trim_before (%) | trim |  | 1.23 | 6.612 | 5.568 | printed | extracted integrators, schematic blocks |
-| power_up_slow_startup (cycles) | power_up | at most 40 | 0.7349 | 0.9693 | 0.5922 | met | extracted integrators, schematic blocks |
-| power_up_slow_amplitude (%) | power_up | at most 10 | 0.7081 | 2.674 | 0.4748 | met | extracted integrators, schematic blocks |
-| thd_ends (dB) | thd_ends | at most -34 | -38.18 | -36.56 | -35.2 | met | extracted integrators, schematic blocks |
-| thd_ends_slow_hot (dB) | thd_ends | at most -34 |  | -19.73 |  | missed | extracted integrators, schematic blocks |
-| thd_ends_fast_cold (dB) | thd_ends | at most -34 |  |  | -37.75 | met | extracted integrators, schematic blocks |
-| disturbance_overshoot (%) | disturbance | at most 10 | 0.2216 | 0.135 | 0.7332 | met | extracted integrators, schematic blocks |
-| disturbance_settling (cycles) | disturbance | at most 40 | 16.99 | 15.57 | 19.22 | met | extracted integrators, schematic blocks |
-| pulse_restart_cycles (cycles) | disturbance | at most 40 | 10.98 | 13.34 | 9.36 | met | extracted integrators, schematic blocks |
-| pulse_restart_overshoot (%) | disturbance | at most 10 | 0.01804 | 0.1626 | 4.143 | met | extracted integrators, schematic blocks |
-| thd_mismatch (dB) | thd | at most -34 | -31.15 |  |  | missed | extracted integrators, schematic blocks |
-| supply_dip_amplitude (%) | supply_dip | at most 10 | 0.7081 | 2.672 | 0.4805 | met | extracted integrators, schematic blocks |
-| supply_dip_recovery (cycles) | supply_dip | at most 40 | 10.88 | 13.29 | 9.224 | met | extracted integrators, schematic blocks |
-| thd_span (dB) | tuning3 | at most -34 | -37.98 | -37.3 | -35.83 | met | extracted integrators, schematic blocks |
-| range_switch_amplitude (%) | range_switch | at most 10 | 0.5932 | 2.627 | 0.6858 | met | extracted integrators, schematic blocks |
-| range_switch_recovery (cycles) | range_switch | at most 40 | 1.036 | 0.9385 | 1.748 | met | extracted integrators, schematic blocks |
-| supply_sensitivity (%) | supply_step | at most 1 | 0.9427 | 1.041 | 0.8632 | missed (stretch) | extracted integrators, schematic blocks |
-| supply_amplitude (%) | supply_step |  | 1.18 | 1.742 | 0.5467 | printed | extracted integrators, schematic blocks |
-| en_low_supply (uA) | en_low | at most 1 | 0.04562 | 0.03871 | 0.06415 | met | extracted integrators, schematic blocks |
-| en_low_output_sin (uA) | en_low | at most 0.01 | 7.288e-05 | 6.509e-05 | 0.0001377 | met | extracted integrators, schematic blocks |
-| en_low_output_cos (uA) | en_low | at most 0.01 | 7.319e-05 | 6.534e-05 | 0.0001381 | met | extracted integrators, schematic blocks |
-| power_up_overshoot (%) | power_up | at most 10 | 0.01558 | 0.01531 | 4.573 | met | extracted integrators, schematic blocks |
-| power_up_startup (cycles) | power_up | at most 40 | 10.94 | 13.34 | 9.288 | met | extracted integrators, schematic blocks |
-| trim_slow_hot (%) | trim | at most 2 |  | 1.475 |  | met | extracted integrators, schematic blocks |
-| trim_fast_cold (%) | trim | at most 2 |  |  | 0.51 | met | extracted integrators, schematic blocks |
-| model_k_reach | model_params | 0 to 31 | 11.41 | 9.399 | 14.46 | met | model |
-| model_amplitude (%) | model |  | 1.652 | 0.8804 | 3.334 | printed | model |
-| model_k_hi (kHz/uA) | model |  | 48.8 | 51.3 | 45.64 | printed | model |
-| model_k_lo (kHz/uA) | model |  | 9.745 | 10.2 | 9.194 | printed | model |
+| startup (cycles) | startup | at most 40 | 10.95 | 14.06 | 9.568 | met | extracted integrators, schematic blocks |
+| thd (dB) | thd | at most -34 | -48.01 | -51.3 | -41.5 | met | extracted integrators, schematic blocks |
+| trim (%) | trim | at most 2 | 0.942 | 1.279 | 0.6747 | met | extracted integrators, schematic blocks |
+| linearity_typ (%) | tuning5 | at most 5 | 1.949 |  |  | met | extracted integrators, schematic blocks |
+| linearity (%) | tuning3 | at most 5 | 1.362 | 1.914 | 0.9262 | met | extracted integrators, schematic blocks |
+| amplitude (%) | tuning3 | at most 10 | 0.6973 | 2.618 | 1.137 | met | extracted integrators, schematic blocks |
+| supply (uA) | supply | at most 350 | 326.7 |  |  | met | extracted integrators, schematic blocks |
+| model (%) | model | at most 4 | 1.488 | 1.534 | 1.736 | met | model |
+| function_typ (%) | tuning5 | at most 1 | 0.1128 |  |  | met | extracted integrators, schematic blocks |
+| function (%) | tuning3 | at most 1 | 0.02722 | 0.04103 | 0.05566 | met | extracted integrators, schematic blocks |
+| agc_stability (%) | startup | at most 10 | 0.01335 | 0.01075 | 3.513 | met | extracted integrators, schematic blocks |
+| amplitude_mismatch (%) | startup | at most 10 | 6.913 |  |  | met | extracted integrators, schematic blocks |
+| thd_typ (dB) | thd | at most -42 | -48.01 |  |  | met (stretch) | extracted integrators, schematic blocks |
+| quadrature (deg) | startup | at most 2 | 0.5867 | 0.5795 | 0.6177 | met (stretch) | extracted integrators, schematic blocks |
+| quadrature_mismatch (deg) | startup | at most 2 | 1.185 |  |  | met (stretch) | extracted integrators, schematic blocks |
+| trim_before (%) | trim |  | 1.553 | 6.981 | 5.213 | printed | extracted integrators, schematic blocks |
+| power_up_slow_startup (cycles) | power_up | at most 40 | 0.8717 | 0.9884 | 0.8584 | met | extracted integrators, schematic blocks |
+| power_up_slow_amplitude (%) | power_up | at most 10 | 0.7011 | 2.678 | 0.4698 | met | extracted integrators, schematic blocks |
+| thd_ends (dB) | thd_ends | at most -34 | -37.32 | -36.9 | -34.64 | met | extracted integrators, schematic blocks |
+| thd_ends_slow_hot (dB) | thd_ends | at most -34 |  | -34.49 |  | met | extracted integrators, schematic blocks |
+| thd_ends_fast_cold (dB) | thd_ends | at most -34 |  |  | -38.95 | met | extracted integrators, schematic blocks |
+| thd_ends_typical_hot (dB) | thd_ends | at most -34 | -34.62 |  |  | met | extracted integrators, schematic blocks |
+| thd_ends_fast_hot (dB) | thd_ends | at most -34 |  |  | -34.97 | met | extracted integrators, schematic blocks |
+| linearity_slow_hot (%) | tuning3 | at most 5 |  | 0.7994 |  | met | extracted integrators, schematic blocks |
+| disturbance_overshoot (%) | disturbance | at most 10 | 0.2338 | 4.956 | 0.7206 | met | extracted integrators, schematic blocks |
+| disturbance_settling (cycles) | disturbance | at most 40 | 17.02 | 15.62 | 19.31 | met | extracted integrators, schematic blocks |
+| pulse_restart_cycles (cycles) | disturbance | at most 40 | 10.95 | 13.32 | 9.569 | met | extracted integrators, schematic blocks |
+| pulse_restart_overshoot (%) | disturbance | at most 10 | 0.04628 | 0.1897 | 3.187 | met | extracted integrators, schematic blocks |
+| thd_mismatch (dB) | thd | at most -34 | -34.23 |  |  | met | extracted integrators, schematic blocks |
+| supply_dip_amplitude (%) | supply_dip | at most 10 | 0.6956 | 2.668 | 0.4655 | met | extracted integrators, schematic blocks |
+| supply_dip_recovery (cycles) | supply_dip | at most 40 | 10.85 | 14.01 | 9.433 | met | extracted integrators, schematic blocks |
+| thd_span (dB) | tuning3 | at most -34 | -37.56 | -37.81 | -35.67 | met | extracted integrators, schematic blocks |
+| range_switch_amplitude (%) | range_switch | at most 10 | 0.5218 | 2.711 | 0.777 | met | extracted integrators, schematic blocks |
+| range_switch_recovery (cycles) | range_switch | at most 40 | 1.025 | 0.93 | 1.731 | met | extracted integrators, schematic blocks |
+| supply_sensitivity (%) | supply_step | at most 1 | 0.9423 | 1.032 | 0.8755 | missed (stretch) | extracted integrators, schematic blocks |
+| supply_amplitude (%) | supply_step |  | 1.203 | 1.749 | 0.5452 | printed | extracted integrators, schematic blocks |
+| en_low_supply (uA) | en_low | at most 1 | 0.05063 | 0.04265 | 0.07096 | met | extracted integrators, schematic blocks |
+| en_low_output_sin (uA) | en_low | at most 0.01 | 7.288e-05 | 6.513e-05 | 0.0001377 | met | extracted integrators, schematic blocks |
+| en_low_output_cos (uA) | en_low | at most 0.01 | 7.317e-05 | 6.538e-05 | 0.0001381 | met | extracted integrators, schematic blocks |
+| power_up_overshoot (%) | power_up | at most 10 | 0.01195 | 0.01015 | 3.498 | met | extracted integrators, schematic blocks |
+| power_up_startup (cycles) | power_up | at most 40 | 10.9 | 14.06 | 9.497 | met | extracted integrators, schematic blocks |
+| trim_slow_hot (%) | trim | at most 2 |  | 0.7493 |  | met | extracted integrators, schematic blocks |
+| trim_fast_cold (%) | trim | at most 2 |  |  | 0.9183 | met | extracted integrators, schematic blocks |
+| model_k_reach | model_params | 0 to 31 | 11.24 | 9.209 | 14.23 | met | model |
+| model_amplitude (%) | model |  | 1.605 | 0.8528 | 3.224 | printed | model |
+| model_k_hi (kHz/uA) | model |  | 48.62 | 51.14 | 45.43 | printed | model |
+| model_k_lo (kHz/uA) | model |  | 9.714 | 10.17 | 9.157 | printed | model |
 | model_kp | model |  | 0.1033 | 0.1458 | 0.06671 | printed | model |
 | model_ki_hi | model |  | 0.00242 | 0.003238 | 0.001494 | printed | model |
 | model_ki_lo | model |  | 0.002554 | 0.003269 | 0.001628 | printed | model |
@@ -97,22 +100,22 @@ These values are spec/values.csv of `signoff run signoff/araso.toml` and `signof
 | model_supply_on (V) | model |  | 2.673 | 2.765 | 2.581 | printed | model |
 | model_supply_off (V) | model |  | 2.587 | 2.687 | 2.484 | printed | model |
 | model_release (us) | model |  | 36.19 | 40.08 | 32.47 | printed | model |
-| model_preset_time (us) | model |  | 24.9 | 29 | 21.07 | printed | model |
-| model_preset_sin | model |  | 0.03098 | 0.02771 | 0.03257 | printed | model |
-| model_preset_cos | model |  | 0.406 | 0.4004 | 0.4099 | printed | model |
-| model_idd_run (uA) | model |  | 300.3 | 296.9 | 303 | printed | model |
-| model_idd_off (uA) | model |  | 0.04562 | 0.03871 | 0.06415 | printed | model |
+| model_preset_time (us) | model |  | 24.9 | 29 | 21.18 | printed | model |
+| model_preset_sin | model |  | 0.03094 | 0.02749 | 0.03235 | printed | model |
+| model_preset_cos | model |  | 0.4059 | 0.4002 | 0.4098 | printed | model |
+| model_idd_run (uA) | model |  | 306.1 | 302.5 | 309.6 | printed | model |
+| model_idd_off (uA) | model |  | 0.05063 | 0.04265 | 0.07096 | printed | model |
 | supply_bias (uA) | supply |  | 72.88 |  |  | printed | extracted integrators, schematic blocks |
-| supply_integrators (uA) | supply |  | 199.5 |  |  | printed | extracted integrators, schematic blocks |
+| supply_integrators (uA) | supply |  | 205.3 |  |  | printed | extracted integrators, schematic blocks |
 | supply_invmirror (uA) | supply |  | 15.39 |  |  | printed | extracted integrators, schematic blocks |
 | supply_fbmul (uA) | supply |  | 4.069 |  |  | printed | extracted integrators, schematic blocks |
-| supply_ampdet (uA) | supply |  | 29.06 |  |  | printed | extracted integrators, schematic blocks |
-| drift_cold_pct (%) | drift |  | 21.16 |  |  | printed | extracted integrators, schematic blocks |
-| drift_hot_pct (%) | drift |  | -19.49 |  |  | printed | extracted integrators, schematic blocks |
-| excess_phase (deg) | integrator_k | at most 3 | 0.2522 | 1.271 | 0.6148 | met | extracted |
+| supply_ampdet (uA) | supply |  | 29.05 |  |  | printed | extracted integrators, schematic blocks |
+| drift_cold_pct (%) | drift |  | 21.08 |  |  | printed | extracted integrators, schematic blocks |
+| drift_hot_pct (%) | drift |  | -19.39 |  |  | printed | extracted integrators, schematic blocks |
+| excess_phase (deg) | integrator_k | at most 3 | 0.4306 | 1.446 | 0.4377 | met | extracted |
 <!-- end of results table -->
 
-The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. Their overshoot counts only excursions on the far side of the first one. After the IO2 step from 1 to 5 uA the envelope rises above its settled level by more than 10% at tt and ff_hot, which fails the 10% limit. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. In the CI run of 3c8d4d0 (integrators extracted) every thd_ends row is met, at worst -35.20 dB (top of the high range at ff_hot), with the output shares of the multiplier/divider split into two stacks a half and drawn on common centroids with their diodes (doc/notes/layout-stack-centroids.md). Three rows stand on the pending list with their attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_slow_hot reads -19.7 dB, because the E loop of the multiplier/divider leaves saturation there (doc/notes/thd-ends-slow-hot.md), and the rows with mismatch read -20.6 dB at the bottom of the high range (ss_cold), where one sample at tt gives no figure because its envelope settles too late for the judged window, and -31.2 dB at 150 kHz, with a median of -39.1 dB against -45.9 dB for the part without mismatch (doc/notes/bench-thd-mismatch.md). Since thd_ends_mismatch has a run without a figure, the table above has no entry for it. A rework of the multiplier/divider met all three on the schematic and was set aside once drawn, because the gates and wiring of its output shares lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
+The trim rows at the crossings run the trim bench at slow process, 85 C and 3.0 V (trim_slow_hot) and at fast process, -20 C and 3.0 V (trim_fast_cold). The rows after the locked ones are the project's own. thd_span judges the ends of both ranges, the range_switch rows a flip of RANGE while enabled, the power_up rows a power-up with EN strapped to VDD through a supply ramp of 1 us, and power_up_slow_startup and power_up_slow_amplitude the same through a ramp of 1 ms in the high range, where the release waits for the supply monitor and then for the presets. The supply_dip rows take VDD to 1.5 V for 10 us while the loop runs with EN high, at three phases a third of a period apart, and count from the supply's return. model_k_reach holds the code that the model's K needs for the trim point within the 32 codes. The disturbance rows step IREF (5 to 4 uA and back) and IO2 (5 to 1 uA and back) while running in the high range and end with a 3 us EN pulse, so they judge the AGC's damping, which the start from the presets at about 91% of the set amplitude cannot show. Their overshoot counts only excursions on the far side of the first one. After the IO2 step from 1 to 5 uA the envelope rises above its settled level by more than 10% at tt and ff_hot, which fails the 10% limit. thd_ends judges THD at 10, 50 and 250 kHz at the internal Io2 that gives them at each corner and crossing, as a trimmed part runs its range ends. The drift rows print the frequency change at one code from 27 C to -20 C and to 85 C at typical process: the trim holds at the temperature where it was chosen. thd_mismatch and thd_ends_mismatch judge THD over the 8 fixed-seed samples, at 150 kHz at tt and at the bottom of the high range at tt and ss_cold, where a difference between the halves of the multiplier/divider shows as a second harmonic. The bottom runs every sample at the IO2 that gives 50 kHz at its corner without mismatch, which `make thd-bottom-io2` writes to tb/thd_bottom_io2.spice from thd_ends runs and must be run again whenever K moves. The Typ column of a row with samples is their median. thd_ends_typical_hot and thd_ends_fast_hot run the same bench at 85 C and 3.0 V with typical and with fast transistors, and linearity_slow_hot runs tuning3 at the slow-hot crossing, where the multiplier/divider's E loop has the least headroom under VDD. In the CI run of 3744083 (integrators extracted) every thd_ends row is met, at worst -34.49 dB at the top of the high range at the slow-hot crossing, with the E loop's shunt driven through a follower so that the loop stays saturated at every process at 85 C and 3.0 V (doc/notes/thd-ends-hot-low-supply.md). thd_mismatch is met in all 8 samples, at worst -34.23 dB, with a median of -37.3 dB against -48.0 dB for the part without mismatch. One row stands on the pending list with its attempts, so that run ended SIGNOFF OPEN for the oscillator: thd_ends_mismatch reads -27.3 dB at tt and -26.0 dB at ss_cold at the bottom of the high range, where sample 4 at ss_cold gives no figure because its envelope settles too late for the judged window (doc/notes/bench-thd-mismatch.md). Since thd_ends_mismatch has a run without a figure, the table above has no entry for it. Output shares built of the squaring diodes' unit cut the mismatch term on the schematic but were set aside once drawn, because their gates and wiring lag the integrator and cost the top of the high range at ff_hot (doc/notes/muldiv-rework-attempts.md).
 
 The drawn integrator signs off on its own (`signoff run signoff/integrator.toml`): in the run above it is DRC clean in the kit's KLayout deck, LVS matched, and its excess phase at the top of either range meets the limit of 3 degrees at every corner (integrator_k on the extracted cell, excess_phase row). The cell is drawn by layout/integrator.tcl and shown at the end of this page.
 
@@ -164,12 +167,12 @@ The supply bench runs the block level with an ammeter on each block's supply at 
 | block | planned (uA) | measured (uA) |
 |---|---|---|
 | bias: input mirrors, IB and Io1 references, presets | 55 | 72.9 |
-| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 199.5 |
+| two integrators: states and copies, square-root cells, multiplier/dividers | 170 | 205.3 |
 | invmirror | 15 | 15.4 |
 | two fbmul | 20 | 4.1 |
-| ampdet: two squarers and the PI control | 25 | 29.1 |
+| ampdet: two squarers and the PI control | 25 | 29.0 |
 | reserve | 65 |  |
-| total | 350 | 320.9 |
+| total | 350 | 326.7 |
 <!-- end of supply table -->
 
 The bias is over its share, mostly through the presets, which stay on while running because the idle bank is held at the preset replica's voltage in range 1.
@@ -186,7 +189,7 @@ Run the project's tests and then the whole sign-off of both configurations (sign
 
     make check
 
-CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_3c8d4d0.md, with its log, run-seconds and a comparison with the run of 140272a by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
+CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_3744083.md, with its log, run-seconds and a comparison with the run of 3c8d4d0 by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
 
 ## Planted faults
 

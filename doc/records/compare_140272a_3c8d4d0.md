@@ -1,4 +1,4 @@
-Written by tools/compare_values.py from doc/records/araso_values_140272a.csv (before) and doc/records/araso_values.csv (after). Bands: 0.2 dB, 0.2 points of a percentage, 0.5 cycle, 0.2% of the value in any other unit.
+Written by tools/compare_values.py from doc/records/araso_values_140272a.csv (before) and doc/records/araso_values_3c8d4d0.csv (after). Bands: 0.2 dB, 0.2 points of a percentage, 0.5 cycle, 0.2% of the value in any other unit.
 
 | row | where | before | after | unit | past the band |
 |---|---|---|---|---|---|

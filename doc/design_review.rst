@@ -253,6 +253,6 @@ Later cases
      - power_up_slow, supply_dip rows
    * - F2
      - high
-     - At 85 C and 3.0 V, MT drove MPE out of saturation and the range bottoms read -20 to -28 dB.
+     - At 85 C and 3.0 V, MT drove MPE out of saturation and the range bottoms missed -34 dB.
      - MT driven through a follower, 150 fF on NE, MCO at 0.981 of MDO.
      - thd_ends_*_hot, linearity_slow_hot rows

@@ -936,6 +936,16 @@ foreach row $sized_rows {
 set y_devices_bottom [expr {min($cursor(left), $cursor(right))}]
 puts "columns: left [format %.2f [expr {-$cursor(left)}]] um tall, right [format %.2f [expr {-$cursor(right)}]] um tall"
 
+# STUB CLEARANCE
+# 1 if no stub lies within half of x between y_low and y_high
+proc column_clear {obstacles x half y_low y_high} {
+    foreach obstacle $obstacles {
+        lassign $obstacle ox oy1 oy2
+        if {abs($x - $ox) < $half && $oy1 < $y_high && $oy2 > $y_low} {return 0}
+    }
+    return 1
+}
+
 # LINKS
 # A local net in both channels of a linked pair crosses between its two tracks
 # on Metal3, where no stub of either channel comes within 0.25 um, within the
@@ -956,15 +966,7 @@ proc link_x {net upper lower} {
     set middle [expr {(max([lindex $span1 0], [lindex $span2 0]) + min([lindex $span1 1], [lindex $span2 1])) / 2.0}]
     set best ""
     for {set x [snap $from]} {$x <= $to} {set x [snap [expr {$x + 0.05}]]} {
-        set clear 1
-        foreach obstacle $obstacles {
-            lassign $obstacle ox oy1 oy2
-            if {abs($x - $ox) < 0.45 && $oy1 < $y_top + 0.25 && $oy2 > $y_bottom - 0.25} {
-                set clear 0
-                break
-            }
-        }
-        if {!$clear} continue
+        if {![column_clear $obstacles $x 0.45 [expr {$y_bottom - 0.25}] [expr {$y_top + 0.25}]]} continue
         set extra 0.0
         foreach span $spans {
             lassign $span lo hi
@@ -1009,15 +1011,8 @@ proc clear_x {y from to centre} {
     set obstacles [concat {*}[dict values $stubs]]
     set best ""
     for {set x [snap $from]} {$x <= $to} {set x [snap [expr {$x + 0.05}]]} {
-        set clear 1
-        foreach obstacle $obstacles {
-            lassign $obstacle ox oy1 oy2
-            if {abs($x - $ox) < 0.5 && $oy1 < $y + 0.5 && $oy2 > $y - 0.5} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear && ($best eq "" || abs($x - $centre) < abs($best - $centre))} {set best $x}
+        if {[column_clear $obstacles $x 0.5 [expr {$y - 0.5}] [expr {$y + 0.5}]]
+            && ($best eq "" || abs($x - $centre) < abs($best - $centre))} {set best $x}
     }
     return $best
 }

@@ -22,9 +22,9 @@ Vdet VDD d_det 0
 Xaraso d_bias d_int1 d_int2 d_inv d_fb1 d_fb2 d_det 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS
 + araso_blocks
 
-* A 1 Tohm shunt on every node, because without it the time step collapsed
-* at IREF when the bias turned on (the EN edge at ss_cold, the supply's return
-* at tt).
+* A 1 Tohm shunt on every node carries the solver through the bias's turn-on.
+* Without it this deck crawled at ss_cold inside the model bench, and stopped
+* with a time step too small at IREF just after the EN edge with trtol=1.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) vbias#branch vint1#branch vint2#branch vinv#branch vfb1#branch vfb2#branch vdet#branch vsin#branch vcos#branch

@@ -22,9 +22,9 @@ ARASO supply dip to 1.5 V while running with EN high
 Vdip VDD vdd_ip pwl(0 0 {tdip} 0 {tdip+tedge} {vdd-vlow} {tdip+tedge+thold} {vdd-vlow} {treturn} 0)
 Xaraso vdd_ip 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso
 
-* A 1 Tohm shunt on every node, because without it the time step collapsed
-* at IREF when the bias turned on (the EN edge at ss_cold, the supply's return
-* at tt).
+* A 1 Tohm shunt on every node carries the solver through the bias's turn-on.
+* Without it the run at tt, phase 0, stopped with a time step too small at
+* IREF as the supply returned.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) v(vdd_ip) vsin#branch vcos#branch viref#branch vio2#branch

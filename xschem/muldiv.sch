@@ -149,7 +149,7 @@ C {lab_pin.sym} 1320 1300 0 0 {name=l57 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 1360 1270 0 1 {name=l58 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1360 1330 0 1 {name=l59 sig_type=std_logic lab=COA1}
 C {lab_pin.sym} 1360 1300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings. Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
+T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings (muldiv_transfer, schematic). Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 1400 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 920 3700 0 0 {name=MCOA_2 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 3700 0 0 {name=l195 sig_type=std_logic lab=VCA}
 C {lab_pin.sym} 940 3670 0 1 {name=l196 sig_type=std_logic lab=COA1}
@@ -293,7 +293,7 @@ C {lab_pin.sym} 900 2500 0 0 {name=l117 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 940 2470 0 1 {name=l118 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 940 2530 0 1 {name=l119 sig_type=std_logic lab=COB1}
 C {lab_pin.sym} 940 2500 0 1 {name=l120 sig_type=std_logic lab=VSS}
-T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings. Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
+T {output share of C, 1.9% narrower than MDO (0.785 against 0.8 um units) for its higher drain voltage against MC. The ratio sets how the gain at IO2 = 1 uA falls with Iz, and so the THD at the bottom of the ranges: at 0.964 the fall from Iz = 3.5 to 6.1 uA was 13.8% at tt, at 0.981 it is 6.4 to 10.2% over the corners and crossings (muldiv_transfer, schematic). Two stacks in parallel, each of two 0.785 by 4 um units in series, split as MDO is, and drawn with MC on one centroid} 980 2440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1760 4300 0 0 {name=MCOB_2 l=4u w=0.785u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1740 4300 0 0 {name=l235 sig_type=std_logic lab=VCB}
 C {lab_pin.sym} 1780 4270 0 1 {name=l236 sig_type=std_logic lab=COB1}

@@ -41,7 +41,7 @@ The second and third trials met the fall but raised the gain at the trim point b
 
 ## Drawn
 
-layout/integrator.tcl draws the E loop of each half (MLI, ML, MT, PE) beside ME in the flipped row, B as the mirror of A, each under its 10 by 10 um CE, with MLD below in the plain row and the two fingers of MPL either side of MPZ. MT no longer forms a matched group. The cell is 470.0 by 353.7 um (166,234 um2, 153,250 um2 before). `signoff run signoff/integrator.toml` ends SIGNOFF PASS: DRC clean, LVS matched, F3 caught, and the excess phase is 0.44, 1.45 and 0.44 degrees at tt, ss_cold and ff_hot (0.25, 1.27 and 0.61 degrees in the CI run of 3c8d4d0).
+layout/integrator.tcl draws the E loop of each half (MLI, ML, MT, PE) beside ME in the flipped row, B as the mirror of A, each under its 10 by 10 um CE, with MLD below in the plain row and the two fingers of MPL either side of MPZ. MT no longer forms a matched group. The cell is 470.0 by 353.7 um (166,234 um2, 153,250 um2 before). In the CI run of 3744083 `signoff run signoff/integrator.toml` ends SIGNOFF PASS: DRC clean, LVS matched, F3 caught, and the excess phase of the extracted cell is 0.43, 1.45 and 0.44 degrees at tt, ss_cold and ff_hot (0.25, 1.27 and 0.61 degrees in the CI run of 3c8d4d0).
 
 ## Results
 
@@ -59,7 +59,7 @@ thd_ends in dB, bottom and top of each range, integrators extracted (`signoff si
 
 Every range end meets -34 dB. The bottom ends land within 1.1% of their frequencies except at the slow-hot crossing, where they land 3.0% high. The top of the high range is now the worst end at every hot condition, 0.5 to 1.0 dB inside the limit, and at ff_hot it is 0.56 dB worse than before. That top is the end that the drawn rework lost (-32.6 dB), because its output shares loaded VC.
 
-tuning3 at the slow-hot crossing reads 0.80% (low range) and 0.79% (high range) from the line, with -38.8 and -39.0 dB at IO2 = 1 uA. The trim bench leaves 0.75% at the slow-hot crossing (code 29) and 0.92% at the fast-cold crossing (code 0), against 1.48% and 0.51% in the CI run of 3c8d4d0. The IO2 of the thd_bottom bench moved with K at low Io2, from 0.9434 to 0.9199 uA at tt and from 0.8941 to 0.8724 uA at ss_cold (`tools/thd_bottom_io2.py` on the tt and ss_cold runs of r1).
+With the integrators extracted (run r1), tuning3 at the slow-hot crossing reads 0.80% (low range) and 0.79% (high range) from the line, with -38.8 and -39.0 dB at IO2 = 1 uA, and the trim bench leaves 0.75% at the slow-hot crossing (code 29) and 0.92% at the fast-cold crossing (code 0), against 1.48% and 0.51% in the CI run of 3c8d4d0. The CI run of 3744083 gives the same figures and every thd_ends figure of the table. The IO2 of the thd_bottom bench moved with K at low Io2, from 0.9434 to 0.9199 uA at tt and from 0.8941 to 0.8724 uA at ss_cold (`tools/thd_bottom_io2.py` on the tt and ss_cold runs of r1).
 
 ## Not changed
 

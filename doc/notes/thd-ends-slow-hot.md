@@ -24,4 +24,4 @@ A wider MT therefore trades the slow-hot distortion against the slow-cold one, a
 
 ## Outcome
 
-The E loop was reworked as proposed: MT (2/0.5 um) took its gate from a follower on the drain of ME, biased at 0.2 Iz from NZ, with 150 fF on that drain as the loop's dominant pole (doc/notes/muldiv-e-loop-follower.md). Every device of the loop kept at least 0.15 V at the three corners and both crossings, and the slow-hot bottoms read -34.37 dB (high range) and -34.31 dB (low range) on the schematic (thd_ends, runs te_sh1 and te_sh0). The same change let the whole fall of the divider's gain with Iz at low Io2 show, so the bottoms at ss_cold and at the fast-cold crossing dropped to about -32 dB. With output shares of the diodes' unit beside it the schematic met every range end (slow-hot bottom -42.8 dB), but the drawn cell missed the top of the high range at ff_hot (-32.6 dB), so the rework was set aside (doc/notes/muldiv-rework-attempts.md). The follower alone, drawn, with the ratio of the old output shares set for it, meets the slow-hot bottoms at -41.86 dB (low range) and -42.07 dB (high range), integrators extracted (doc/notes/thd-ends-hot-low-supply.md).
+The E loop was reworked as proposed: MT (2/0.5 um) took its gate from a follower on the drain of ME, biased at 0.2 Iz from NZ, with 150 fF on that drain as the loop's dominant pole (doc/notes/muldiv-e-loop-follower.md). Every device of the loop kept at least 0.15 V at the three corners and both crossings, and the slow-hot bottoms read -34.37 dB (high range) and -34.31 dB (low range) on the schematic (thd_ends, runs te_sh1 and te_sh0). The same change let the whole fall of the divider's gain with Iz at low Io2 show, so the bottoms at ss_cold and at the fast-cold crossing dropped to about -32 dB. With output shares of the diodes' unit beside it the schematic met every range end (slow-hot bottom -42.8 dB), but the drawn cell missed the top of the high range at ff_hot (-32.6 dB), so the rework was set aside (doc/notes/muldiv-rework-attempts.md). The follower alone, drawn, with the ratio of the old output shares set for it, meets the slow-hot bottoms at -41.86 dB (low range) and -42.07 dB (high range), integrators extracted, in the CI run of 3744083 (doc/notes/thd-ends-hot-low-supply.md).

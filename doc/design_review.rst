@@ -256,3 +256,8 @@ Later cases
      - At 85 C and 3.0 V, MT drove MPE out of saturation and the range bottoms missed -34 dB.
      - MT driven through a follower, 150 fF on NE, MCO at 0.981 of MDO.
      - thd_ends_*_hot, linearity_slow_hot rows
+   * - F3
+     - low
+     - Code 0 sat just inside 30% below the nominal code, with no margin.
+     - Base branch one unit shorter, nominal code one higher; the oscillator configuration solves with Sparse and a 1e-15 C charge tolerance.
+     - trim_span row

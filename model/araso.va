@@ -20,13 +20,13 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
     parameter real io1_ref = 5e-6 from (0:inf);     // Io1 of the integrator bench
 
     // BIAS: TRIM AND PIN TO CORE COPIES
-    parameter real trim_base = 0.7 from (0:inf);   // Io2 copy over the IO2 pin current at code 0
+    parameter real trim_base = 0.675 from (0:inf); // Io2 copy over the IO2 pin current at code 0
     parameter real trim_bit0 = 0.025;              // added by each bit
     parameter real trim_bit1 = 0.05;
     parameter real trim_bit2 = 0.1;
     parameter real trim_bit3 = 0.2;
     parameter real trim_bit4 = 0.4;
-    parameter real io2_gain_low = 1 from (0:inf);  // core Io2 over the IO2 pin current at code 12, io2_low
+    parameter real io2_gain_low = 1 from (0:inf);  // core Io2 over the IO2 pin current at code 13, io2_low
     parameter real io2_gain_ref = 1 from (0:inf);  // the same at io2_ref
     parameter real io1_gain = 1 from (0:inf);      // Io1 over the IREF pin current
     parameter real ib_gain = 1 from (0:inf);       // IB over the IREF pin current
@@ -90,9 +90,9 @@ module araso(VDD, VSS, EN, RANGE, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, IO2, IREF, 
         I(IO2, VSS) <+ io2_pin + 1e-12 * V(IO2, VSS);
         I(IREF, VSS) <+ iref_pin + 1e-12 * V(IREF, VSS);
 
-        // TUNING: Io2 from the measured bit weights, relative to code 12 where the copy gains are taken
+        // TUNING: Io2 from the measured bit weights, relative to code 13 where the copy gains are taken
         ratio = trim_base + trim_bit0 * bit0 + trim_bit1 * bit1 + trim_bit2 * bit2 + trim_bit3 * bit3 + trim_bit4 * bit4;
-        ratio_mid = trim_base + trim_bit2 + trim_bit3;
+        ratio_mid = trim_base + trim_bit0 + trim_bit2 + trim_bit3;
         io2 = ratio / ratio_mid * io2_pin
             * (io2_gain_low + (io2_gain_ref - io2_gain_low) * (io2_pin - io2_low) / (io2_ref - io2_low));
         io1 = max(io1_gain * iref_pin, 1e-9);

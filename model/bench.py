@@ -16,9 +16,9 @@ import trim  # noqa: E402
 
 BLOCK_BENCHES = ("integrator_k", "ampdet_gain", "fbmul_transfer", "bias_check")
 POINTS = (                                               # (range, IO2, code)
-    (1, 1e-6, 12), (1, 2e-6, 12), (1, 3e-6, 12), (1, 4e-6, 12), (1, 5e-6, 12),
+    (1, 1e-6, trim.MID), (1, 2e-6, trim.MID), (1, 3e-6, trim.MID), (1, 4e-6, trim.MID), (1, 5e-6, trim.MID),
     (1, 3e-6, 0), (1, 3e-6, 31),
-    (0, 1e-6, 12), (0, 3e-6, 12), (0, 5e-6, 12),
+    (0, 1e-6, trim.MID), (0, 3e-6, trim.MID), (0, 5e-6, trim.MID),
 )
 NOMINAL_K = {1: 50e9, 0: 10e9}                          # Hz/A
 SETTLED_CYCLES = 28                                      # run after the release: the transistors' start-up (up to 12.5 cycles) and the 15 judged cycles
@@ -192,7 +192,7 @@ def write_model(folder, values):
 def trim_code(values):
     """Code that puts the trim point (150 kHz at IO2 = 3 uA, IREF = 5 uA) on target, as the model has it:
     K at 3 uA, the Io2 copy at 3 uA (midway between its 1 and 5 uA gains) and K's 1/sqrt(Io1) from io1_ref,
-    with the measured trim ratios relative to code 12."""
+    with the measured trim ratios relative to the nominal code."""
     io2_gain = (values["io2_gain_low"] + values["io2_gain_ref"]) / 2
     io1_scale = math.sqrt(values["io1_ref"] / (values["io1_gain"] * TRIM_IREF))
     k_trim = values["k_hi"] * (1 + values["k_io2_mid"]) * io2_gain * io1_scale

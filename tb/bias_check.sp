@@ -13,7 +13,7 @@ Ven nen 0 pwl(0 0 2u 0 2.01u {vdd})
 Ren nen EN 1k
 Vrange nrange 0 {vdd}
 Rrange nrange RANGE 1k
-.param code=12
+.param code=13
 .csparam vsup={vdd}
 Vt0 nt0 0 {vdd*(code-2*floor(code/2))}
 Vt1 nt1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -218,6 +218,82 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let ratio = copy / abs(pin)
   echo "trim_ratio_$code = $&ratio"
 end
+
+* TRIM SPAN
+* Codes 0 and 31 against the nominal code on every Io2 output, at IO2 = 1, 3
+* and 5 uA. The least span on either side is the figure.
+set nominal = 13
+set below = 100
+set above = 100
+foreach current 1e-6 3e-6 5e-6
+  alter iio2 dc = $current
+  alter vt0 dc = vsup * ($nominal - 2 * floor($nominal / 2))
+  alter vt1 dc = vsup * (floor($nominal / 2) - 2 * floor($nominal / 4))
+  alter vt2 dc = vsup * (floor($nominal / 4) - 2 * floor($nominal / 8))
+  alter vt3 dc = vsup * (floor($nominal / 8) - 2 * floor($nominal / 16))
+  alter vt4 dc = vsup * floor($nominal / 16)
+  tran 20n 15u
+  meas tran copy1 find i(v.xl11.vs) at=14u
+  meas tran copy2 find i(v.xl12.vs) at=14u
+  meas tran copy3 find i(v.xl13.vs) at=14u
+  set mid1 = "$&copy1"
+  set mid2 = "$&copy2"
+  set mid3 = "$&copy3"
+  alter vt0 dc = 0
+  alter vt1 dc = 0
+  alter vt2 dc = 0
+  alter vt3 dc = 0
+  alter vt4 dc = 0
+  tran 20n 15u
+  meas tran copy1 find i(v.xl11.vs) at=14u
+  meas tran copy2 find i(v.xl12.vs) at=14u
+  meas tran copy3 find i(v.xl13.vs) at=14u
+  set low1 = "$&copy1"
+  set low2 = "$&copy2"
+  set low3 = "$&copy3"
+  alter vt0 dc = vsup
+  alter vt1 dc = vsup
+  alter vt2 dc = vsup
+  alter vt3 dc = vsup
+  alter vt4 dc = vsup
+  tran 20n 15u
+  meas tran copy1 find i(v.xl11.vs) at=14u
+  meas tran copy2 find i(v.xl12.vs) at=14u
+  meas tran copy3 find i(v.xl13.vs) at=14u
+  let span = 100 * (1 - $low1 / $mid1)
+  if span < $below
+    set below = "$&span"
+  end
+  let span = 100 * (1 - $low2 / $mid2)
+  if span < $below
+    set below = "$&span"
+  end
+  let span = 100 * (1 - $low3 / $mid3)
+  if span < $below
+    set below = "$&span"
+  end
+  let span = 100 * (copy1 / $mid1 - 1)
+  if span < $above
+    set above = "$&span"
+  end
+  let span = 100 * (copy2 / $mid2 - 1)
+  if span < $above
+    set above = "$&span"
+  end
+  let span = 100 * (copy3 / $mid3 - 1)
+  if span < $above
+    set above = "$&span"
+  end
+end
+set span = $below
+let wider = $below - $above
+if wider > 0
+  set span = $above
+end
+echo "trim_span_below_pct = $below"
+echo "trim_span_above_pct = $above"
+echo "trim_span_pct = $span"
+alter iio2 dc = 3u
 
 * SUPPLY MONITOR
 * VDD rises from 1.5 to 3.6 V and falls back at 5 mV/us with EN held high.

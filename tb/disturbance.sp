@@ -1,6 +1,6 @@
 ARASO envelope after IREF and IO2 steps while running, then a short EN-low pulse
 .include spice/araso.spice
-.param range=1 code=12
+.param range=1 code=13
 .param fhigh=250e3 flow=50e3
 * K follows 1/sqrt(IREF), so the run is fastest at IREF = 4 uA.
 .param fpeak={fhigh*sqrt(5/4)}
@@ -13,7 +13,7 @@ ARASO envelope after IREF and IO2 steps while running, then a short EN-low pulse
 .param ton2={toff + 3u}
 .param tr1=1 tr2=2
 .csparam tstop={ton2 + 40u + 24/fhigh}
-* 105 steps a cycle at the fastest stretch, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the fastest stretch, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam tmax={1/(105*fpeak)}
 
 * The fixture's DC pin sources are set to zero and the steps come from PWL

@@ -1,7 +1,7 @@
 ARASO frequency drift at one trim code, 27 C against -20 C and 85 C
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=12
+.param io2=3u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fexp=150e3
 .csparam tstop={ten + 25/fexp}

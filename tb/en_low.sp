@@ -1,7 +1,7 @@
 ARASO shutdown: supply and output currents once EN is taken low while running
 .include spice/araso.spice
 .param range=1
-.param io2=5u iref=5u code=12
+.param io2=5u iref=5u code=13
 .param fexp=250e3
 .param ten=5u
 .param toff={ten + 100u}
@@ -10,7 +10,7 @@ ARASO shutdown: supply and output currents once EN is taken low while running
 .csparam toff={toff}
 .csparam tavg={toff + 30u}
 .csparam tstop={toff + 40u}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam tmax={1/(105*fexp)}
 .include tb/fixture.spice
 

@@ -1,7 +1,7 @@
 integrator block bench: K against Io2 and range, excess phase and supply
-* Sparse, not the KLU of the configuration. Under KLU the low-range points
-* landed in the latch described below from these nodesets (ss_cold, state
-* devices 2 um long as in F1), and with Sparse they ran.
+* Sparse in both configurations. Under KLU the low-range points landed in the
+* latch described below from these nodesets (ss_cold, state devices 2 um long
+* as in F1), and with Sparse they ran.
 .options method=gear reltol=1e-4 sparse
 .param io2=5u rng=1 target=10u
 

@@ -1,11 +1,11 @@
 ARASO power-up with EN tied high through its pin resistor
 .include spice/araso.spice
-.param io2=5u iref=5u code=12
+.param io2=5u iref=5u code=13
 * supply ramp; the slow-ramp rows set their own
 .param tramp=1u
 .param fexp={50e3 + 200e3*range}
 .param tstop={tramp + 50/fexp}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .param tmax={1/(105*fexp)}
 .csparam tstop={tstop}
 .csparam tmax={tmax}

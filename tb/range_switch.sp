@@ -1,7 +1,7 @@
 ARASO range flipped while enabled, high to low and back
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=12
+.param io2=3u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fhigh=150e3 flow=30e3
 .param tr1={ten + 25/fhigh}
@@ -9,7 +9,7 @@ ARASO range flipped while enabled, high to low and back
 .csparam tr1={tr1}
 .csparam tr2={tr2}
 .csparam tstop={tr2 + 25/fhigh}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam thigh={1/(105*fhigh)}
 .csparam tlow={1/(105*flow)}
 .include tb/fixture.spice

@@ -1,10 +1,10 @@
 ARASO start-up from the enable edge out of shutdown
 .include spice/araso.spice
-.param io2=5u iref=5u code=12
+.param io2=5u iref=5u code=13
 .param fexp={50e3 + 200e3*range}
 .param ten=5u toff=1 ton2=2
 .param tstop={ten + 50/fexp}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .param tmax={1/(105*fexp)}
 .csparam tstop={tstop}
 .csparam ten={ten}

@@ -1,12 +1,12 @@
 ARASO supply current at 250 kHz, block by block
 .include spice/araso.spice
 .param range=1
-.param io2=5u iref=5u code=12
+.param io2=5u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fexp=250e3
 .csparam t1={ten + 30/fexp}
 .csparam t2={ten + 48/fexp}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam tmax={1/(105*fexp)}
 .param tr1=1 tr2=2
 .include tb/fixture.spice
@@ -22,9 +22,9 @@ Vdet VDD d_det 0
 Xaraso d_bias d_int1 d_int2 d_inv d_fb1 d_fb2 d_det 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS
 + araso_blocks
 
-* A 1 Tohm shunt on every node carries the solver through the bias's turn-on.
-* Without it this deck crawled at ss_cold inside the model bench, and stopped
-* with a time step too small at IREF just after the EN edge with trtol=1.
+* A 1 Tohm shunt on every node. Under KLU, without it, this deck crawled at
+* ss_cold inside the model bench, and stopped with a time step too small at
+* IREF just after the EN edge with trtol=1.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) vbias#branch vint1#branch vint2#branch vinv#branch vfb1#branch vfb2#branch vdet#branch vsin#branch vcos#branch

@@ -1,6 +1,6 @@
 ARASO supply dip to 1.5 V while running with EN high
 .include spice/araso.spice
-.param range=1 code=12
+.param range=1 code=13
 .param io2=5u iref=5u
 .param fexp=250e3
 .param ten=5u
@@ -12,7 +12,7 @@ ARASO supply dip to 1.5 V while running with EN high
 .param vlow=1.5 tedge=1u thold=10u
 .param treturn={tdip + 2*tedge + thold}
 .csparam tstop={treturn + 40u + 50/fexp}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam tmax={1/(105*fexp)}
 .include tb/fixture.spice
 
@@ -22,9 +22,8 @@ ARASO supply dip to 1.5 V while running with EN high
 Vdip VDD vdd_ip pwl(0 0 {tdip} 0 {tdip+tedge} {vdd-vlow} {tdip+tedge+thold} {vdd-vlow} {treturn} 0)
 Xaraso vdd_ip 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso
 
-* A 1 Tohm shunt on every node carries the solver through the bias's turn-on.
-* Without it the run at tt, phase 0, stopped with a time step too small at
-* IREF as the supply returned.
+* A 1 Tohm shunt on every node. Under KLU, without it, the run at tt, phase 0,
+* stopped with a time step too small at IREF as the supply returned.
 .options method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(en) v(vdd_ip) vsin#branch vcos#branch viref#branch vio2#branch

@@ -1,12 +1,12 @@
 ARASO frequency and amplitude at 3.0 V and at 3.6 V, one trim code
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=12
+.param io2=3u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param tr1=1 tr2=2
 .param fexp=150e3
 .csparam tstop={ten + 44/fexp}
-* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 12 lies within 5% of nominal there)
+* 105 steps a cycle at the nominal frequency, so at least 100 at every corner (K at code 13 lies within 5% of nominal there)
 .csparam tmax={1/(105*fexp)}
 .include tb/fixture.spice
 Xaraso VDD 0 EN RANGE TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IO2 IREF IOUT_SIN IOUT_COS araso

@@ -1,7 +1,7 @@
 ARASO THD at 150 kHz, tuning set by one short frequency measurement
 .include spice/araso.spice
 .param range=1
-.param io2=3u iref=5u code=12
+.param io2=3u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fexp=150e3
 .csparam tshort={ten + 24/fexp}

@@ -1,7 +1,7 @@
 ARASO THD at the bottom of the high range with mismatch, IO2 fixed at the corner
 .include spice/araso.spice
 .include tb/thd_bottom_io2.spice
-.param range=1 iref=5u code=12
+.param range=1 iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fbottom=50e3
 * Each sample runs at the IO2 that gives 50 kHz at its corner without

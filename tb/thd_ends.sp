@@ -1,6 +1,6 @@
 ARASO THD at both ends of one range, IO2 set from one short frequency run
 .include spice/araso.spice
-.param io2=3u iref=5u code=12
+.param io2=3u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param fmid={30e3 + 120e3*range}
 .param fbottom={10e3 + 40e3*range}

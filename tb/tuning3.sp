@@ -1,6 +1,6 @@
 ARASO tuning over three IO2 points in one range
 .include spice/araso.spice
-.param io2=1u iref=5u code=12
+.param io2=1u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param kexp={(10e3 + 40e3*range)/1u}
 .csparam kexp={kexp}

@@ -1,6 +1,6 @@
 ARASO tuning over five IO2 points in one range
 .include spice/araso.spice
-.param io2=1u iref=5u code=12
+.param io2=1u iref=5u code=13
 .param ten=5u toff=1 ton2=2
 .param kexp={(10e3 + 40e3*range)/1u}
 .csparam kexp={kexp}
@@ -19,7 +19,7 @@ foreach current 1e-6 2e-6 3e-6 4e-6 5e-6
   let point = point + 1
   let fexp = kexp * $current
   let tstop = ten + 36 / fexp
-  * 105 steps a cycle at the nominal frequency, at least 100 at the corner (K at code 12 lies within 5% of nominal)
+  * 105 steps a cycle at the nominal frequency, at least 100 at the corner (K at code 13 lies within 5% of nominal)
   let tmax = 1 / (105 * fexp)
   set name = "tuning_{$&point}.dat"
   alter iio2 dc = $current

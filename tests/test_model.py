@@ -62,9 +62,9 @@ class Model(unittest.TestCase):
         if done.returncode != 0:
             raise RuntimeError(f"openvaf failed: {done.stdout}{done.stderr}")
 
-    def simulate(self, name, io2=3e-6, range_=1, code=12, cycles=40, disable=False, card="", tstop=None,
+    def simulate(self, name, io2=3e-6, range_=1, code=13, cycles=40, disable=False, card="", tstop=None,
                  supply="3.3"):
-        expected = (K_HI if range_ else K_LO) * io2 * (28 + code) / 40
+        expected = (K_HI if range_ else K_LO) * io2 * (27 + code) / 40
         ten = 10e-6
         tstop = tstop or ten + cycles / expected
         toff = tstop - 10e-6 if disable else 1
@@ -89,9 +89,9 @@ class Model(unittest.TestCase):
         self.assertAlmostEqual(figures["freq_hz"] / (K_LO * 5e-6), 1, delta=0.005)
 
     def test_trim_ratio(self):
-        # code 31 gives (28 + 31) / 40 of the pin current
+        # code 31 gives (27 + 31) / 40 of the pin current
         figures = oscillator.figures(self.simulate("code31", io2=2e-6, code=31))
-        self.assertAlmostEqual(figures["freq_hz"] / (K_HI * 2e-6 * 59 / 40), 1, delta=0.005)
+        self.assertAlmostEqual(figures["freq_hz"] / (K_HI * 2e-6 * 58 / 40), 1, delta=0.005)
 
     def test_amplitude_is_set_by_iref(self):
         # peak output = 2 IB amplitude, with IB = IREF = 5 uA
@@ -105,13 +105,13 @@ class Model(unittest.TestCase):
         self.assertLess(figures["thd_db"], -60)
 
     def test_trim_takes_the_bit_weights(self):
-        # bit 4 weighs 0.5 here, so code 16 gives (0.7 + 0.5) / (0.7 + 0.1 + 0.2) of the pin current
+        # bit 4 weighs 0.5 here, so code 16 gives (0.675 + 0.5) / (0.675 + 0.025 + 0.1 + 0.2) of the pin current
         card = "trim_bit4=0.5"
         figures = oscillator.figures(self.simulate("bit4", io2=2e-6, code=16, card=card))
-        self.assertAlmostEqual(figures["freq_hz"] / (K_HI * 2e-6 * 1.2), 1, delta=0.005)
+        self.assertAlmostEqual(figures["freq_hz"] / (K_HI * 2e-6 * 1.175), 1, delta=0.005)
 
-    def test_code_12_keeps_the_copy_gain(self):
-        # the weights only move the other codes: code 12 stays at the pin current
+    def test_nominal_code_keeps_the_copy_gain(self):
+        # the weights only move the other codes: code 13 stays at the pin current
         card = "trim_base=0.8 trim_bit2=0.15"
         figures = oscillator.figures(self.simulate("base", io2=3e-6, card=card))
         self.assertAlmostEqual(figures["freq_hz"] / (K_HI * 3e-6), 1, delta=0.005)
@@ -178,11 +178,11 @@ def at(table, name, time):
 
 class Trim(unittest.TestCase):
     def ideal(self, gain=1.0):
-        return [gain * (28 + code) / 40 for code in range(32)]
+        return [gain * (27 + code) / 40 for code in range(32)]
 
     def test_weights_of_a_scaled_trim(self):
         base, weights, misfit = bench.trim_weights(self.ideal(1.03))
-        self.assertAlmostEqual(base, 0.721, places=9)
+        self.assertAlmostEqual(base, 0.69525, places=9)
         for bit, weight in enumerate(weights):
             self.assertAlmostEqual(weight, 1.03 * 2 ** bit / 40, places=9)
         self.assertLess(misfit, 1e-9)
@@ -218,11 +218,11 @@ class Trim(unittest.TestCase):
 
     def test_code_for_ratio(self):
         ratios = self.ideal()
-        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.0), 12, places=9)
-        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.0125), 12.5, places=9)
+        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.0), 13, places=9)
+        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.0125), 13.5, places=9)
         # beyond the ends the end steps carry on
-        self.assertAlmostEqual(bench.code_for_ratio(ratios, 0.65), -2, places=9)
-        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.525), 33, places=9)
+        self.assertAlmostEqual(bench.code_for_ratio(ratios, 0.65), -1, places=9)
+        self.assertAlmostEqual(bench.code_for_ratio(ratios, 1.525), 34, places=9)
         with self.assertRaises(ValueError):
             bench.code_for_ratio(ratios[::-1], 1.0)
 

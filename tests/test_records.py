@@ -14,22 +14,22 @@ def table(k_error=1.0):
 
 
 class Procedure(unittest.TestCase):
-    def test_nominal_part_keeps_code_12(self):
+    def test_nominal_part_keeps_the_nominal_code(self):
         before, code, after, reachable = records.procedure(table(), 1.0)
-        self.assertEqual((code, reachable), (12, True))
+        self.assertEqual((code, reachable), (13, True))
         self.assertLess(max(after.values()), 0.01)
         self.assertLess(before, 0.01)
 
     def test_fast_part_in_reach(self):
-        # 30% fast needs (28 + code) / 40 = 1 / 1.3, code 2.8
+        # 30% fast needs (27 + code) / 40 = 1 / 1.3, code 3.8
         before, code, after, reachable = records.procedure(table(), 1.3)
-        self.assertEqual(code, 3)
+        self.assertEqual(code, 4)
         self.assertTrue(reachable)
         self.assertLess(max(after.values()), records.LIMIT)
 
     def test_too_fast_part_is_out_of_reach(self):
-        # code 0 gives 0.7 of the pin current, so 1.5 times fast stays 5% high
-        before, code, after, reachable = records.procedure(table(), 1.5)
+        # code 0 gives 0.675 of the pin current, so 1.6 times fast stays 8% high
+        before, code, after, reachable = records.procedure(table(), 1.6)
         self.assertEqual(code, 0)
         self.assertFalse(reachable)
         self.assertGreater(after[1], records.LIMIT)

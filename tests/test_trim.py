@@ -18,21 +18,21 @@ class ChooseCode(unittest.TestCase):
         return trim.choose_code((first, response(first)), (second, response(second)), 150e3)
 
     def test_nominal_keeps_the_nominal_code(self):
-        self.assertEqual(self.measure(1.0), 12)
+        self.assertEqual(self.measure(1.0), 13)
 
     def test_fast_oscillator_trims_down(self):
-        # 20% fast: (28 + code) / 40 = 1 / 1.2 gives code 5.3
-        self.assertEqual(self.measure(1.2), 5)
+        # 20% fast: (27 + code) / 40 = 1 / 1.2 gives code 6.3
+        self.assertEqual(self.measure(1.2), 6)
 
     def test_slow_oscillator_trims_up(self):
-        # 22% slow: (28 + code) / 40 = 1 / 0.78 gives code 23.3
-        self.assertEqual(self.measure(0.78), 23)
+        # 22% slow: (27 + code) / 40 = 1 / 0.78 gives code 24.3
+        self.assertEqual(self.measure(0.78), 24)
 
     def test_order_of_measurements(self):
         response = oscillator(1.1)
         a, b = (12, response(12)), (4, response(4))
         self.assertEqual(trim.choose_code(a, b, 150e3), trim.choose_code(b, a, 150e3))
-        self.assertEqual(trim.choose_code(a, b, 150e3), 8)
+        self.assertEqual(trim.choose_code(a, b, 150e3), 9)
 
     def test_order_with_unequal_slopes(self):
         # 149 kHz at 12 and 131 kHz at 4 put the target at 12.44, so 12
@@ -45,16 +45,16 @@ class ChooseCode(unittest.TestCase):
         self.assertEqual(trim.choose_code(b, a, 150e3), 13)
 
     def test_residual_error_within_half_a_step(self):
-        # the span reaches 43% fast and 32% slow; the step is 1/(28 + code)
+        # the span reaches 42% fast and 30% slow; the step is 1/(27 + code)
         for gain in (0.7, 0.75, 0.8, 0.85, 0.93, 1.0, 1.07, 1.18, 1.3, 1.42):
             response = oscillator(gain)
             code = self.measure(gain)
-            self.assertLessEqual(trim.error_pct(response(code), 150e3), 50 / (28 + code), gain)
+            self.assertLessEqual(trim.error_pct(response(code), 150e3), 50 / (27 + code), gain)
 
     def test_crossings_within_reach(self):
-        # 28% slow needs code 27.6, 36% fast needs code 1.4
-        self.assertEqual(self.measure(1 / 1.39), 28)
-        self.assertEqual(self.measure(1.36), 1)
+        # 28% slow needs code 28.6, 36% fast needs code 2.4
+        self.assertEqual(self.measure(1 / 1.39), 29)
+        self.assertEqual(self.measure(1.36), 2)
 
     def test_clamps_at_the_ends(self):
         self.assertEqual(self.measure(2.0), 0)
@@ -96,12 +96,12 @@ class SecondCode(unittest.TestCase):
 
 class Ratio(unittest.TestCase):
     def test_span(self):
-        self.assertAlmostEqual(trim.ideal_ratio(12), 1.0)
-        self.assertAlmostEqual(trim.ideal_ratio(0), 0.7)
-        self.assertAlmostEqual(trim.ideal_ratio(31), 59 / 40)
+        self.assertAlmostEqual(trim.ideal_ratio(13), 1.0)
+        self.assertAlmostEqual(trim.ideal_ratio(0), 0.675)
+        self.assertAlmostEqual(trim.ideal_ratio(31), 58 / 40)
 
     def test_span_is_two_to_one(self):
-        # -30% to +47.5% of IO2 covers 36% fast to 28% slow with margin
+        # -32.5% to +45% of IO2 covers 36% fast to 28% slow with margin
         self.assertGreater(trim.ideal_ratio(31) / trim.ideal_ratio(0), 2.0)
 
 

@@ -26,13 +26,14 @@ KNOWN = {
         "trim": ("frequency", "Frequency error after trim", "one code, {high_khz} kHz (range 1) and {low_khz} kHz (range 0)", "high"),
         "trim_slow_hot": ("frequency", "Frequency error after trim, slow and hot", "ss, 85 C, 3.0 V, wcs passives", "high"),
         "trim_fast_cold": ("frequency", "Frequency error after trim, fast and cold", "ff, -20 C, 3.0 V, bcs passives", "high"),
+        "trim_span": ("frequency", "Trim span, lesser side of the nominal code", "codes 0 and 31, every Io2 output, IO2 = 1, 3, 5 uA", "low"),
         "linearity_typ": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1 to 5 uA, five points a range", "high"),
         "linearity": ("frequency", "Deviation from a straight line in IO2", "IO2 = 1, 3, 5 uA, three points a range", "high"),
         "linearity_slow_hot": ("frequency", "Deviation from a straight line in IO2, slow and hot", "ss, 85 C, 3.0 V, wcs passives, three points a range", "high"),
         "supply_sensitivity": ("frequency", "Frequency shift with supply", "3.0 to 3.6 V, one code, 150 kHz", "high"),
         "drift_cold_pct": ("frequency", "Frequency change from 27 C to -20 C", "tt process, one code, 150 kHz", None),
         "drift_hot_pct": ("frequency", "Frequency change from 27 C to 85 C", "tt process, one code, 150 kHz", None),
-        "model": ("model", "Model frequency against the transistors", "ten points: both ranges, IO2 = 1 to 5 uA, codes 0, 12 and 31", "high"),
+        "model": ("model", "Model frequency against the transistors", "ten points: both ranges, IO2 = 1 to 5 uA, codes 0, {mid} and 31", "high"),
         "model_amplitude": ("model", "Model amplitude against the transistors", "same points, either output", "high"),
         "model_k_hi": ("model", "Model tuning constant K, range 1", "from the integrator benches", None),
         "model_k_lo": ("model", "Model tuning constant K, range 0", "from the integrator benches", None),
@@ -112,7 +113,7 @@ FIGURES = {
                "Mean supply current of each block at tt, 250 kHz, IO2 = IREF = 5 uA, from the supply bench "
                "(transistors with both integrators extracted).", "plot-supply"),
     "tuning_line": ("tuning_line.png", "Tuning line of both ranges",
-                    "Frequency over IO2 at 21 points a range, code 12, at each corner, from the Verilog-A model "
+                    "Frequency over IO2 at 21 points a range, code 13, at each corner, from the Verilog-A model "
                     "with its parameters from the block benches of that corner (doc/records/tuning_line.csv).",
                     "tuning-line"),
     "trim_codes": ("trim_codes.png", "Frequency over the trim codes",

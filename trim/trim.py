@@ -1,9 +1,9 @@
 """Io2 trim code of ARASO from two frequency measurements."""
 
 CODES = 32
-MID = 12       # nominal: the internal tuning current equals IO2
+MID = 13       # nominal: the internal tuning current equals IO2
 STEP = 1 / 40  # the trim adds one 1/40 unit of IO2 a code
-OFFSET = 28    # units at code 0
+OFFSET = 27    # units at code 0
 
 
 def ideal_ratio(code):

@@ -290,12 +290,12 @@ C {lab_pin.sym} 780 2100 0 0 {name=l172 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 820 2130 0 1 {name=l173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 2100 0 1 {name=l174 sig_type=std_logic lab=VSS}
 T {IO2 diode, 160 units: one unit is Io2/40 at the outputs, the 2.5% trim step} 740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MOB l=10u w=1u ng=1 m=28 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2100 0 0 {name=MOB l=10u w=1u ng=1 m=27 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 1 {name=l175 sig_type=std_logic lab=NOS}
 C {lab_pin.sym} 1180 2100 0 0 {name=l176 sig_type=std_logic lab=IO2}
 C {lab_pin.sym} 1220 2130 0 1 {name=l177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 2100 0 1 {name=l178 sig_type=std_logic lab=VSS}
-T {base branch, 28 units: code 0 gives 0.7 IO2} 1140 2150 0 0 0.2 0.2 {}
+T {base branch, 27 units: code 0 gives 0.675 IO2 and code 13, the nominal, IO2} 1140 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2100 0 0 {name=MPT0A l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 1 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1580 2100 0 0 {name=l180 sig_type=std_logic lab=TRIM0}
@@ -477,7 +477,7 @@ C {lab_pin.sym} 2020 3570 0 1 {name=l303 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 3600 0 0 {name=l304 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 2020 3630 0 1 {name=l305 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 2020 3600 0 1 {name=l306 sig_type=std_logic lab=VDD}
-T {Io2 diode at Io2 (28 + code) / 160, one finger} 1940 3650 0 0 0.2 0.2 {}
+T {Io2 diode at Io2 (27 + code) / 160, one finger} 1940 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3900 0 0 {name=MPU2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l307 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 3900 0 0 {name=l308 sig_type=std_logic lab=ENI}
@@ -489,13 +489,13 @@ C {lab_pin.sym} 420 3870 0 1 {name=l311 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 3900 0 0 {name=l312 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 420 3930 0 1 {name=l313 sig_type=std_logic lab=IO2_1}
 C {lab_pin.sym} 420 3900 0 1 {name=l314 sig_type=std_logic lab=VDD}
-T {4 fingers: Io2 (28 + code) / 40} 340 3950 0 0 0.2 0.2 {}
+T {4 fingers: Io2 (27 + code) / 40} 340 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 3900 0 0 {name=MC_IO2_2 l=8u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 3870 0 1 {name=l315 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 3900 0 0 {name=l316 sig_type=std_logic lab=PO}
 C {lab_pin.sym} 820 3930 0 1 {name=l317 sig_type=std_logic lab=IO2_2}
 C {lab_pin.sym} 820 3900 0 1 {name=l318 sig_type=std_logic lab=VDD}
-T {4 fingers: Io2 (28 + code) / 40} 740 3950 0 0 0.2 0.2 {}
+T {4 fingers: Io2 (27 + code) / 40} 740 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 3900 0 0 {name=MC_IO2_DET l=8u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 3870 0 1 {name=l319 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 3900 0 0 {name=l320 sig_type=std_logic lab=PO}

@@ -32,7 +32,7 @@ Each integrator holds its state as the drain current of a PMOS whose gate sits o
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | EN | CMOS in | 1 runs the loop, 0 shuts the IP down (see below) |
 | RANGE | CMOS in | 0 selects 10 to 50 kHz, 1 selects 50 to 250 kHz |
-| TRIM0..TRIM4 | CMOS in | binary code, 12 nominal, Io2 (28 + code) / 40, 0.70 to 1.475 times IO2 |
+| TRIM0..TRIM4 | CMOS in | binary code, 13 nominal, Io2 (27 + code) / 40, 0.675 to 1.45 times IO2 |
 | IO2 | current in | 1 to 5 uA sunk |
 | IREF | current in | 5 uA sunk, sets the peak output |
 | IOUT_SIN, IOUT_COS | current out | 10 uA DC plus 5 uA peak into the electrode driver's NMOS mirror |
@@ -139,14 +139,14 @@ The model bench (`model`, model/bench.py) runs these benches at the corner throu
 | power_up (low range, stopped after the release) | release_time, preset_time, preset_sin, preset_cos |
 | en_low, supply | idd_off, and idd_run less the mean output currents |
 
-The comparison runs at IO2 = 1 to 5 uA in 1 uA steps in the high range, at codes 0 and 31 (IO2 = 3 uA, high range) and at IO2 = 1, 3 and 5 uA in the low range, code 12 unless named. Each run lasts the release plus 24 cycles. The bench prints model.freq_error_pct (the worst point), the amplitude error, each point's error and the start-up cycles of the model and the transistors, and the parameters it took. `model_params` runs the block benches alone for the trim code, and `model_card` writes the whole card without the comparison, for the records. The cuts that led to K and the bias copies are in doc/notes/model-frequency.md, and the start-up, idle and trim parameters with the results at each corner in doc/notes/model-start-and-trim.md. The model's start-up cycles are a lower bound: it settles up to 8 cycles earlier than the transistors at IO2 = 1 uA. `python3 model/records.py RECORD --schematic` runs a record with every block from its schematic.
+The comparison runs at IO2 = 1 to 5 uA in 1 uA steps in the high range, at codes 0 and 31 (IO2 = 3 uA, high range) and at IO2 = 1, 3 and 5 uA in the low range, code 13 unless named. Each run lasts the release plus 24 cycles. The bench prints model.freq_error_pct (the worst point), the amplitude error, each point's error and the start-up cycles of the model and the transistors, and the parameters it took. `model_params` runs the block benches alone for the trim code, and `model_card` writes the whole card without the comparison, for the records. The cuts that led to K and the bias copies are in doc/notes/model-frequency.md, and the start-up, idle and trim parameters with the results at each corner in doc/notes/model-start-and-trim.md. The model's start-up cycles are a lower bound: it settles up to 8 cycles earlier than the transistors at IO2 = 1 uA. `python3 model/records.py RECORD --schematic` runs a record with every block from its schematic.
 
 Records too long for CI run on the model (`make records`, outside CI). Each writes a CSV to doc/records/ and keeps its failures:
 
 | target | record | plot |
 |---|---|---|
 | trim-codes | frequency at all 32 codes in both ranges at IO2 = 3 uA at each corner (trim_codes.csv), and the trim procedure's code and error after trim for K offsets of -40 to +60% (trim_sweep.csv) | doc/trim_codes.png |
-| tuning-line | 21 points a range, IO2 = 1 to 5 uA, code 12, at each corner (tuning_line.csv) | doc/tuning_line.png |
+| tuning-line | 21 points a range, IO2 = 1 to 5 uA, code 13, at each corner (tuning_line.csv) | doc/tuning_line.png |
 | startup-codes | start-up cycles and overshoot at every code in both ranges, IO2 = 5 uA, at each corner (startup_codes.csv) | |
 
 The trim sweep scales the model's frequency table by the offset, since the model's frequency is proportional to its K. On this machine `make trim-codes` took 2 min 22 s of wall time (one ngspice at a time, commit a01d48d), and `make tuning-line startup-codes` 4 min 45 s.

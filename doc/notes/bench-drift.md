@@ -1,6 +1,6 @@
 # Drift bench
 
-The drift bench (tb/drift.sp) shows how far one trim code moves with temperature, which the trim row hides because it chooses its code at each corner. It runs the oscillator at code 12, IO2 = 3 uA, high range, three times in one deck: at the corner's temperature, then at -20 C and at 85 C, set by `option temp` in the control section. Each run starts at its EN edge with no initial conditions and lasts 25 nominal cycles. Every run takes its step from 1.25 times 150 kHz because the cold run is about 20% faster, so the deck takes about 15,500 time steps.
+The drift bench (tb/drift.sp) shows how far one trim code moves with temperature, which the trim row hides because it chooses its code at each corner. It runs the oscillator at the nominal code (13, 12 before the note on code 0), IO2 = 3 uA, high range, three times in one deck: at the corner's temperature, then at -20 C and at 85 C, set by `option temp` in the control section. Each run starts at its EN edge with no initial conditions and lasts 25 nominal cycles. Every run takes its step from 1.25 times 150 kHz because the cold run is about 20% faster, so the deck takes about 15,500 time steps.
 
 tools/post_drift.tcl takes each frequency from the sine's last 10 periods and fails a record with fewer than 150 samples a cycle. `drift_cold_pct` and `drift_hot_pct` are the signed changes from the corner's run, positive when the part runs faster. The rows run at tt only, where the corner's run is at 27 C.
 

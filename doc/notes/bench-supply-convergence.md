@@ -1,6 +1,6 @@
 # Supply benches: the solver at the bias's turn-on
 
-The supply and supply_dip decks put a 1 Tohm shunt on every node (`rshunt=1e12`), and the model bench, which runs about twenty transistor runs in turn, may take 60 minutes.
+The supply and supply_dip decks put a 1 Tohm shunt on every node (`rshunt=1e12`), the model bench, which runs about twenty transistor runs in turn, may take 60 minutes, and the oscillator configuration solves with Sparse and a charge tolerance of 1e-15 C (`chgtol`).
 
 ## Fault
 
@@ -13,7 +13,7 @@ Both reproduce with `signoff sim` on their own. The other phases and corners of 
 
 ## Fix
 
-Each option was tried on the failing runs in scratch copies of the deck (`signoff sim`, integrators extracted):
+Each option was tried on the failing runs in scratch copies of the deck (`signoff sim`, integrators extracted, KLU as the configuration then had):
 
 | option | supply_dip, tt, phase 0 | supply, ss_cold |
 |---|---|---|
@@ -24,6 +24,35 @@ Each option was tried on the failing runs in scratch copies of the deck (`signof
 
 rshunt=1e12 is the one that carried both runs. The shunts move the supply rows by 0.022 uA at tt (326.686 against 326.703 uA), and no other figure of the CI run of 3744083 differs from that of 55081d5.
 
-## Open
+## Solver
 
-The shunt carries these runs but does not remove what the solver trips on. With a trial change of the trim (base branch 27 units, nominal code 13), the supply deck at ss_cold crawled again from just after the release (45.1 us), shunt and all. A run saving every node to 46.2 us shows the supply monitor's node POKB in the bias chattering by 3.8 mV peak to peak, with 139 reversals of its slope in the microsecond after the release, while ENI stays high. The solver follows it. Whether that chatter is the monitor's own (its Schmitt feedback through MSHS on POKB) or numerical was not settled, and the trim change was held back for it.
+The shunt carried those runs but did not remove what the solver tripped on. With the trim's base branch at 27 units and code 13 nominal, the supply run at ss_cold crawled again under KLU from the release at 45.1 us, shunt and all. Run to 60 us and saving every node, it took steps of 0.9, 1.8 and 3.5 ns in turn, each following 7 ns step rejected, where the maximum step is 38 ns, and the supply monitor's node POKB, held at VSS, zigzagged by 3.8 mV from one step to the next. That zigzag is the solver's: the same deck under Sparse took 388 steps from 45.3 to 60 us, one every 38 ns, in 33 s, where the old trim under KLU took 667 steps and 107 s (one ngspice each, schematic bias, integrators extracted). The oscillator configuration therefore solves with Sparse, as integrator_k already did.
+
+A second fault came under both solvers. When the supply monitor's Schmitt trigger snapped inside one step, after an EN edge or a supply's return, the Newton iteration on that step failed, every shorter step tried from there failed too, and the run stopped with a time step too small at IREF. ngspice's OSDI load, which runs the kit's PSP models, evaluates them at the last iterate and has no predictor (read in ngspice's source), which is the likely reason why the shorter steps did not recover. The thd_bottom deck at ss_cold, run to 6.5 us over mismatch seeds with `.option seed`, gave:
+
+| design and solver | runs stopped |
+|---|---|
+| trim of 28 units, code 12, KLU | 2 of 80 |
+| trim of 27 units, code 13, KLU | 1 of 80 (seed 1, the run that stopped in thd_bottom at ss_cold, sample 1) |
+| trim of 28 units, code 12, Sparse | 1 of 70 |
+| trim of 27 units, code 13, Sparse | 0 of 70 |
+
+A stopped run stops at the same time when the solver's settings move it only slightly (itl4=40 or 100, rshunt=1e12), and the two stopped runs tried ran through when a wire capacitance of an integrator moved by 1%, so a run stops or passes by where its steps happen to fall. Changes to the monitor tried against it, each over mismatch seeds with KLU, the inner-node capacitors and 3 um with the trim of 27 units:
+
+| change | runs stopped | kept |
+|---|---|---|
+| 100 fF on POKB (now 20 fF), trim of 28 units | 2 of 200 | no |
+| trigger's feedback devices 4 um long (now 2 um), trim of 28 units | 0 of 200 | no: in bias_check (trim of 27 units) the falling threshold read 0.3 mV above the rising one at tt and 0.2 mV at ff_hot, so ENI fell again just after it rose on the 5 mV/us ramp |
+| feedback devices 3 um long, trim of 27 units | 0 of 65 | no: the same at ff_hot (2.5808 and 2.5811 V) |
+| 20 fF ideal capacitors on each inner node of the trigger | 0 of 64 | no: as cap_cmim, below, it did not hold |
+| 20 fF cap_cmim on each inner node of the trigger | 1 of 70 | no, and the supply run at ss_cold stopped at the EN edge |
+
+None is kept. The step itself was the fault: with the default charge tolerance of 1e-14 C, which is 0.2 V on a node of 50 fF such as POKB, the truncation error does not see the snap begin, so the step stays at 10 to 40 ns into it. With `chgtol=1e-15` it shortens as POKB starts to move, and Newton follows the snap:
+
+| deck | chgtol 1e-14 C | chgtol 1e-15 C |
+|---|---|---|
+| bias_check's supply-step transient (bias alone, EN edge at 2 us, 20 us), VDD 3.000 to 3.600 V in 5 mV steps with the models and temperatures of tt, ss_cold and ff_hot, Sparse | 2 of 363 stopped | 0 of 363 |
+| the same at ss_cold and VDD = 3.6 V, the run that stopped bias_check at ss_cold | stopped at 2.381 us, 202 steps | 1356 steps, through (1179 at 3.59 V with 1e-14 C) |
+| thd_bottom deck at ss_cold to 6.5 us over mismatch seeds, trim of 27 units, Sparse | 0 of 70 | 0 of 66 |
+
+The tighter tolerance costs time: the thd run at tt took 188.5 s against 165 s without it (`signoff sim`, each beside other runs), with thd_db -48.0129 against -48.0126 dB in the CI run of 3744083, and bias_check at ss_cold reads the same trim span (32.4525%) and monitor thresholds (2.76454 and 2.68692 V).

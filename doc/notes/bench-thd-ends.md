@@ -1,6 +1,6 @@
 # THD at the range ends
 
-THD depends on the internal Io2, and a trimmed part runs the ends of its ranges anywhere from about 0.7 uA of internal Io2 (fast, cold, code 1) to about 7 uA (slow, hot, code 29). The thd_ends bench (tb/thd_ends.sp) measures THD at the frequencies a part really runs at the ends: 50 and 250 kHz in the high range, 10 and 50 kHz in the low range. It stays at code 12, where the internal Io2 equals the pin current, and sets the IO2 pin.
+THD depends on the internal Io2, and a trimmed part runs the ends of its ranges anywhere from about 0.7 uA of internal Io2 (fast, cold, near the lowest codes) to about 7 uA (slow, hot, near the highest). The thd_ends bench (tb/thd_ends.sp) measures THD at the frequencies a part really runs at the ends: 50 and 250 kHz in the high range, 10 and 50 kHz in the low range. It stays at the nominal code (13, 12 before the note on code 0), where the internal Io2 equals the pin current, and sets the IO2 pin.
 
 Each run covers one range. A short run at IO2 = 3 uA reads the frequency over cycles 12 to 20, and IO2 for each end is scaled from it. Each end then runs 45 nominal cycles from its own EN edge with a step of 1/(150 x 1.05 f). An end whose frequency over cycles 24 to 32 is more than 3% off its target runs once more with IO2 scaled by its own ratio. The short run takes its step from 1.4 times its nominal frequency because K spreads by about +40% and -30% over the corners and crossings. A run takes about 24,000 time steps, and about 31,600 when one end runs twice.
 

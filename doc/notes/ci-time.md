@@ -16,8 +16,8 @@ Every corner, row and sample is kept. The cuts shorten what each run simulates:
 - thd_ends reads its frequency over cycles 8 to 14 of a run of 28 cycles at the range's middle frequency, and each end runs 36 cycles, judging its landing over cycles 16 to 24.
 - range_switch runs 25 cycles in each stretch, supply_step 44 cycles at each supply, power_up 50 cycles.
 - The model bench runs each transistor point for its release and 28 cycles, so the transistors' start-up (up to 12.5 cycles at low Io2) and the 15 judged cycles fit in one run. With 24 cycles half the points ran a second time.
-- Benches that read no THD take 105 steps a cycle at their nominal frequency: startup, tuning5, disturbance, range_switch, supply_step, power_up, en_low, supply, drift (from 1.25 times nominal), the model's points and the trim's second and checking runs. At the three corners K at code 12 lies within 5% of nominal, so every run keeps at least 100 steps a cycle. The trim's first run keeps 150 at its target, because at the crossings it runs up to 1.45 times faster. tuning3, thd and thd_ends keep 150, because 105 steps read THD 0.13 dB lower at 150 kHz (thd, tt, below). tuning5 reads no THD row, but the datasheet's plot of THD over IO2 comes from it, so that plot reads about 0.1 dB low.
-- The oscillator configuration uses KLU. integrator_k sets Sparse for itself, because under KLU its open-loop operating points latch (doc/notes/bench-integrator-k-klu.md).
+- Benches that read no THD take 105 steps a cycle at their nominal frequency: startup, tuning5, disturbance, range_switch, supply_step, power_up, en_low, supply, drift (from 1.25 times nominal), the model's points and the trim's second and checking runs. At the three corners K at the nominal code lies within 5% of nominal, so every run keeps at least 100 steps a cycle. The trim's first run keeps 150 at its target, because at the crossings it runs up to 1.45 times faster. tuning3, thd and thd_ends keep 150, because 105 steps read THD 0.13 dB lower at 150 kHz (thd, tt, below). tuning5 reads no THD row, but the datasheet's plot of THD over IO2 comes from it, so that plot reads about 0.1 dB low.
+- The oscillator configuration used KLU until the trim's nominal code moved to 13, and now uses Sparse: with the trim of that change, KLU's noise made the supply run at ss_cold crawl (doc/notes/bench-supply-convergence.md). In `signoff sim` at tt the startup runs took 83 s under Sparse against 72 s under KLU, and the thd run 165 s against 137 s, with the same figures; the charge tolerance of 1e-15 C that came with it took the thd run to 188.5 s (each beside other runs). integrator_k sets Sparse for itself, because under KLU its open-loop operating points latch (doc/notes/bench-integrator-k-klu.md).
 - The drawn integrator's configuration runs beside the oscillator's.
 
 ## The step cut against 150 steps a cycle

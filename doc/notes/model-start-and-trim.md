@@ -35,7 +35,7 @@ At tt the fit gives a base of 0.7207 and a unit of 0.02572 (1.029 times the idea
 
 ## Comparison and CPU
 
-The bench runs the model and the transistors at IO2 = 1 to 5 uA in 1 uA steps (code 12, high range), at codes 0 and 31 (IO2 = 3 uA, high range) and at IO2 = 1, 3 and 5 uA (code 12, low range). Each run lasts the release plus 24 cycles, which covers the start-up and the 15 settled cycles that the measurement needs. A run that settles too late for its window is run once more with 16 more cycles. At ff_hot this was needed for the transistors at IO2 = 1 uA in both ranges.
+The bench runs the model and the transistors at IO2 = 1 to 5 uA in 1 uA steps (the nominal code, now 13, high range), at codes 0 and 31 (IO2 = 3 uA, high range) and at IO2 = 1, 3 and 5 uA (the nominal code, low range). Each run lasts the release plus 24 cycles, which covers the start-up and the 15 settled cycles that the measurement needs. A run that settles too late for its window is run once more with 16 more cycles. At ff_hot this was needed for the transistors at IO2 = 1 uA in both ranges.
 
 The bench costs 9.5 min of CPU at tt, 15.3 min at ss_cold and 14.2 min at ff_hot (with the two runs again), in the runs of the table below. A run at tt on the shared machine before the last bias_check change took 12.3 min for the same simulations. The transistor runs of power_up, en_low and supply cost about 3 min of that.
 

@@ -189,7 +189,7 @@ Run the project's tests and then the whole sign-off of both configurations (sign
 
     make check
 
-CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_3744083.md, with its log, run-seconds and a comparison with the run of 3c8d4d0 by tools/compare_values.py); the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
+CI (`.ci/run`) runs both commands, runs the drawn integrator's configuration beside the oscillator's, prints the pending list, and writes the run-seconds of every bench (tools/run_seconds.py, from each configuration's report and run folders) to build/run_seconds_araso.csv and build/run_seconds_integrator.csv. The record of the run named above the results table is in doc/records/ (ci_3744083.md, with its log, run-seconds and a comparison with the run of 3c8d4d0 by tools/compare_values.py), and the later CI run of f0e82c2, which ended SIGNOFF FAIL on a time-out of thd_ends, is in ci_f0e82c2.md; the note on CI time says where the time goes. `make test` runs the tests alone. The block benches run one corner at a time, for example `make muldiv_transfer CORNER=ss_cold`. `make layout` draws the integrator (build/layout/integrator.gds), and `make layout-png` renders doc/integrator_layout.png. `make thd-bottom-io2` writes the IO2 of the mismatch runs at the bottom of the high range. `make crossings` runs the block benches, trim and startup at four crossings of the corners and writes doc/records/crossings.txt. `make model CORNER=ff_hot` runs the model bench at one corner, `make records` the long records on the model, `make plots` the datasheet's plots, and `make datasheet` writes doc/datasheet.md and the README's tables from the sign-off values in doc/records/.
 
 ## Planted faults
 

@@ -1,5 +1,7 @@
 # CI time
 
+The CI run of f0e82c2 took 97 minutes 8 seconds of wall time and 658 minutes of user CPU on 8 cores, with `make records` running beside it for 77 minutes, and ended SIGNOFF FAIL because thd_ends at ss_cold in the low range passed its 30 minutes. Against the run of 3744083 the run-seconds of each bench rose 1.3 to 1.6 times (startup 2099 against 1336 s, tuning3 4411 against 2722 s), from Sparse and the charge tolerance of 1e-15 C that the oscillator configuration took with the trim of code 13 (doc/notes/bench-supply-convergence.md), and from the records beside it. thd_ends now has 60 minutes, as the model bench has. A whole run near 100 minutes leaves little room below the 120 minutes after which a CI run is refused.
+
 The CI run of 3744083 took 56 minutes 26 seconds of wall time, with the E-loop followers and three new rows, on a machine that was also running one other simulation for half of it. The CI run of 3c8d4d0 took 63 minutes 18 seconds of wall time and 458 minutes of CPU, 33 minutes over the aim, and a run of 172ae3d on the same circuit 61 minutes 56 seconds. The CPU time sets the wall time there: 458 minutes on 8 cores is 57 minutes at best, so the order of the rows moved the end by at most a few minutes. The supply monitor's rows add 9 supply_dip runs and 3 runs of power_up with a 1 ms ramp, about 3000 run-seconds, and the monitor makes every run about 8 to 10% slower. Most of the rest is the machine: every bench that ran before took 60 to 90% more run-seconds than in the run of 140272a on the same runs (doc/records/ci_3c8d4d0.md). No cut was made for it.
 
 The CI run of 140272a took 32 minutes 27 seconds of wall time and 228 minutes of CPU, 2.5 minutes over the aim. It added the rows with mismatch samples (thd_bottom at tt and ss_cold, 16 runs and 1107 run-seconds, and 8 runs of thd), and every bench that ran before took 15 to 35% more run-seconds than below on the same runs (doc/records/ci_140272a.md). Those rows are listed first among the project's rows so that their runs start early. The figures below are those of the run of b1bc842.

@@ -22,4 +22,4 @@ The trim module (trim/trim.py), the model's trim (trim_base 0.675, and the nomin
 
 ## Landing
 
-Under KLU, which the oscillator configuration then used, this change made the supply run at ss_cold crawl after the release (more than 12 minutes where 2 to 4 are usual), and thd_bottom at ss_cold, sample 1, stopped with a time step too small at IREF 0.35 us after the EN edge. Neither comes from the trim itself. The crawl was KLU's noise, and the stop is a rare fault at the supply monitor's snap that the old trim shows as often (doc/notes/bench-supply-convergence.md). The configuration now solves with Sparse, under which the supply run at ss_cold took 78 s (322.81 uA). Under Sparse alone bias_check at ss_cold then stopped at the snap in its supply-step transient, so the configuration also tightens the charge tolerance to 1e-15 C, with which bias_check at ss_cold and the thd_bottom run of sample 1 run past the points where they had stopped.
+Under KLU, which the oscillator configuration then used, this change made the supply run at ss_cold crawl after the release (more than 12 minutes where 2 to 4 are usual), and thd_bottom at ss_cold, sample 1, stopped with a time step too small at IREF 0.35 us after the EN edge. Neither comes from the trim itself. The crawl was KLU's noise, and the stop is a rare fault at the supply monitor's snap that the old trim shows as often (doc/notes/bench-supply-convergence.md). The configuration now solves with Sparse, under which the supply run at ss_cold took 78 s (322.81 uA). Under Sparse alone bias_check at ss_cold then stopped at the snap in its supply-step transient, so the configuration also tightens the charge tolerance to 1e-15 C, with which bias_check at ss_cold and the thd_bottom run of sample 1 run past the points where they had stopped. In the CI run of f0e82c2 trim_span read 32.461, 32.4525 and 32.4366% at tt, ss_cold and ff_hot, trim_slow_hot 0.75% and trim_fast_cold 0.92%, and no run stopped; the run ended SIGNOFF FAIL on a time-out of thd_ends at ss_cold (doc/records/ci_f0e82c2.md).

@@ -57,4 +57,4 @@ None is kept. The step itself was the fault: with the default charge tolerance o
 
 The tighter tolerance costs time: the thd run at tt took 188.5 s against 165 s without it (`signoff sim`, each beside other runs), with thd_db -48.0129 against -48.0126 dB in the CI run of 3744083, and bias_check at ss_cold reads the same trim span (32.4525%) and monitor thresholds (2.76454 and 2.68692 V).
 
-In the CI run of f0e82c2, the first with Sparse and `chgtol=1e-15`, no run of the oscillator's 111 stopped with a time step too small; one run, thd_ends at ss_cold in the low range, passed its 30 minutes, and whether it was slow or crawled is not known (doc/notes/ci-time.md).
+In the CI run of f0e82c2, the first with Sparse and `chgtol=1e-15`, no run of the oscillator's 111 stopped with a time step too small; one run, thd_ends at ss_cold in the low range, passed its 30 minutes; run again alone it took 1382 s and read -38.01 dB, so it was slow, not stuck (doc/records/ci_f0e82c2.md).

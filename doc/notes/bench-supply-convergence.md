@@ -51,9 +51,9 @@ None is kept. The step itself was the fault: with the default charge tolerance o
 
 | deck | chgtol 1e-14 C | chgtol 1e-15 C |
 |---|---|---|
-| bias_check's supply-step transient (bias alone, EN edge at 2 us, 20 us), VDD 3.000 to 3.600 V in 5 mV steps with the models and temperatures of tt, ss_cold and ff_hot, Sparse | 2 of 363 stopped | 0 of 363 |
+| bias_check's supply-step transient (bias schematic alone, EN edge at 2 us, 20 us), VDD 3.000 to 3.600 V in 5 mV steps with the models and temperatures of tt, ss_cold and ff_hot, Sparse | 2 of 363 stopped | 0 of 363 |
 | the same at ss_cold and VDD = 3.6 V, the run that stopped bias_check at ss_cold | stopped at 2.381 us, 202 steps | 1356 steps, through (1179 at 3.59 V with 1e-14 C) |
-| thd_bottom deck at ss_cold to 6.5 us over mismatch seeds, trim of 27 units, Sparse | 0 of 70 | 0 of 66 |
+| thd_bottom deck at ss_cold to 6.5 us over mismatch seeds, trim of 27 units, Sparse (integrators extracted, other blocks schematic) | 0 of 70 | 0 of 66 |
 
 The tighter tolerance costs time: the thd run at tt took 188.5 s against 165 s without it (`signoff sim`, each beside other runs), with thd_db -48.0129 against -48.0126 dB in the CI run of 3744083, and bias_check at ss_cold reads the same trim span (32.4525%) and monitor thresholds (2.76454 and 2.68692 V).
 
